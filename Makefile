@@ -1,0 +1,54 @@
+SIGNOFF  ?= signoff
+PYTHON   ?= python3
+CONFIG   := signoff/kapwell.toml
+RECORDS  := bench/records.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all rtl sim qth test check signoff well-cap copy-ratio loop-peak clean
+
+all: rtl
+
+# LOGIC
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
+# MAIN JOB
+sim: rtl
+	$(SIGNOFF) sim $(CONFIG) strike --corner tt
+
+qth: rtl
+	$(PYTHON) -m kapwell.measure --config $(CONFIG) --corner tt
+
+# TESTS AND SIGN-OFF
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@set -e; for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config; \
+	done
+
+check: test signoff
+
+# RECORDED RUNS
+well-cap:
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	    $(SIGNOFF) sim $(RECORDS) well_cap --corner $$corner || exit 1; \
+	done
+
+copy-ratio:
+	@for corner in ss_cold ff_hot; do \
+	    $(SIGNOFF) sim $(RECORDS) copy_ratio --corner $$corner || exit 1; \
+	done
+
+# The 27 uA is the sink's rise above rest in a 120 fC strike, printed by the sink_peak run.
+loop-peak:
+	$(SIGNOFF) sim $(RECORDS) sink_peak --corner tt --schematic
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --at ileak_ua=27
+
+clean:
+	rm -rf build

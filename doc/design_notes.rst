@@ -1,0 +1,58 @@
+Design notes
+============
+
+Each entry is a failure met while the first cut was built, with its cause and the fix that the design now carries.
+
+Bias
+----
+
+- The start-up pull-up, gated by the core's n-gate alone, drew 266 nA at ff_hot once the core ran, because that
+  gate stays above threshold at 1.98 V. A series PMOS gated by BIAS_OK now cuts the pull-up once the detector trips.
+- A pull-up taken from the p-gate never started on the ss_cold ramp, since that path needs VDDA above two PMOS
+  thresholds and a diode drop. The pull-up comes from VDDA and is cut by BIAS_OK.
+- A kick device that shorted the p-gate to the n-gate left the ss_cold start stuck near 10 nA for 1 us, with both
+  diodes below threshold across 1.62 V. The kick now pulls the p-gate down through a long device and pushes the
+  n-gate through a source follower.
+- With the diodes in the other branch, the kick left one core device in triode and latched a 12 uA state. The
+  diode NMOS stays in the branch without degeneration.
+- A strong p-gate kick overshot the core current 3.5 times. A W=0.42 L=8 kick device gives a 1.3 times peak.
+- Power-down current was 185 nA at ff_hot from minimum-length PMOS in the logic. Every logic device of the block is
+  L=0.5, which gives 0.11 nA.
+- A W=4 L=1 PMOS mirror gave 17% sigma on the core current, because the beta multiplier multiplies the mirror's
+  error about three times. W=3 L=6 gives 7%. Larger devices leave the degenerated units out of saturation at ss_cold.
+
+Conveyor
+--------
+
+- The first Tian loop-gain formula had the current-return ratio's sign inverted, and the loop gain flattened near
+  -6 dB instead of rolling off. The probe is written from the load node to the driver node and the ratio is
+  -(1 + i)/i. The bench was checked against an ideal two-pole loop (20.0 degrees against 19.8 calculated).
+- A bench that instantiates only stage subcircuits fails with an unknown subcircuit, because signoff copies a cell
+  file only when the deck instantiates the cell itself. The loop and copy-ratio benches also hold a whole
+  conveyor, which gives them the closed-loop rest point to compare against.
+
+Comparator, latch and injector
+------------------------------
+
+- With IOUT resting near VDDA the threshold and replica units sat in triode, and their channel charge (about 60 fF)
+  put Q_th at 126 fC. Smaller units fixed Q_th but gave 12.7% sigma. A rest clamp, a PMOS gated from ICMP with its
+  source on IOUT, takes the spare I_TH and holds IOUT about 0.4 V below VDDA, so W=1 L=2 units stay saturated.
+- A short-channel PMOS as the gain stage tripped at its own gate-source voltage, 0.34 V at ff_hot to 0.92 V at
+  ss_cold, which spread Q_th from 36 to 75 fC. A CMOS inverter that trips near half the supply replaced it.
+- The gain inverter's PMOS at L=0.15 drew 11 uA of shoot-through at the clamped rest level at ff_hot. It is
+  W=2 L=0.25.
+- A minimum NMOS in the gain inverter gave 36 mV sigma on the trip point. W=0.6 L=0.5 gives 7 mV.
+
+Benches
+-------
+
+- The kit's pw2dn junction model puts 900e-12 ohm, divided by the area, in series with the junction. ngspice turns
+  that into a conductance near 1e13 S, and the well then carried microamps of rounding error (8 uA into the well
+  for 19 ns moved it 18 mV instead of 72 mV) or the time step collapsed. The well fixture writes the same junction,
+  with the kit's corner parameters, as a plain diode without the series resistance. Its capacitance equals the kit
+  model's at all five corners (``make well-cap``).
+- A control-block vector named ``flag`` shadowed the node of the same name, since ngspice resolves ``v(flag)`` to
+  the vector. The latency measure then found no edge. Control vectors now never take a node's name.
+- The late strike of the arm bench was first placed by a second run after ``reset``, but d_cosim does not restart
+  Icarus on a reset and the second run lost the sequencer. The strike is now generated in the one run from READY
+  delayed by a clock period through an XSPICE buffer, with two poles that give the double exponential's shape.

@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who worked only from the specification and the
+plan. A second review of the plan followed later. Both worked by reading and hand calculation. The table keeps every
+fault they could show, with the fix that the plan and the design now carry and the test or run that covers it.
+A cover marked *not built yet* stands in ``signoff/pending`` until the part exists.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - The injector plate was driven by an inverter, so it sat at VDDA in reset and fell when FIRE rose. That pulls
+       156 to 251 fC out of the well, which the sink-only conveyor cannot answer, so every wake-up ends in FAIL.
+     - A non-inverting buffer drives the plate. It sits at VSSA in reset and power-down and rises with FIRE.
+     - ``arm`` bench: ``well_step_mv`` at the FIRE edge and the ``arm`` row.
+   * - R2
+     - The sink's drain is the well, at tens of millivolts, so the sink is not saturated. A copy with its drain near
+       VDDA has no fixed ratio (0.46 of nominal at 20 mV and 105 C), the standing-current cancellation fails and the
+       flag is stuck high or trips on 2 uA.
+     - A regulated cascode holds the copy's drain at V(WELL). The cancellation comes from a replica current and
+       the DC-rejection budget counts its 3-sigma error.
+     - ``make copy-ratio`` (copy ratio against well voltage, 30 to 120 mV, ss_cold and ff_hot), and the
+       ``quiet_leak`` rows.
+   * - R3
+     - With no source for the standing current the well never returns from ground after the switch opens. With a
+       weak one, the test charge mostly refills the well and the self-test fails. A second hold after the test
+       absorbed a strike in the first 100 ns after READY.
+     - A PMOS source feeds I_S into the well, the rest point is 30 to 60 mV, settle is three cycles, and the plate
+       is lowered only in power-down, so there is no hold after the test.
+     - ``arm`` bench at every corner, with a 120 fC strike one clock after READY (``flag_late``), started from the
+       state that the sequencer leaves.
+   * - R4
+     - FLAG samples reach the state machine two edges late. The check read samples taken while CLR still held the
+       latch, and the fire step could accept a sample taken before FIRE rose.
+     - CLR falls before the check, the check judges only samples taken after that, FIRE rises only after FLAG
+       was seen low, and the fire step ignores its first two samples. Built into ``rtl/sequencer.sv``.
+     - Logic bench scenarios with a false flag after clear and a strike during the check: *not built yet*.
+   * - R5
+     - After a supply ramp with PD low the sequencer's flops start in any state, and one that decodes to armed
+       gives READY with no self-test.
+     - RST_N, the chip's power-on reset, is ORed into the asynchronous reset. Built into ``rtl/sequencer.sv``.
+     - Icarus reset test with PD low from time zero, and a logic bench scenario: *not built yet*.
+   * - R6
+     - The input loop's budget did not close at 1.5 ns, and a loop broken at the booster output with an LC break
+       reads near 90 degrees whatever the margin is. A strike raises the sink's gm and cuts the margin.
+     - tau of 2.5 ns or less at ss_hot with 50 degrees as the target, the gate load counted in the current
+       budget, both loops broken where their loading is kept, and a run at the strike's peak sink current.
+     - ``loop_pm`` and ``loop_pm_cascode`` rows, and ``make loop-peak``.
+
+Minor findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - The step timeouts allowed READY at 520 ns.
+     - The sequence is bounded at 23 cycles plus the PD phase, and a 24-cycle limit gives FAIL.
+     - ``LIMIT_CYCLES`` in ``rtl/sequencer.sv``. Slow-bias scenario of the logic bench: *not built yet*.
+   * - BIAS_OK at half of nominal kept only 18% margin at ss_cold.
+     - BIAS_OK trips at a third of the tt current.
+     - ``startup`` rows and the ``arm`` row at ss_cold.
+   * - C_W spans 1.45 to 2.53 pF over the corners and 1200 fC lifts the well to about 780 mV at ff.
+     - Both are stated in the plan.
+     - ``make well-cap`` and the published-pulse latency rows.
+   * - The injector charge spans 156 to 251 fC over MIM corners and supply.
+     - Stated against 1.5 times the largest Q_th with mismatch.
+     - ``arm`` row at every corner.
+   * - The Q_th window of the corners was too wide for the 1.33x margins with mismatch.
+     - Narrowed to 45 to 82 fC.
+     - ``detect_120`` and ``quiet_30`` rows with their mismatch runs.
+   * - In the arm bench only CLK passed kit cells.
+     - Every sequencer output passes a kit standard cell.
+     - ``bench/arm.spice`` with ``bench/harness.spice``.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - I_TH of 4 uA gives 2.4 uA at ss_cold, where the bias runs at 0.6 of its tt current. That leaves 0.4 uA over
+       2 uA of leakage to cover copy and replica errors, and mismatch ran only at tt, so every row could pass with
+       a false flag at ss_cold.
+     - I_TH is 7 uA at tt, paid from the current reserve, and C_INT was set again for the same Q_th.
+     - ``quiet_leak_mc_ss_cold``, a row of the project's own configuration: 20 mismatch samples of the leak bench
+       at ss_cold.

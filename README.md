@@ -1,0 +1,81 @@
+kapwell
+=======
+
+kapwell is a single-event transient detector macro for a SKY130 satellite telemetry transceiver. A current-mode
+bulk built-in current sensor holds the isolated p-well (in deep n-well) under the frequency synthesizer's divider
+and VCO bias near ground, and raises FLAG within 5 ns of any strike of 120 fC or more, so that baseband can drop
+the burst and re-lock. It ignores 30 fC and 2 uA of well leakage, grounds the well in power-down, and re-arms
+within 500 ns of wake-up through a sequencer that tests the chain with an on-chip charge.
+
+Block diagram
+-------------
+
+```
+ VMON (deep n-well)                                      VDDA
+   |  monitored well, about 2 pF                           |
+ WELL o---+------------------+                    +----------------+
+   |      |                  |                    |      bias      |--> BIAS_OK
+   | +----------+   +-----------------+           | beta multiplier|
+   | | injector |   |    conveyor     |           | start-up, PD   |
+   | | MIM step |   | sink, booster,  |<--ICONV---+----------------+
+   | +----------+   | I_S source,     |                  | ICMP
+   |    ^ FIRE      | 1:1 copy with   |                  v
+   |                | regulated       |  IOUT   +----------------+  TRIP  +------------+
+   |                | cascode, switch |-------->|   comparator   |------->| flag_latch |--> FLAG
+   |                +-----------------+         | I_TH, replica, |        | set-domin. |
+   |                   ^ PD, HOLD               | C_INT, gain    |        +------------+
+   |                                            +----------------+          ^ CLR, CLEAR, PD
+
+ sequencer (SystemVerilog, CLK 50 MHz): RST_N, PD, BIAS_OK, FLAG -> HOLD, FIRE, CLR, READY, FAIL
+```
+
+A strike pushes its charge onto the well capacitance first. The conveyor's booster then drives a grounded-source
+sink that drains the charge back to the rest point (about 48 mV at tt), and a copy of the sink, whose drain a
+regulated cascode holds at the well's potential, carries the same current out of the comparator's integrating
+node. That node is pulled up by the threshold current and a replica of the standing current, so it falls through
+the gain stage's trip point only when the drained charge exceeds the threshold charge, and the latch holds FLAG.
+
+Results
+-------
+
+Figures from the schematic (transistors with estimated wire loads), printed by `signoff run signoff/kapwell.toml`
+at commit `RESULTS_COMMIT`. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold
+(1.98 V, -40 C) and ff_hot (1.98 V, 105 C); mismatch is 20 fixed-seed samples at tt.
+
+RESULTS_TABLE
+
+Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
+prints.
+
+Set-up and use
+--------------
+
+The project needs the sign-off command `signoff`, ngspice 45 with XSPICE and the Icarus co-simulation library,
+Icarus Verilog, Python 3 and the sky130A kit at `$PDK_ROOT`. All of them are on the project's machine image.
+
+| command | what it does |
+|---|---|
+| `make sim` | builds the sequencer and runs the 120 fC strike at tt; prints flag and latency |
+| `make check` | runs the tests and `signoff run` on every configuration in `signoff/` |
+| `make qth` | threshold charge at tt by bisection over strike charge |
+| `make well-cap` | well capacitance at the five corners |
+| `make copy-ratio` | copy ratio against well voltage at ss_cold and ff_hot |
+| `make loop-peak` | loop margins at a standing current equal to the 120 fC peak sink current |
+
+On a fresh machine, `bash .ci/run` installs what the project uses and passes the tests, and `make sim` runs the
+main job.
+
+`signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in `signoff/pending`.
+
+Files
+-----
+
+| path | contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit a block, and the top level `kapwell` |
+| `rtl/sequencer.sv` | arming sequencer |
+| `bench/` | ngspice benches, the well fixture and the recorded runs |
+| `kapwell/measure.py` | latency and threshold charge by bisection |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review, design notes and recorded runs |
