@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who worked only from the specification and the
 plan. A second review of the plan followed later. Both worked by reading and hand calculation. The table keeps every
 fault they could show, with the fix that the plan and the design now carry and the test or run that covers it.
-A cover marked *not built yet* stands in ``signoff/pending`` until the part exists.
+A cover marked *not built yet* stands in ``signoff/pending`` until the part exists. Figures in the table come from
+``signoff run signoff/kapwell.toml`` on the schematic of commit ``ca7b2c2``, or from the recorded run named.
 
 Serious findings
 ----------------
@@ -21,23 +22,24 @@ Serious findings
      - The injector plate was driven by an inverter, so it sat at VDDA in reset and fell when FIRE rose. That pulls
        156 to 251 fC out of the well, which the sink-only conveyor cannot answer, so every wake-up ends in FAIL.
      - A non-inverting buffer drives the plate. It sits at VSSA in reset and power-down and rises with FIRE.
-     - ``arm`` bench: ``well_step_mv`` at the FIRE edge and the ``arm`` row.
+     - ``fire_step`` row of the ``arm`` bench (the well steps up by 72 to 109 mV over the corners) and the ``arm``
+       row, met at every corner.
    * - R2
      - The sink's drain is the well, at tens of millivolts, so the sink is not saturated. A copy with its drain near
        VDDA has no fixed ratio (0.46 of nominal at 20 mV and 105 C), the standing-current cancellation fails and the
        flag is stuck high or trips on 2 uA.
      - A regulated cascode holds the copy's drain at V(WELL). The cancellation comes from a replica current and
        the DC-rejection budget counts its 3-sigma error.
-     - ``make copy-ratio`` (copy ratio against well voltage, 30 to 120 mV, ss_cold and ff_hot), and the
-       ``quiet_leak`` rows.
+     - ``make copy-ratio`` (ratio within 3.4% of one from 30 to 120 mV at ss_cold and ff_hot, recorded in the
+       design's run records) and the ``quiet_leak`` rows.
    * - R3
      - With no source for the standing current the well never returns from ground after the switch opens. With a
        weak one, the test charge mostly refills the well and the self-test fails. A second hold after the test
        absorbed a strike in the first 100 ns after READY.
      - A PMOS source feeds I_S into the well, the rest point is 30 to 60 mV, settle is three cycles, and the plate
        is lowered only in power-down, so there is no hold after the test.
-     - ``arm`` bench at every corner, with a 120 fC strike one clock after READY (``flag_late``), started from the
-       state that the sequencer leaves.
+     - ``arm`` row at every corner, and the ``late_strike`` row: a 120 fC strike one clock after READY, started
+       from the state that the sequencer leaves, sets the flag at every corner and mismatch sample.
    * - R4
      - FLAG samples reach the state machine two edges late. The check read samples taken while CLR still held the
        latch, and the fire step could accept a sample taken before FIRE rose.
@@ -54,7 +56,8 @@ Serious findings
        reads near 90 degrees whatever the margin is. A strike raises the sink's gm and cuts the margin.
      - tau of 2.5 ns or less at ss_hot with 50 degrees as the target, the gate load counted in the current
        budget, both loops broken where their loading is kept, and a run at the strike's peak sink current.
-     - ``loop_pm`` and ``loop_pm_cascode`` rows, and ``make loop-peak``.
+     - ``loop_pm`` and ``loop_pm_cascode`` rows (at least 53 and 60 degrees over the corners, by Tian's method), and
+       ``make loop-peak``, whose cascode loop is open during a strike and so has no margin to read.
 
 Minor findings
 --------------
