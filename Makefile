@@ -4,7 +4,7 @@ CONFIG   := signoff/kapwell.toml
 RECORDS  := bench/records.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim qth test check signoff well-cap copy-ratio loop-peak clean
+.PHONY: all rtl sim qth test check signoff well-cap copy-ratio loop-peak plots clean
 
 all: rtl
 
@@ -45,10 +45,15 @@ copy-ratio:
 	    $(SIGNOFF) sim $(RECORDS) copy_ratio --corner $$corner || exit 1; \
 	done
 
-# The 27 uA is the sink's rise above rest in a 120 fC strike, printed by the sink_peak run.
+# The standing leakage equals the sink's rise above rest in a 120 fC strike, read from the sink_peak run.
 loop-peak:
-	$(SIGNOFF) sim $(RECORDS) sink_peak --corner tt --schematic
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --at ileak_ua=27
+	@extra=$$($(SIGNOFF) sim $(RECORDS) sink_peak --corner tt --schematic | sed -n 's/.*standing_extra_ua=\([0-9.]*\).*/\1/p'); \
+	test -n "$$extra" || { echo "sink_peak printed no standing_extra_ua" >&2; exit 1; }; \
+	echo "sink rise above rest: $$extra uA"; \
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --at ileak_ua=$$extra
+
+plots: rtl
+	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

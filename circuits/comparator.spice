@@ -34,12 +34,12 @@ XREP8 IOUT ICMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.5
 * REST CLAMP
 * The clamp takes the spare threshold current at rest and holds IOUT about 0.4 V below VDDA, so the
 * mirror units stay saturated. Resting in triode, their channel charge would add to C_INT. The clamp
-* is short for its low threshold and narrow to keep its gate load off IOUT.
-XCLAMP VSSA ICMP IOUT VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* is short for its low threshold, and w=3 rests IOUT about 70 mV lower, nearer the gain stage's trip.
+XCLAMP VSSA ICMP IOUT VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * INTEGRATING CAPACITOR
-* Small because IOUT's own capacitance, mostly the conveyor's drain, already gives most of C_INT.
-XCINT IOUT VSSA sky130_fd_pr__cap_mim_m3_1 w=1.7 l=1.7
+* None is drawn. IOUT's own capacitance, mostly the conveyor's drain and the mirror drains, is C_INT,
+* and a kit capacitor here costs about 0.5 ns of latency at ss_hot.
 
 * GAIN STAGE
 * The input PMOS is l=0.25 so that it stays off at the clamped rest level at ff_hot, where an
@@ -49,7 +49,7 @@ XGAIN_N GAIN IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.17
 
 * OUTPUT BUFFER, LOW IN POWER-DOWN
 XINV_P GAINB GAIN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XINV_N GAINB GAIN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XINV_N GAINB GAIN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low trip for the slow rise of GAIN
 XNOR_P1 NORM GAINB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNOR_P2 TRIP PD NORM VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNOR_N1 TRIP GAINB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

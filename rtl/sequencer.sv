@@ -24,7 +24,7 @@ module sequencer #(
 );
 
     // RESET SYNCHRONISER
-    // PD and RST_N assert at once and release on the clock, so every flop below leaves reset on one edge.
+    // PD and RST_N set the pipe at once and it releases on the clock, so every flop below leaves reset on one edge.
     logic async_reset;
     logic [SYNC_STAGES-1:0] reset_pipe;
     logic reset;
@@ -120,12 +120,8 @@ module sequencer #(
             state_next = FAILED;
     end
 
-    always_ff @(posedge CLK or posedge async_reset)
-        if (async_reset) begin
-            state <= WAIT_BIAS;
-            step  <= '0;
-            total <= '0;
-        end else if (reset) begin
+    always_ff @(posedge CLK or posedge reset)
+        if (reset) begin
             state <= WAIT_BIAS;
             step  <= '0;
             total <= '0;
@@ -138,14 +134,8 @@ module sequencer #(
 
     // REGISTERED OUTPUTS
     // Outputs come straight from flops so the macro never sees a decode glitch.
-    always_ff @(posedge CLK or posedge async_reset)
-        if (async_reset) begin
-            HOLD  <= 1'b1;
-            CLR   <= 1'b1;
-            FIRE  <= 1'b0;
-            READY <= 1'b0;
-            FAIL  <= 1'b0;
-        end else if (reset) begin
+    always_ff @(posedge CLK or posedge reset)
+        if (reset) begin
             HOLD  <= 1'b1;
             CLR   <= 1'b1;
             FIRE  <= 1'b0;
