@@ -56,3 +56,23 @@ Benches
 - The late strike of the arm bench was first placed by a second run after ``reset``, but d_cosim does not restart
   Icarus on a reset and the second run lost the sequencer. The strike is now generated in the one run from READY
   delayed by a clock period through an XSPICE buffer, with two poles that give the double exponential's shape.
+
+Latency at ss_hot
+-----------------
+
+The first cut flagged a 120 fC strike in 6.23 ns at ss_hot, against 4.07 ns at tt. There the sink current takes
+about 4.5 ns to rise from 8 uA to its 21 uA peak, and IOUT must fall from 1.29 V to about 0.65 V before the gain
+stage moves. Three attempts were made, each judged by the strike bench at ss_hot.
+
+1. Booster tail from 16 to 24 units for more booster gm, and the kit capacitor on IOUT removed so less charge is
+   needed to reach the trip point. 5.19 ns. Each change alone saved about 0.55 ns.
+2. Tail 28, a rest clamp three times wider so IOUT rests 72 mV lower, and a wider NMOS in the first inverter so it
+   trips earlier on the slow rise of the gain node. 4.86 ns, but the input loop's margin fell to 44.6 degrees at
+   ff_cold, below the specification's 45.
+3. As the second with a tail of 26 units. 4.93 ns at ss_hot, 3.46 ns at tt, with the input loop at 45.7 degrees at
+   ff_cold.
+
+A larger standing current and replica (10 uA) made the flag slower (5.15 ns), and an eighth threshold unit cost
+0.3 ns. The third attempt is the design, and it leaves little margin on both the ss_hot latency and the ff_cold
+phase margin. More margin needs a change beyond these sizes, such as a smaller IOUT swing to the trip point or a
+threshold current that tracks the loop's speed over the corners.

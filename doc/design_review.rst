@@ -5,7 +5,7 @@ The plan was reviewed before any circuit was drawn, by reviewers who worked only
 plan. A second review of the plan followed later. Both worked by reading and hand calculation. The table keeps every
 fault they could show, with the fix that the plan and the design now carry and the test or run that covers it.
 A cover marked *not built yet* stands in ``signoff/pending`` until the part exists. Figures in the table come from
-``signoff run signoff/kapwell.toml`` on the schematic of commit ``ca7b2c2``, or from the recorded run named.
+``signoff run signoff/kapwell.toml`` on the schematic of commit ``1adecd1``, or from the recorded run named.
 
 Serious findings
 ----------------
@@ -22,7 +22,7 @@ Serious findings
      - The injector plate was driven by an inverter, so it sat at VDDA in reset and fell when FIRE rose. That pulls
        156 to 251 fC out of the well, which the sink-only conveyor cannot answer, so every wake-up ends in FAIL.
      - A non-inverting buffer drives the plate. It sits at VSSA in reset and power-down and rises with FIRE.
-     - ``fire_step`` row of the ``arm`` bench (the well steps up by 72 to 109 mV over the corners) and the ``arm``
+     - ``fire_step`` row of the ``arm`` bench (the well steps up by 72 to 108 mV over the corners) and the ``arm``
        row, met at every corner.
    * - R2
      - The sink's drain is the well, at tens of millivolts, so the sink is not saturated. A copy with its drain near
@@ -56,7 +56,7 @@ Serious findings
        reads near 90 degrees whatever the margin is. A strike raises the sink's gm and cuts the margin.
      - tau of 2.5 ns or less at ss_hot with 50 degrees as the target, the gate load counted in the current
        budget, both loops broken where their loading is kept, and a run at the strike's peak sink current.
-     - ``loop_pm`` and ``loop_pm_cascode`` rows (at least 53 and 60 degrees over the corners, by Tian's method), and
+     - ``loop_pm`` and ``loop_pm_cascode`` rows (at least 45.7 and 58.3 degrees over the corners, by Tian's method), and
        ``make loop-peak``, whose cascode loop is open during a strike and so has no margin to read.
 
 Minor findings
@@ -103,6 +103,9 @@ Second review
      - I_TH of 4 uA gives 2.4 uA at ss_cold, where the bias runs at 0.6 of its tt current. That leaves 0.4 uA over
        2 uA of leakage to cover copy and replica errors, and mismatch ran only at tt, so every row could pass with
        a false flag at ss_cold.
-     - I_TH is 7 uA at tt, paid from the current reserve, and C_INT was set again for the same Q_th.
+     - I_TH is 7 uA at tt, paid from the current reserve, and the integrating node was sized again for the
+       threshold charge.
+       A leak run at ss_cold on a copy of the comparator with four threshold units, as the plan had, stayed quiet
+       at nominal but flagged in 3 of 20 mismatch samples. With seven units none of the 20 flags.
      - ``quiet_leak_mc_ss_cold``, a row of the project's own configuration: 20 mismatch samples of the leak bench
-       at ss_cold.
+       at ss_cold. The planted fault ``tests/faults/threshold_four_units.patch`` must fail it.

@@ -2,7 +2,7 @@ Recorded runs
 =============
 
 These runs are too long or too special for CI, or feed a design-review cover. Each was run from the schematic of
-commit ``ca7b2c2`` with the command given.
+commit ``1adecd1`` with the command given.
 
 Well capacitance
 ----------------
@@ -52,14 +52,14 @@ is applied.
      - 0.9983
      - 0.9988
      - 0.91%
-     - 1.0031 at 39 mV
+     - 1.0025 at 41 mV
    * - ff_hot
      - 1.0277
      - 0.9978
      - 0.9938
      - 0.9953
      - 3.37%
-     - 0.9990 at 58 mV
+     - 0.9989 at 58 mV
 
 The ratio stays within 3.4% of one over the whole range at both corners. No run without the cascode was made.
 
@@ -67,18 +67,34 @@ Loop at the strike's peak current
 ---------------------------------
 
 ``make loop-peak`` first runs ``sink_peak``, a 120 fC strike on the armed macro at tt, which reads the sink's drain
-current. It rests at 8.16 uA and peaks at 35.2 uA, 27 uA above rest. The loop bench then runs at tt with a standing
-leakage of 27 uA.
+current. It rests at 8.16 uA and peaks at 41.4 uA, 33.3 uA above rest. The loop bench then runs at tt with that
+standing leakage.
 
-- Input loop: 99.4 degrees of phase margin at 34.5 MHz, against 57.6 degrees at rest. The sink's larger gm lowers
+- Input loop: 110.5 degrees of phase margin at 35.8 MHz, against 50.5 degrees at rest. The sink's larger gm lowers
   the booster's share of the loop, so the margin grows.
 - Output cascode loop: no crossover, printed as -180 degrees, and the target exits with an error. The copy then
-  sinks 35 uA while the comparator sources 15 uA, so IOUT falls to ground and the cascode leaves saturation. This
+  sinks 41 uA while the comparator sources 15 uA, so IOUT falls to ground and the cascode leaves saturation. This
   is the detection itself, and it ends when the well has recovered. The cascode loop's margin under a strike is
   not measured by this run.
 
 Threshold charge
 ----------------
 
-``make qth`` bisects the strike charge at tt (50/200 ps) to 1 fC with the strike bench, one run a step, and gives
-Q_th = 65.3 fC on the schematic.
+``make qth`` bisects the strike charge at tt (50/200 ps) to 1 fC with the strike bench, one run a step.
+``python3 -m kapwell.measure --corner C`` does the same at another corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Q_th (fC)
+     - 53.6
+     - 55.4
+     - 72.4
+     - 43.7
+     - 60.8
