@@ -39,29 +39,30 @@ Results
 -------
 
 Figures from the schematic (transistors with estimated wire loads), printed by `signoff run signoff/kapwell.toml`
-at commit `ca7b2c2`. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold
+at commit `1adecd1`. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold
 (1.98 V, -40 C) and ff_hot (1.98 V, 105 C); mismatch is 20 fixed-seed samples at tt.
 
 | Row | Limit | Worst (where) | Range | Status |
 |---|---|---|---|---|
 | 120 fC strike sets the flag (tt, every corner, 20 mismatch samples) | flag 1 | 1 | 1 at every run | met |
-| Flag latency, 120 fC 50/200 ps | at most 5 ns | 6.23 ns (ss_hot) | 2.80 to 6.23 ns, 4.07 ns at tt | missed at ss_hot, pending |
-| Flag latency, 120 fC, mismatch at tt | at most 5 ns | 4.69 ns | 3.69 to 4.69 ns | met |
-| Flag latency, published 50/200 ps pulses (300, 525 fC) | at most 5 ns | 3.83 ns (ss_hot, 300 fC) | 1.67 to 3.83 ns | met |
-| Flag latency, published 100/400 ps pulses (501 to 1200 fC) | at most 5 ns | 3.40 ns (ss_hot, 501 fC) | 1.41 to 3.40 ns | met |
+| Flag latency, 120 fC 50/200 ps | at most 5 ns | 4.93 ns (ss_hot) | 2.47 to 4.93 ns, 3.46 ns at tt | met |
+| Flag latency, 120 fC, mismatch at tt | at most 5 ns | 3.80 ns | 3.11 to 3.80 ns | met |
+| Flag latency, published 50/200 ps pulses (300, 525 fC) | at most 5 ns | 3.29 ns (ss_hot, 300 fC) | 1.50 to 3.29 ns | met |
+| Flag latency, published 100/400 ps pulses (501 to 1200 fC) | at most 5 ns | 2.97 ns (ss_hot, 501 fC) | 1.30 to 2.97 ns | met |
 | No flag from 30 fC (every corner, 20 mismatch samples) | flag 0 | 0 | 0 at every run | met |
 | No flag from 2 uA over 2 us (every corner, mismatch at tt and ss_cold) | flag 0 | 0 | 0 at every run | met |
-| Well at rest (every corner, mismatch at tt) | within 150 mV | 62.9 mV (ff_hot) | 36.9 to 62.9 mV | met |
-| Well rise, 120 fC | at most 300 mV | 64.7 mV (ff_cold) | 40.9 to 64.7 mV | met |
+| Well at rest (every corner, mismatch at tt) | within 150 mV | 64.6 mV (ff_hot) | 37.6 to 64.6 mV | met |
+| Well rise, 120 fC | at most 300 mV | 63.9 mV (ff_cold) | 40.7 to 63.9 mV | met |
 | READY after power-down release, sequencer co-simulated | at most 500 ns | 405 ns (ss_hot) | 345 to 405 ns, 365 ns at tt | met |
-| Active supply current, tt, 1.8 V, 27 C | at most 70 uA | 49.7 uA | | met |
-| Power-down current, ff_hot, 1.98 V, 105 C | at most 2 uA | 0.75 uA | | met |
-| Input loop phase margin, 0 and 2 uA leakage | at least 45 deg | 53.3 deg (ff_cold) | 53.3 to 72.2 deg | met |
-| Cascode loop phase margin, 0 and 2 uA leakage | at least 45 deg | 59.9 deg (ff_cold) | 59.9 to 68.1 deg | met |
+| Late 120 fC strike one clock after READY sets the flag | flag 1 | 1 | 1 at every run | met |
+| Active supply current, tt, 1.8 V, 27 C | at most 70 uA | 59.8 uA | | met |
+| Power-down current, ff_hot, 1.98 V, 105 C | at most 2 uA | 0.91 uA | | met |
+| Input loop phase margin, 0 and 2 uA leakage | at least 45 deg | 45.7 deg (ff_cold) | 45.7 to 64.7 deg | met |
+| Cascode loop phase margin, 0 and 2 uA leakage | at least 45 deg | 58.3 deg (ff_cold) | 58.3 to 67.0 deg | met |
 | Bias start on PD release and on a supply ramp | started 1 | 1 | 1 at every run | met |
-| Stretch: flag within 2 ns | at most 2 ns | 6.23 ns (ss_hot) | | missed, gates nothing |
-| Stretch: 60 fC detected at every corner | flag 1 | 0 | flagged at one corner of five | missed, gates nothing |
-| Threshold charge at tt, 50/200 ps (`make qth`) | 45 to 82 fC (plan) | 65.3 fC | | |
+| Stretch: flag within 2 ns | at most 2 ns | 4.93 ns (ss_hot) | | missed, gates nothing |
+| Stretch: 60 fC detected at every corner | flag 1 | 0 (ss_hot) | flagged at one corner of five | missed, gates nothing |
+| Threshold charge, 50/200 ps (`make qth` at each corner) | | 53.6 fC at tt | 43.7 (ff_cold) to 72.4 fC (ss_hot) | |
 | Model, logic bench, reset test, flow | | | | not built yet, pending |
 
 Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
@@ -81,6 +82,7 @@ Icarus Verilog, Python 3 and the sky130A kit at `$PDK_ROOT`. All of them are on 
 | `make well-cap` | well capacitance at the five corners |
 | `make copy-ratio` | copy ratio against well voltage at ss_cold and ff_hot |
 | `make loop-peak` | loop margins at a standing current equal to the 120 fC peak sink current |
+| `make plots` | datasheet curves in `doc/` |
 
 On a fresh machine, `bash .ci/run` installs what the project uses and passes the tests, and `make sim` runs the
 main job.
@@ -98,4 +100,5 @@ Files
 | `bench/` | ngspice benches, the well fixture and the recorded runs |
 | `kapwell/measure.py` | latency and threshold charge by bisection |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes and recorded runs |
+| `doc/` | datasheet, design review, design notes and recorded runs |
+| `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
