@@ -100,7 +100,7 @@ ff_hot) and 20 mismatch samples at tt, on the schematic of commit ``1adecd1``. T
      - no flag
      - no flag
    * - Well at rest
-     - 48 mV
+     - 49 mV
      - 37.6 to 64.6 mV
      - within 150 mV
    * - Well rise, 120 fC

@@ -30,7 +30,7 @@ Block diagram
 ```
 
 A strike pushes its charge onto the well capacitance first. The conveyor's booster then drives a grounded-source
-sink that drains the charge back to the rest point (about 48 mV at tt), and a copy of the sink, whose drain a
+sink that drains the charge back to the rest point (about 49 mV at tt), and a copy of the sink, whose drain a
 regulated cascode holds at the well's potential, carries the same current out of the comparator's integrating
 node. That node is pulled up by the threshold current and a replica of the standing current, so it falls through
 the gain stage's trip point only when the drained charge exceeds the threshold charge, and the latch holds FLAG.
