@@ -4,9 +4,11 @@ CONFIG   := signoff/kapwell.toml
 RECORDS  := bench/records.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl sim qth test check signoff well-cap copy-ratio loop-peak plots clean
+.PHONY: all rtl layout sim qth test check signoff well-cap copy-ratio loop-peak plots clean
 
-all: rtl
+LAYOUTS  := conveyor comparator
+
+all: rtl layout
 
 # LOGIC
 rtl: build/rtl/sequencer.vvp
@@ -14,6 +16,13 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# LAYOUT
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.py layout/devices.py circuits/%.spice
+	mkdir -p $(dir $@)
+	$(PYTHON) layout/$*.py $@
 
 # MAIN JOB
 sim: rtl
@@ -26,7 +35,7 @@ qth: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
 	@set -e; for config in $(CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
 	    $(SIGNOFF) run $$config; \

@@ -11,7 +11,7 @@ VHOLD hold 0 0
 * INPUT LOOP
 * Tian probe in the wire from the booster output to the sink and copy gates
 Xbias_in pd iconv_in icmp_in bias_ok_in vdda 0 bias
-Xcontrol_in iconv_in pd hold well_in vdda 0 conveyor_control
+Xcontrol_in iconv_in pd hold well_in iout_in vdda 0 conveyor_control
 Xbooster_in well_in gate_drive iconv_in pd vdda 0 conveyor_booster
 Vprobe_in gate_load gate_drive dc 0 ac 1
 Iprobe_in 0 gate_drive dc 0 ac 0
@@ -24,7 +24,7 @@ Ileak_in vmon well_in {ileak_ua*1u}
 * OUTPUT CASCODE LOOP
 * Tian probe in the wire from the cascode amplifier to the cascode gate
 Xbias_out pd iconv_out icmp_out bias_ok_out vdda 0 bias
-Xcontrol_out iconv_out pd hold well_out vdda 0 conveyor_control
+Xcontrol_out iconv_out pd hold well_out iout_out vdda 0 conveyor_control
 Xbooster_out well_out gate_out iconv_out pd vdda 0 conveyor_booster
 Xcascode_out well_out copy_out casc_drive iconv_out pd vdda 0 conveyor_cascode
 Vprobe_out casc_load casc_drive dc 0 ac 1

@@ -1,4 +1,4 @@
-.subckt conveyor_control ICONV PD HOLD WELL VDDA VSSA
+.subckt conveyor_control ICONV PD HOLD WELL IOUT VDDA VSSA
 
 * POWER-DOWN LOGIC
 XPDI_P PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -11,13 +11,16 @@ XCLI_P CLAMP OPEN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XCLI_N CLAMP OPEN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * REFERENCE DIODE
-* Unit PMOS is w=1 l=1 at 1 uA, as in the comparator, so I_S and its replica there match in kind.
+* Every PMOS source of the block is this w=1 l=1 unit at 1 uA. Larger units matched better but left
+* ICONV settling for 300 ns after power-down, past the fire step.
 XOFF_REF ICONV PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XREF1 ICONV ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XREF2 ICONV ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* STANDING CURRENT INTO THE WELL
-* 8 uA at tt sets the sink gm at rest and refills the well after the switch opens.
+* STANDING CURRENT AND ITS REPLICA
+* I_S into the well sets the sink gm at rest and refills the well after the switch opens. The replica
+* feeds the same current into IOUT, so the copy of I_S cancels on the diode that sets both, and the
+* replica units sit interleaved with the I_S units.
 XIS1 WELL ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIS2 WELL ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIS3 WELL ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -26,15 +29,19 @@ XIS5 WELL ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 XIS6 WELL ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIS7 WELL ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIS8 WELL ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP1 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP2 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP3 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP4 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP5 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP6 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP7 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRP8 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WELL SWITCH
 * Closed by PD or HOLD. It holds the well against I_S, which flows until the bias stops.
 XSWITCH WELL CLAMP VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ESTIMATED WIRE LOADS
-CW_PDB PDB VSSA 1f
-CW_OPEN OPEN VSSA 1f
-CW_CLAMP CLAMP VSSA 2f
 
 .ends conveyor_control
 
@@ -70,14 +77,22 @@ XTB25 TAILB ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2
 XTB26 TAILB ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT PAIR
-* The WELL side is twice as wide, so the loop settles the well about 50 mV above ground
-* with the other input on VSSA. Bodies on the common source keep headroom for the tail at 1.62 V.
+* The WELL side is four times as wide, so the loop rests the well near 80 mV (tt) with the other input
+* on VSSA. There the sink and copy are saturated, and a millivolt between their drains moves the copy by
+* 0.3% instead of the 1.5% it moved at 50 mV. Bodies on the common source keep headroom for the tail.
 XPW1 MIRB WELL TAILB TAILB sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPW2 MIRB WELL TAILB TAILB sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XPR GATE VSSA TAILB TAILB sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPW3 MIRB WELL TAILB TAILB sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPW4 MIRB WELL TAILB TAILB sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPW5 MIRB WELL TAILB TAILB sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPW6 MIRB WELL TAILB TAILB sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPW7 MIRB WELL TAILB TAILB sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPW8 MIRB WELL TAILB TAILB sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPR1 GATE VSSA TAILB TAILB sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPR2 GATE VSSA TAILB TAILB sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * MIRROR LOAD
-* One unit short on the output side leaves about 1 uA of the pair current for the output diode.
+* Two units short on the output side leave about 1.5 uA of the pair current for the output diode.
 XMI1 MIRB MIRB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI2 MIRB MIRB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI3 MIRB MIRB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -92,17 +107,13 @@ XMO3 GATE MIRB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XMO4 GATE MIRB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO5 GATE MIRB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO6 GATE MIRB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMO7 GATE MIRB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT DIODE
-* Its gm sets the booster gain near 4 and its pole above the loop crossover.
-XDIODE GATE GATE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Its gm sets the booster gain and the GATE pole. The saturated sink has 40% more gm than at 50 mV, so
+* a wider diode trades gain for a pole high enough for 50 degrees at ff_cold.
+XDIODE GATE GATE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 XOFF_GATE GATE PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ESTIMATED WIRE LOADS
-CW_GATE GATE VSSA 3f
-CW_TAILB TAILB VSSA 2f
-CW_MIRB MIRB VSSA 2f
 
 .ends conveyor_booster
 
@@ -114,18 +125,17 @@ XTC2 TAILC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.
 XTC3 TAILC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTC4 TAILC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* A 2.5 mV offset of this pair moves the copy by about 2 % at the rest point.
-XPA MIRC WELL TAILC TAILC sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPB CASC COPY TAILC TAILC sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The offset of this pair sets the copy's drain apart from the sink's. With bodies on the common source,
+* CASC sat only 90 mV below it at fs, 1.62 V, 105 C, and the loop lost its gain. Bodies on VDDA raise
+* the common source by about 0.2 V.
+* Gates longer than 0.5 um on COPY pulled the cascode loop's second pole below 45 degrees.
+XPA MIRC WELL TAILC VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPB CASC COPY TAILC VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-XNA MIRC MIRC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNB CASC MIRC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNA MIRC MIRC VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB CASC MIRC VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOFF_CASC CASC PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ESTIMATED WIRE LOADS
-CW_CASC CASC VSSA 2f
-CW_TAILC TAILC VSSA 1f
-CW_MIRC MIRC VSSA 1f
 
 .ends conveyor_cascode
 
@@ -140,14 +150,12 @@ XCOPY COPY GATE VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 * OUTPUT CASCODE
 XCASCODE IOUT CASC COPY VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ESTIMATED WIRE LOADS
-CW_COPY COPY VSSA 2f
 
 .ends conveyor_mirror
 
 .subckt conveyor WELL IOUT ICONV PD HOLD VDDA VSSA
 
-Xcontrol ICONV PD HOLD WELL VDDA VSSA conveyor_control
+Xcontrol ICONV PD HOLD WELL IOUT VDDA VSSA conveyor_control
 Xbooster WELL GATE ICONV PD VDDA VSSA conveyor_booster
 Xcascode WELL COPY CASC ICONV PD VDDA VSSA conveyor_cascode
 Xmirror WELL GATE CASC COPY IOUT VSSA conveyor_mirror

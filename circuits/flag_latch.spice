@@ -14,17 +14,19 @@ XAOI_P2 AOIM RSTB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XAOI_P3 QB TRIP AOIM VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAOI_N1 QB Q AOIN VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XAOI_N2 AOIN RSTB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAOI_N3 QB TRIP VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XAOI_N3 QB TRIP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XNOR_P1 NORM QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNOR_P2 Q PD NORM VDDA sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNOR_N1 Q QB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNOR_N2 Q PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * FLAG BUFFER
-XBUF1_P FLAGB Q VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XBUF1_N FLAGB Q VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XBUF2_P FLAG FLAGB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XBUF2_N FLAG FLAGB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* A NOR of QB and PD, so a strike reaches FLAG two gates after TRIP instead of four, and PD clears FLAG
+* even when TRIP is high.
+XBUF_P1 BUFM QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBUF_P2 FLAG PD BUFM VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBUF_N1 FLAG QB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XBUF_N2 FLAG PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
 * ESTIMATED WIRE LOADS
 CW_RSTM RSTM VSSA 1f
@@ -34,6 +36,6 @@ CW_AOIN AOIN VSSA 1f
 CW_QB QB VSSA 2f
 CW_NORM NORM VSSA 1f
 CW_Q Q VSSA 2f
-CW_FLAGB FLAGB VSSA 1f
+CW_BUFM BUFM VSSA 1f
 
 .ends flag_latch

@@ -76,3 +76,62 @@ A larger standing current and replica (10 uA) made the flag slower (5.15 ns), an
 0.3 ns. The third attempt is the design, and it leaves little margin on both the ss_hot latency and the ff_cold
 phase margin. More margin needs a change beyond these sizes, such as a smaller IOUT swing to the trip point or a
 threshold current that tracks the loop's speed over the corners.
+
+Threshold margin
+----------------
+
+The first cut met every locked row at the five corners, but its threshold charge spread 1.66 to 1 over them and
+flagged 30 fC or missed 5 ns in some mismatch samples at ff_cold and ss_hot. We measured where the mismatch came
+from before changing anything. Each run bisects Q_th to 1 fC with the strike bench at tt (50/200 ps), over 12
+fixed seeds, with mismatch switched off in every device outside the group under test (the kit's mismatch term is
+divided by the square root of the instance's ``mult``, so a large ``mult`` on a scratch copy silences a device
+without changing its current).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Matched group
+     - sigma of Q_th (fC), first cut
+   * - All devices
+     - 8.1 (mean 53.8, 3 sigma 45%)
+   * - Cascode amplifier pair and its mirror
+     - 7.8
+   * - Sink and copy
+     - 2.7
+   * - I_S against its replica (with both diodes and both bias outputs)
+     - 3.5
+   * - Booster
+     - 2.5
+   * - Threshold mirror
+     - 0.2
+   * - Gain stage trip
+     - 0.4
+
+The cause of the largest share is the rest point. At 50 mV the sink and copy are not saturated, and 1 mV between
+their drains moves the copied current by 1.5% at tt (0.3% at 100 mV). The regulated cascode's offset therefore
+went straight into the copy, and through it into the rest current that I_TH must cover.
+
+Architecture change: rest point and replica
+-------------------------------------------
+
+Two changes to the block principles follow from that run.
+
+- The well rests near 80 mV at tt (70 mV at ff_cold, 100 mV at ss_hot, within 150 mV with mismatch). The booster's
+  WELL side is four times as wide as its other side instead of twice. The sink and copy are saturated there, so the
+  cascode amplifier's offset costs a fifth of what it did, and the sink has 40% more gm at the same I_S.
+- The replica of I_S moves from the comparator into the conveyor. It is a row of the same PMOS units as I_S, on the
+  same diode, feeding IOUT. The conveyor's IOUT therefore carries the copy less the replica, and the comparator holds
+  only the threshold mirror, the rest clamp and the gain stage. The bias outputs ICONV and ICMP and the two diodes
+  no longer enter the cancellation.
+
+Side effects carried by the design:
+
+- The cascode amplifier's input pair has its bodies on VDDA. With bodies on the common source, its output had only
+  90 mV of headroom at fs, 1.62 V, 105 C, the loop's DC gain fell to 7 dB and a 120 fC strike set no flag there.
+- The refill deficit after the switch opens is C_W times the rest voltage, about 160 fC at tt and 270 fC at ss_hot.
+  I_S refills it in about 20 ns at tt. Larger I_S and replica units (w=2 l=2) left ICONV settling for 300 ns after
+  power-down, the cascode amplifier was still off when the test charge arrived, and arming ended in FAIL at tt and
+  ss_cold. The units stay w=1 l=1.
+- The booster's output diode is wider (w=0.75 l=1) and the mirror is two units short, to keep 50 degrees at
+  ff_cold with the saturated sink's larger gm.
+- The flag buffer is driven from QB, two gates after TRIP instead of four.
