@@ -4,7 +4,7 @@ CONFIG   := signoff/kapwell.toml
 RECORDS  := bench/records.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout sim qth test check signoff well-cap copy-ratio loop-peak plots clean
+.PHONY: all rtl layout sim qth qth-samples crossed test check signoff well-cap copy-ratio loop-peak plots clean
 
 LAYOUTS  := conveyor comparator
 
@@ -25,11 +25,20 @@ build/layout/%.gds: layout/%.py layout/devices.py circuits/%.spice
 	$(PYTHON) layout/$*.py $@
 
 # MAIN JOB
-sim: rtl
-	$(SIGNOFF) sim $(CONFIG) strike --corner tt
+sim: rtl layout
+	$(SIGNOFF) sim $(CONFIG) strike --corner tt --samples 0 --at q_fc=120 --at tr_ps=50 --at tf_ps=200 \
+	    | grep '^strike '
 
-qth: rtl
-	$(PYTHON) -m kapwell.measure --config $(CONFIG) --corner tt
+CORNER   ?= tt
+
+qth: rtl layout
+	$(PYTHON) -m kapwell.measure --config $(CONFIG) --corner $(CORNER)
+
+qth-samples: rtl layout
+	$(PYTHON) -m kapwell.measure --config $(CONFIG) --corner $(CORNER) --samples --low 20 --high 130
+
+crossed: rtl layout
+	$(PYTHON) -m kapwell.crossed --config $(CONFIG)
 
 # TESTS AND SIGN-OFF
 test:

@@ -33,17 +33,15 @@ XCLAMP VSSA ICMP IOUT VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd
 
 * GAIN STAGE
 * The input PMOS is l=0.25 so that it stays off at the clamped rest level at ff_hot, where an
-* l=0.15 device drew about 11 uA.
-XGAIN_P GAIN IOUT VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGAIN_N GAIN IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* l=0.15 device drew about 11 uA. A strong PMOS against a weak NMOS trips nearer the rest level.
+XGAIN_P GAIN IOUT VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGAIN_N GAIN IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* OUTPUT BUFFER, LOW IN POWER-DOWN
+* OUTPUT BUFFER
+* No gate with PD is needed here. In power-down IOUT is held at VDDA, so GAIN is low and TRIP too.
 XINV_P GAINB GAIN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XINV_N GAINB GAIN VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; low trip for the slow rise of GAIN
-XNOR_P1 NORM GAINB VDDA VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNOR_P2 TRIP PD NORM VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNOR_N1 TRIP GAINB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XNOR_N2 TRIP PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-
+XINV_N GAINB GAIN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low trip for the slow rise of GAIN
+XTRIP_P TRIP GAINB VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTRIP_N TRIP GAINB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends comparator

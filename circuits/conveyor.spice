@@ -109,9 +109,9 @@ XMO5 GATE MIRB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XMO6 GATE MIRB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT DIODE
-* Its gm sets the booster gain and the GATE pole. The saturated sink has 40% more gm than at 50 mV, so
-* a wider diode trades gain for a pole high enough for 50 degrees at ff_cold.
-XDIODE GATE GATE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
+* Its gm sets the booster gain and the GATE pole. The sink has more gm in weak inversion than it had at
+* 50 mV, so a wider diode trades gain for a pole high enough for 50 degrees at ff_cold.
+XDIODE GATE GATE VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.25 l=1 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 XOFF_GATE GATE PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 
@@ -142,10 +142,11 @@ XOFF_CASC CASC PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 .subckt conveyor_mirror WELL GATE CASC COPY IOUT VSSA
 
 * SINK AND COPY
-* Matched pair, body on VSSA. At w=4 l=0.5 and an Avt of 5 mV um the pair has about 3.5 mV of
-* sigma, which is 4.5 % of the copied current at a gm/I of 13 /V. Larger devices slow the input loop.
-XSINK WELL GATE VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCOPY COPY GATE VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Short and wide, so they run in weak inversion at 8 uA with a gm/I near 18 /V. The loop then crosses
+* over 15% faster at ss_hot for the same margin at ff_cold, which narrows the threshold charge over the
+* corners. The price is matching: each device has about 2.7 mV of sigma, 7% of the copied current.
+XSINK WELL GATE VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XCOPY COPY GATE VSSA VSSA sky130_fd_pr__nfet_01v8 w=6 l=0.25 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * OUTPUT CASCODE
 XCASCODE IOUT CASC COPY VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

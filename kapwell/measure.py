@@ -1,4 +1,6 @@
 import argparse
+import csv
+import pathlib
 import re
 import subprocess
 import sys
@@ -113,6 +115,77 @@ def strike_flag(output, bench="strike"):
     return figures["flag"] == 1.0
 
 
+def sample_flags(table, row, where):
+    """Flag of every mismatch sample of one row, read from the values.csv that signoff sim leaves.
+
+    Returns {sample number: bool}. where is the row's place without the sample, for example
+    'tt q_fc=60.0 tf_ps=200.0 tr_ps=50.0'.
+    """
+    flags = {}
+    reader = csv.DictReader(table)
+    if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+        raise MeasureError("values table lacks its row, where and value columns")
+    for record in reader:
+        if record["row"] != row:
+            continue
+        place, separator, sample = record["where"].rpartition(" sample ")
+        if not separator or place != where:
+            continue
+        try:
+            number = int(sample)
+            value = float(record["value"])
+        except ValueError:
+            raise MeasureError(f"garbled sample record {record}") from None
+        if value not in (0.0, 1.0):
+            raise MeasureError(f"flag of sample {number} is {value}, not 0 or 1")
+        if number in flags:
+            raise MeasureError(f"sample {number} of {row} appears twice")
+        flags[number] = value == 1.0
+    if not flags:
+        raise MeasureError(f"no samples of {row} at {where}")
+    return flags
+
+
+def scan_samples(flags_at, low, high, tolerance, points=6, max_rounds=30):
+    """Threshold of every sample at once, by scans of a few charges through the samples' open intervals.
+
+    flags_at(charges) gives {charge: {sample: flag}}, one run for all charges and samples. Each round
+    spreads about points charges evenly over the intervals still wider than tolerance, two at least in
+    each.
+    """
+    if not low < high:
+        raise MeasureError(f"empty interval [{low}, {high}]")
+    ends = flags_at([low, high])
+    at_low, at_high = ends[low], ends[high]
+    if set(at_low) != set(at_high):
+        raise MeasureError("the two ends hold different samples")
+    bad = sorted(sample for sample in at_low if at_low[sample] or not at_high[sample])
+    if bad:
+        raise MeasureError(f"samples {bad} hold no threshold in [{low}, {high}]")
+
+    bounds = {sample: [low, high] for sample in at_low}
+    for _ in range(max_rounds):
+        open_samples = [sample for sample, (a, b) in bounds.items() if b - a > tolerance]
+        if not open_samples:
+            return {sample: 0.5 * (a + b) for sample, (a, b) in bounds.items()}
+        intervals = sorted({tuple(bounds[sample]) for sample in open_samples})
+        per_interval = max(2, points // len(intervals))
+        charges = sorted({round(a + (b - a) * (index + 1) / (per_interval + 1), 2)
+                          for a, b in intervals for index in range(per_interval)})
+        results = flags_at(charges)
+        for charge in charges:
+            flags = results[charge]
+            if set(flags) != set(bounds):
+                raise MeasureError(f"the run at {charge} holds different samples")
+            for sample, flagged in flags.items():
+                a, b = bounds[sample]
+                if flagged and charge <= a or not flagged and charge >= b:
+                    raise MeasureError(f"sample {sample} flags out of order at {charge}")
+                if a < charge < b:
+                    bounds[sample] = [a, charge] if flagged else [charge, b]
+    raise MeasureError("scan did not converge")
+
+
 # THRESHOLD CHARGE
 
 def simulate_flag(config, corner, charge_fc, rise_ps, fall_ps):
@@ -130,6 +203,25 @@ def threshold_charge(flag_at, low_fc, high_fc, tolerance_fc):
     return bisect(flag_at, low_fc, high_fc, tolerance_fc)
 
 
+def simulate_sample_flags(config, corner, charges_fc, rise_ps, fall_ps):
+    """Flags of the strike bench's mismatch samples at several charges, from the detect_120_mc row."""
+    listed = ",".join(str(float(charge)) for charge in charges_fc)
+    command = ["signoff", "sim", config, "strike", "--corner", corner,
+               "--at", f"q_fc={listed}", "--at", f"tr_ps={rise_ps:g}", "--at", f"tf_ps={fall_ps:g}"]
+    result = subprocess.run(command, capture_output=True, text=True)
+    name = pathlib.Path(config).stem
+    table = pathlib.Path("build/signoff") / f"{name}.sim.strike" / "spec" / "values.csv"
+    flags = {}
+    try:
+        for charge in charges_fc:
+            where = f"{corner} q_fc={float(charge)} tf_ps={float(fall_ps)} tr_ps={float(rise_ps)}"
+            with open(table, newline="") as handle:
+                flags[charge] = sample_flags(handle, "detect_120_mc", where)
+    except (OSError, MeasureError) as error:
+        raise MeasureError(f"{' '.join(command)}: {error}\n{result.stdout[-2000:]}{result.stderr}") from None
+    return flags
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="threshold charge by bisection over strike charge")
     parser.add_argument("--config", default="signoff/kapwell.toml")
@@ -139,7 +231,25 @@ def main(argv=None):
     parser.add_argument("--tolerance", type=float, default=1.0, help="fC")
     parser.add_argument("--rise", type=float, default=50.0, help="ps")
     parser.add_argument("--fall", type=float, default=200.0, help="ps")
+    parser.add_argument("--samples", action="store_true", help="every mismatch sample of the strike bench")
     args = parser.parse_args(argv)
+
+    if args.samples:
+        def flags_at(charges):
+            return simulate_sample_flags(args.config, args.corner, charges, args.rise, args.fall)
+
+        try:
+            thresholds = scan_samples(flags_at, args.low, args.high, args.tolerance)
+        except MeasureError as error:
+            print(f"qth failed: {error}", file=sys.stderr)
+            return 1
+        values = np.array([thresholds[sample] for sample in sorted(thresholds)])
+        for sample in sorted(thresholds):
+            print(f"qth_fc sample {sample} = {thresholds[sample]:.1f}")
+        mean, sigma = values.mean(), values.std(ddof=1)
+        print(f"qth_fc = {mean:.1f} mean, {sigma:.2f} sigma, {300 * sigma / mean:.1f}% 3 sigma, "
+              f"{values.min():.1f} to {values.max():.1f} ({args.corner}, {len(values)} samples)")
+        return 0
 
     def flag_at(charge):
         return simulate_flag(args.config, args.corner, charge, args.rise, args.fall)

@@ -102,3 +102,75 @@ def test_flag_read_both_ways():
 def test_missing_or_garbled_output_fails(output):
     with pytest.raises(MeasureError):
         strike_flag(output)
+
+
+# MISMATCH SAMPLES
+
+VALUES = """row,where,value,unit,netlist
+detect_120,tt q_fc=60.0 tf_ps=200.0 tr_ps=50.0,1.0,,schematic
+detect_120_mc,tt q_fc=60.0 tf_ps=200.0 tr_ps=50.0 sample 1,0.0,,schematic
+detect_120_mc,tt q_fc=60.0 tf_ps=200.0 tr_ps=50.0 sample 2,1.0,,schematic
+detect_120_mc,tt q_fc=45.5 tf_ps=200.0 tr_ps=50.0 sample 1,0.0,,schematic
+latency_120_mc,tt q_fc=60.0 tf_ps=200.0 tr_ps=50.0 sample 2,3.1,ns,schematic
+"""
+
+
+def test_sample_flags_read_by_row_and_place():
+    import io
+    from kapwell.measure import sample_flags
+    flags = sample_flags(io.StringIO(VALUES), "detect_120_mc", "tt q_fc=60.0 tf_ps=200.0 tr_ps=50.0")
+    assert flags == {1: False, 2: True}
+
+
+@pytest.mark.parametrize("table, where", [
+    (VALUES, "tt q_fc=70.0 tf_ps=200.0 tr_ps=50.0"),
+    ("", "tt q_fc=60.0 tf_ps=200.0 tr_ps=50.0"),
+    ("row,where\ndetect_120_mc,tt sample 1\n", "tt"),
+    (VALUES.replace("sample 2,1.0", "sample 2,0.5"), "tt q_fc=60.0 tf_ps=200.0 tr_ps=50.0"),
+    (VALUES.replace("sample 1,0.0,,schematic\ndetect_120_mc,tt q_fc=60.0 tf_ps=200.0 tr_ps=50.0 sample 2",
+                    "sample 1,0.0,,schematic\ndetect_120_mc,tt q_fc=60.0 tf_ps=200.0 tr_ps=50.0 sample 1"),
+     "tt q_fc=60.0 tf_ps=200.0 tr_ps=50.0"),
+])
+def test_missing_or_garbled_sample_table_fails(table, where):
+    import io
+    from kapwell.measure import sample_flags
+    with pytest.raises(MeasureError):
+        sample_flags(io.StringIO(table), "detect_120_mc", where)
+
+
+def fake_samples(thresholds, calls=None):
+    def flags_at(charges):
+        if calls is not None:
+            calls.append(list(charges))
+        return {charge: {sample: charge >= limit for sample, limit in thresholds.items()} for charge in charges}
+    return flags_at
+
+
+def test_every_sample_found_within_tolerance():
+    from kapwell.measure import scan_samples
+    thresholds = {1: 41.3, 2: 55.0, 3: 62.7}
+    found = scan_samples(fake_samples(thresholds), 10.0, 240.0, 1.0)
+    for sample, limit in thresholds.items():
+        assert found[sample] == pytest.approx(limit, abs=1.0)
+
+
+def test_samples_told_apart_by_factor_of_two():
+    from kapwell.measure import scan_samples
+    found = scan_samples(fake_samples({1: 30.0, 2: 60.0}), 10.0, 240.0, 1.0)
+    assert found[2] / found[1] == pytest.approx(2.0, rel=0.05)
+
+
+def test_sample_without_threshold_fails():
+    from kapwell.measure import scan_samples
+    with pytest.raises(MeasureError):
+        scan_samples(fake_samples({1: 50.0, 2: 300.0}), 10.0, 240.0, 1.0)
+
+
+def test_out_of_order_flags_fail():
+    from kapwell.measure import scan_samples
+
+    def flags_at(charges):
+        return {charge: {1: charge >= 50.0 and not 60.0 < charge < 90.0} for charge in charges}
+
+    with pytest.raises(MeasureError):
+        scan_samples(flags_at, 10.0, 110.0, 1.0)
