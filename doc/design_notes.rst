@@ -30,6 +30,14 @@ Conveyor
 - A bench that instantiates only stage subcircuits fails with an unknown subcircuit, because signoff copies a cell
   file only when the deck instantiates the cell itself. The loop and copy-ratio benches also hold a whole
   conveyor, which gives them the closed-loop rest point to compare against.
+- The extracted conveyor is flat, so the loop bench cannot break the loops between stage subcircuits. It is a
+  command bench (``kapwell/loop_bench.py``) that takes the ``conveyor`` subcircuit signoff supplies, flattens it if
+  it is the schematic, and writes two opened copies. In one, the gates of the sink and copy fingers (NMOS, gate on
+  GATE, drain on WELL or COPY) are moved to a new port. In the other, the gates of the output cascode fingers
+  (gate on CASC, between IOUT and COPY) are moved. The fingers are found by their terminals, and the bench fails
+  if a role has none. On the schematic it gives the same figures as the former deck at tt and ff_cold.
+- Wire capacitance on GATE and CASC stays on the driven side of the break in the extracted copies, including
+  about 1 fF from GATE to WELL and COPY that bypasses the probe.
 
 Comparator, latch and injector
 ------------------------------
@@ -132,6 +140,81 @@ Side effects carried by the design:
   I_S refills it in about 20 ns at tt. Larger I_S and replica units (w=2 l=2) left ICONV settling for 300 ns after
   power-down, the cascode amplifier was still off when the test charge arrived, and arming ended in FAIL at tt and
   ss_cold. The units stay w=1 l=1.
-- The booster's output diode is wider (w=0.75 l=1) and the mirror is two units short, to keep 50 degrees at
-  ff_cold with the saturated sink's larger gm.
-- The flag buffer is driven from QB, two gates after TRIP instead of four.
+- The booster's output diode is wider and the mirror is two units short, to keep 50 degrees at ff_cold with the
+  saturated sink's larger gm.
+- The flag buffer is a NOR of QB and PD, two gates after TRIP instead of four.
+
+A reviewer who had no part in the change read it before the drawing started. Its findings and their fixes are in
+the design review's table.
+
+Attempts on the threshold charge and the latency
+------------------------------------------------
+
+The design targets were Q_th within 45 to 80 fC at every corner and crossing, 3-sigma mismatch of Q_th within 15%,
+a 120 fC flag within 4.25 ns at the worst corner and within 5 ns in every mismatch sample there, and 50 degrees on
+both loops. Attempts 1 to 3 were judged on scratch copies of the strike and loop benches, on the schematic with
+the first cut's estimated wire loads (12 mismatch seeds at tt for the sigma, corners and crossings nominal).
+Attempt 4 was judged by ``signoff sim`` with both blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 12 12 12 18
+
+   * - Attempt
+     - Q_th over corners and crossings (fC)
+     - 3 sigma of Q_th at tt
+     - latency ss_hot (ns)
+     - input loop, worst (deg)
+     - result
+   * - First cut
+     - 43.7 (ff_cold) to 72.4 (ss_hot), and no flag at fs 1.62 V 105 C
+     - 45%
+     - 4.93
+     - 42.5 (sf 1.98 V -40 C)
+     - the starting point
+   * - 1. Rest point at 80 mV, cascode bodies on VDDA
+     - 30.5 to 53.2
+     - 29%
+     - 3.81
+     - 21.7
+     - mismatch halved and the fs crossing flags again, but the saturated sink's gm took the margin
+   * - 2. Replica in the conveyor, diode and mirror retuned, larger matched groups
+     - 45.4 to 83.7 (fs 1.62 V 105 C)
+     - 19%
+     - 4.81
+     - 45.1
+     - the best mismatch, but slow at ss_hot and wide over the crossings
+   * - 3. Sink and copy short and wide (w=6 l=0.25) for weak inversion, wider output diode
+     - 40.7 to 56.3
+     - 30%
+     - 3.80
+     - 52.2
+     - the loop crosses over 15% faster at ss_hot for the same margin at ff_cold, which narrows Q_th, at the cost of
+       the pair's matching
+   * - 4. Attempt 3 drawn and extracted, seven threshold units, stronger gain stage, 13 uA cascode tail
+     - 39 (ff_hot) to 72 (ss_cold)
+     - see the recorded runs
+     - 4.13, 5.03 worst of 20 samples at ss_cold
+     - see the recorded runs
+     - the design; the layout added 0.8 ns at ss_hot until the cascode amplifier's tail was raised
+
+The design keeps attempt 4. The 15% target for mismatch and the 45 to 80 fC window are missed, and 1 of 20
+mismatch samples at ss_cold flags later than 5 ns. These stay in ``signoff/pending`` with their best figures.
+
+Two trade-offs set the limit here. The loop's crossover follows the well's capacitance, which spans 1.4 to 2.8 pF
+over the crossings, so the margin at the smallest well bounds the speed at the largest. And the sink pair that
+makes the loop fast is the one whose matching sets the copy's error. We measured no way to buy both within 70 uA.
+
+Layout
+------
+
+- The extracted comparator added 12.6 fF to IOUT and 8 fF to GAIN, where 3 fF and 1 fF had been estimated. The
+  flag at tt came 0.85 ns later. A NOR at the comparator's output, which only repeated what the latch does with PD,
+  became an inverter, and the gain stage was made stronger.
+- The extracted conveyor added 8 fF to CASC, and each fF there cost 65 ps at ss_hot, because the cascode
+  amplifier slewed CASC with 4 uA while the copy current rose five times. Its tail is now 13 uA.
+- Larger units on ICMP (w=2 l=4) held the comparator's rest level high for 100 ns after power-down at ss_cold,
+  and arming ended in FAIL. The threshold mirror is back to w=1 l=2 units.
+- The booster and cascode tails moved to w=0.5 l=0.5 units, a quarter of the gate area on ICONV for the same
+  current. With w=1 l=1 tails and the larger cascode tail, ICONV was still settling when the test charge came at
+  ss_hot, and arming ended in FAIL.

@@ -109,3 +109,100 @@ Second review
        at nominal but flagged in 3 of 20 mismatch samples. With seven units none of the 20 flags.
      - ``quiet_leak_mc_ss_cold``, a row of the project's own configuration: 20 mismatch samples of the leak bench
        at ss_cold. The planted fault ``tests/faults/threshold_four_units.patch`` must fail it.
+
+Review of the first cut
+-----------------------
+
+The first cut was read block by block and run on the schematic under mismatch at the corners where its rows are
+worst and at nine crossings of process, supply and temperature. Figures after the fix come from ``signoff run
+signoff/kapwell.toml`` with the conveyor and comparator extracted, unless a recorded run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - 120 fC at ss_hot under 20 mismatch samples: 11 flag later than 5 ns, the worst at 5.79 ns. Q_th is
+       72.4 fC there and the latency rises steeply as Q_th nears the strike's charge.
+     - Rest point in saturation, faster sink, flag buffer two gates after TRIP, 13 uA cascode tail (the design
+       notes' attempts). At ss_hot every sample is within 5 ns. At ss_cold, now the slowest corner, 1 of 20 is
+       not.
+     - Project rows ``latency_120_mc_ss_hot`` (met) and ``latency_120_mc_ss_cold`` (listed in
+       ``signoff/pending`` with its figure).
+   * - C2
+     - 30 fC at ff_cold under 20 mismatch samples: sample 13 flags. Q_th is 43.7 fC there with about 30% of 3-sigma
+       mismatch.
+     - The copy's drain error no longer reaches the rest current (rest point), and the cancellation shares one
+       diode. At ff_cold no sample flags. At ff_hot, where the swing to the trip point is smallest, 1 of 20 does.
+     - Project rows ``quiet_30_mc_ff_cold`` (met) and ``quiet_30_mc_ff_hot`` (listed in ``signoff/pending``).
+   * - C3
+     - No flag at fs, 1.62 V, 105 C: the cascode amplifier's output sat 90 mV below its common source and the
+       cascode loop's DC gain was 7.4 dB.
+     - The amplifier's input pair has its bodies on VDDA, which lifts the common source by about 0.2 V.
+     - ``make crossed`` (fs_hot_lv), recorded in the design's run records.
+   * - C4
+     - Input loop margin 42.5 degrees at sf, 1.98 V, -40 C.
+     - Weak-inversion sink with a wider booster output diode.
+     - ``make crossed`` (sf_cold_hv) and the ``loop_pm`` row at ff_cold.
+
+Review of the architecture change
+---------------------------------
+
+The change of rest point and the move of the replica into the conveyor were read by a reviewer who had no part in
+them, before the blocks were drawn, by reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 28 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - The estimated wire loads were deleted from the conveyor and comparator, so the quoted margins were measured
+       without them.
+     - serious
+     - Both blocks are drawn, and LVS refuses a schematic with ideal elements, so their loads come from the
+       extracted layout. Every locked row now simulates the extracted blocks.
+     - ``signoff/kapwell.toml`` gives both blocks their layout, and ``signoff/conveyor.toml`` and
+       ``signoff/comparator.toml`` sign them off.
+   * - ICMP's gate area doubled with w=2 l=4 units, a comment called its settling harmless, and the arm bench could
+       not see a lagging I_TH.
+     - minor
+     - The lag was real at ss_cold once the layout was on ICMP, and arming ended in FAIL. The units are back to
+       w=1 l=2.
+     - ``arm`` row at every corner, and the ``late_strike`` row.
+   * - With FLAG taken from QB, PD no longer cleared FLAG inside the latch when TRIP was high.
+     - minor
+     - The flag buffer is a NOR of QB and PD.
+     - ``power`` bench (FLAG low in power-down) and the ``arm`` row.
+   * - The plan's standing-current and DC-rejection budgets were not recomputed for the higher rest point (5.5 uA
+       asked against 4.8 uA at ss_cold, and about 2.5 uA of rejection against 3 uA).
+     - minor
+     - The refill fits the settle step with 15 to 25 ns to spare, and the leakage row with mismatch at ss_cold is
+       met. The budgets are restated in the datasheet.
+     - ``arm`` row at ss_cold and ``quiet_leak_mc_ss_cold``.
+   * - A comment put the cascode amplifier's lost headroom on the wrong body tie.
+     - minor
+     - Comment reworded.
+     - ``circuits/conveyor.spice``.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Failing case
+     - Fix
+     - Covered by
+   * - A threshold unit drawn as a dummy on VDDA instead of on IOUT lowers I_TH by one seventh and still looks like a
+       regular array.
+     - Checked by LVS.
+     - Planted fault ``tests/faults/comparator_threshold_drain.patch`` in ``signoff/comparator.toml``, which LVS
+       must fail.

@@ -99,6 +99,7 @@ Files
 | `rtl/sequencer.sv` | arming sequencer |
 | `bench/` | ngspice benches, the well fixture and the recorded runs |
 | `kapwell/measure.py` | latency and threshold charge by bisection |
+| `kapwell/loop_bench.py` | loop bench, which opens the conveyor's two loops in the netlist that signoff supplies |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and recorded runs |
 | `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
