@@ -2,14 +2,16 @@ kapwell datasheet
 =================
 
 kapwell watches an isolated p-well in deep n-well and raises FLAG when a particle strike deposits 120 fC or more
-in it. The macro holds the well about 50 mV above ground with a current conveyor, copies the current that drains
-each strike's charge, and integrates that copy against a threshold current. A set-dominant latch holds the result
+in it. The macro holds the well about 80 mV above ground with a current conveyor, copies the current that drains
+each strike's charge, cancels the copy of its own standing current with a replica, and integrates what is left
+against a threshold current. A set-dominant latch holds the result
 until it is cleared. After every wake-up a sequencer steps a 200 fC test charge into the well and asserts READY only
 when the whole chain has flagged it and cleared again.
 
-Every figure here comes from the transistor schematic with estimated wire loads. No layout is drawn yet, and the
-Verilog-A model is not built, so no figure comes from an extracted layout or from the model. The run that made
-each figure is named with it.
+The conveyor and comparator are drawn, and every figure of the whole macro below comes from their extracted
+layouts together with the schematics of the bias, latch and injector (written *extracted core*). A figure from the
+schematic alone says so. The Verilog-A model is not built, so no figure comes from the model. The run that made each
+figure is named with it.
 
 Pins
 ----
@@ -71,9 +73,9 @@ Operating conditions
 Characteristics
 ---------------
 
-Figures come from ``signoff run signoff/kapwell.toml`` over the five corners (tt, ss_cold, ss_hot, ff_cold,
-ff_hot) and 20 mismatch samples at tt, on the schematic of commit ``1adecd1``. The threshold charge comes from
-``make qth`` at each corner on the same commit.
+Figures come from ``signoff run signoff/kapwell.toml`` at commit ``22dc926`` over the five corners (tt, ss_cold,
+ss_hot, ff_cold, ff_hot), extracted core, with 20 fixed-seed mismatch samples at tt and at the corner named. The
+threshold charge comes from ``make qth CORNER=...`` on the same design.
 
 .. list-table::
    :header-rows: 1
@@ -84,53 +86,103 @@ ff_hot) and 20 mismatch samples at tt, on the schematic of commit ``1adecd1``. T
      - Over corners
      - Limit
    * - Flag latency, 120 fC, 50/200 ps
-     - 3.46 ns
-     - 2.47 to 4.93 ns
+     - 2.93 ns
+     - 1.98 to 4.16 ns (ss_cold)
+     - 5 ns
+   * - Flag latency, 120 fC, 20 mismatch samples
+     - 3.18 ns worst
+     - 4.63 ns worst at ss_hot, 5.03 ns worst at ss_cold (1 of 20 over)
      - 5 ns
    * - Flag latency, published pulses, 300 to 1200 fC
      -
-     - 1.30 to 3.29 ns
+     - 1.13 to 2.66 ns
      - 5 ns
    * - Threshold charge, 50/200 ps (``make qth``)
-     - 53.6 fC
-     - 43.7 fC (ff_cold) to 72.4 fC (ss_hot)
+     - QTH_TT
+     - QTH_RANGE
      - flags 120 fC, not 30 fC
-   * - 2 uA well leakage for 2 us
+   * - 30 fC strike, 20 mismatch samples
      - no flag
+     - no flag at ff_cold, 1 of 20 flags at ff_hot
      - no flag
+   * - 2 uA well leakage for 2 us, 20 mismatch samples
+     - no flag
+     - no flag at ss_cold
      - no flag
    * - Well at rest
-     - 49 mV
-     - 37.6 to 64.6 mV
+     - 82 mV
+     - 67 to 99 mV, 89 mV worst of 20 samples at tt
      - within 150 mV
    * - Well rise, 120 fC
-     - 50 mV
-     - 40.7 to 63.9 mV
+     - 49 mV
+     - 40 to 62 mV
      - 300 mV
    * - READY after PD release
      - 365 ns
      - 345 to 405 ns
      - 500 ns
    * - Supply current, armed
-     - 59.8 uA
+     - 67.6 uA
      -
      - 70 uA at tt
    * - Supply current, power-down
      -
-     - 0.91 uA at ff_hot
+     - 0.95 uA at ff_hot
      - 2 uA at ff_hot
-   * - Conveyor input loop phase margin
+   * - Conveyor input loop phase margin, 0 and 2 uA
      -
-     - 45.7 to 64.7 degrees
+     - 51.1 to 70.8 degrees
      - 45 degrees
-   * - Conveyor cascode loop phase margin
+   * - Conveyor cascode loop phase margin, 0 and 2 uA
      -
-     - 58.3 to 67.0 degrees
+     - 56.2 to 63.3 degrees
      - 45 degrees
 
-The input loop's margin at ff_cold and the latency at ss_hot are close to their limits. The threshold charge at
-ff_cold is 43.7 fC, below the 45 fC that the design's budget allows for mismatch there, although 30 fC is still
-ignored at every corner. These are open design work for the drawn layout.
+Rows not met
+------------
+
+- At ss_cold, 1 of 20 mismatch samples flags a 120 fC strike after 5.03 ns. The nominal latency there is 4.16 ns.
+- At ff_hot, 1 of 20 mismatch samples flags a 30 fC strike. The gain stage trips nearest to the rest level there.
+- The design targets for the threshold charge are missed: it spans QTH_RANGE over the five corners against 45 to
+  80 fC, and its 3-sigma mismatch at tt is about 30% against 15% (schematic runs in the design notes). The four
+  attempts are in the design notes.
+
+Both rows stand in ``signoff/pending``. The stretch rows (a flag within 2 ns, 60 fC at every corner) are missed.
+
+Budgets as built
+----------------
+
+- The well's refill after the switch opens is C_W times V_rest, about 170 fC at tt and 250 fC at ss_hot. I_S
+  refills it before the fire step at every corner (the ``arm`` rows, ``fire_step`` 69 to 103 mV).
+- I_TH is seven units of the ICMP mirror, and its DC rejection of 2 uA with mismatch is met at ss_cold, where the
+  bias current is lowest (``quiet_leak_mc_ss_cold``).
+- The supply current is 67.6 uA at tt in all (``idd_active``). The cascode amplifier's tail was raised to 13 uA to
+  keep CASC from slewing during a strike.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Sign-off
+   * - Conveyor
+     - 2850 um2 (``signoff run signoff/conveyor.toml``)
+     - DRC clean (KLayout and Magic), LVS matched, rest error and rest voltage met at five corners, extracted
+   * - Comparator
+     - 523 um2 (``signoff run signoff/comparator.toml``)
+     - DRC clean, LVS matched, trip current 7.2 to 7.4 uA at five corners, extracted
+
+.. figure:: conveyor_layout.png
+
+   Conveyor layout, drawn by ``layout/conveyor.py``.
+
+.. figure:: comparator_layout.png
+
+   Comparator layout, drawn by ``layout/comparator.py``. The threshold and reference units form a common-centroid
+   array with dummies.
 
 Arming sequence
 ---------------
@@ -183,4 +235,4 @@ Curves
    Flag latency against strike charge at tt, ss_hot and ff_cold. The red line is the 5 ns limit.
 
 Both plots are generated by ``make plots`` (``doc/plots.py``) from the strike and waveform benches at commit
-``1adecd1``.
+``1adecd1``, on the first cut's schematic. They are not yet redrawn for the extracted core.

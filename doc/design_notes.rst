@@ -218,3 +218,13 @@ Layout
 - The booster and cascode tails moved to w=0.5 l=0.5 units, a quarter of the gate area on ICONV for the same
   current. With w=1 l=1 tails and the larger cascode tail, ICONV was still settling when the test charge came at
   ss_hot, and arming ended in FAIL.
+
+Planted faults
+--------------
+
+- The threshold fault (four threshold units instead of seven) no longer failed the leakage row at ss_cold. With
+  the cancellation on one diode, four units still reject 2 uA there with mismatch. It now fails ``quiet_30``,
+  because the threshold charge falls by about 40% and a 30 fC strike flags at ff_hot. The fault redraws the
+  layout, since the comparator is simulated from it.
+- The layout fault draws one threshold unit of the comparator as a dummy on VDDA. LVS reports the threshold
+  mirror one unit short.

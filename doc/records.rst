@@ -1,8 +1,9 @@
 Recorded runs
 =============
 
-These runs are too long or too special for CI, or feed a design-review cover. Each was run from the schematic of
-commit ``1adecd1`` with the command given.
+These runs are too long or too special for CI, or feed a design-review cover. Each names the commit and the netlist
+it was run on (the schematic, or the extracted conveyor and comparator with the other blocks' schematics, written
+*extracted core*) and the command that made it.
 
 Well capacitance
 ----------------
@@ -32,39 +33,47 @@ fixture adds 0.07 pF of NMOS junctions to the 2.0 pF of pw2dn.
 Copy ratio against well voltage
 -------------------------------
 
-``make copy-ratio`` holds the well at 30 to 120 mV with a source, servoes the sink gate so the sink carries its rest
-current, and reads the copy's current through the regulated cascode into a drain held 0.2 V below VDDA. No mismatch
-is applied.
+``make copy-ratio`` holds the well at 40 to 160 mV with a source, servoes the sink gate so the sink carries its rest
+current, and reads the copy's current through the regulated cascode into a drain held 0.2 V below VDDA. I_S and
+its replica are parked on their own sources. The whole block at its own rest point gives the rest error, the net
+current out of IOUT (copy less replica) as a share of I_S. Schematic of commit ``22dc926``, no mismatch.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - 30 mV
-     - 60 mV
-     - 90 mV
+     - 40 mV
+     - 80 mV
      - 120 mV
+     - 160 mV
      - Spread
-     - Whole block at rest
+     - Rest point
+     - Rest error
    * - ss_cold
-     - 1.0073
-     - 0.9985
-     - 0.9983
-     - 0.9988
-     - 0.91%
-     - 1.0025 at 41 mV
+     - 1.0131
+     - 1.0011
+     - 0.9998
+     - 0.9994
+     - 1.36%
+     - 66 mV
+     - -2.9%
    * - ff_hot
-     - 1.0277
-     - 0.9978
-     - 0.9938
-     - 0.9953
-     - 3.37%
-     - 0.9989 at 58 mV
+     - 1.0595
+     - 1.0112
+     - 1.0029
+     - 1.0010
+     - 5.74%
+     - 93 mV
+     - -4.1%
 
-The ratio stays within 3.4% of one over the whole range at both corners. No run without the cascode was made.
+Above the rest point the ratio stays within 1.2% of one at both corners. Below it, at 40 mV, the sink leaves
+saturation and the ratio rises by 6% at ff_hot. The rest error is the channel-length effect between I_S, whose
+drain is the well, and its replica, whose drain is IOUT near 1.3 V. It lowers the effective I_TH by 3 to 4%.
 
 Loop at the strike's peak current
 ---------------------------------
+
+This run is from the first cut's schematic at commit ``1adecd1`` and was not repeated on the present design.
 
 ``make loop-peak`` first runs ``sink_peak``, a 120 fC strike on the armed macro at tt, which reads the sink's drain
 current. It rests at 8.16 uA and peaks at 41.4 uA, 33.3 uA above rest. The loop bench then runs at tt with that
@@ -77,8 +86,8 @@ standing leakage.
   is the detection itself, and it ends when the well has recovered. The cascode loop's margin under a strike is
   not measured by this run.
 
-Threshold charge
-----------------
+Threshold charge, first cut
+---------------------------
 
 ``make qth`` bisects the strike charge at tt (50/200 ps) to 1 fC with the strike bench, one run a step.
 ``python3 -m kapwell.measure --corner C`` does the same at another corner.
@@ -98,3 +107,134 @@ Threshold charge
      - 72.4
      - 43.7
      - 60.8
+
+Crossed corners
+---------------
+
+``make crossed`` (``kapwell/crossed.py``) runs the startup, loop, strike, leak, arm and power benches once at each
+crossing of process, supply and temperature that the locked corners do not pair, and at ss and ff with the
+opposite resistor and capacitor corners. Each crossing runs in its own scratch copy of the project whose limits
+file carries that one extra corner; the locked file is never touched. Commit ``22dc926``, extracted core, no
+mismatch. The table was read from the command's output line by line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 7 11 7 9 7 8 7 10 10
+
+   * - Crossing
+     - bias starts
+     - input / cascode margin (deg)
+     - rest (mV)
+     - 120 fC latency (ns)
+     - 30 fC
+     - 501 fC, 100/400 ps (ns)
+     - 2 uA leak
+     - READY (ns), late strike
+     - supply armed (uA)
+   * - ss, 1.98 V, -40 C
+     - yes
+     - 69.1 / 56.2
+     - 67
+     - 3.68
+     - quiet
+     - 2.15
+     - quiet
+     - 345, yes
+     - 49.2
+   * - ff, 1.62 V, 105 C
+     - yes
+     - 53.1 / 61.9
+     - 98
+     - 2.14
+     - quiet
+     - 1.51
+     - quiet
+     - 385, yes
+     - 97.1
+   * - sf, 1.62 V, 105 C
+     - yes
+     - 50.4 / 62.7
+     - 95
+     - 2.91
+     - quiet
+     - 1.92
+     - quiet
+     - 405, yes
+     - 69.3
+   * - sf, 1.98 V, -40 C
+     - yes
+     - 54.6 / 58.6
+     - 67
+     - 2.77
+     - quiet
+     - 1.82
+     - quiet
+     - 345, yes
+     - 52.9
+   * - fs, 1.62 V, 105 C
+     - yes
+     - 74.4 / 60.3
+     - 99
+     - 3.23
+     - quiet
+     - 1.98
+     - quiet
+     - 365, yes
+     - 83.4
+   * - fs, 1.98 V, -40 C
+     - yes
+     - 69.4 / 53.6
+     - 69
+     - 2.65
+     - quiet
+     - 1.68
+     - quiet
+     - 325, yes
+     - 66.9
+   * - ss, low res and cap, 1.62 V, -40 C
+     - yes
+     - 67.4 / 59.0
+     - 70
+     - 3.36
+     - quiet
+     - 2.08
+     - quiet
+     - 365, yes
+     - 67.7
+   * - ss, low res and cap, 1.62 V, 105 C
+     - yes
+     - 63.4 / 64.0
+     - 101
+     - 3.31
+     - quiet
+     - 2.07
+     - quiet
+     - 405, yes
+     - 95.1
+   * - ff, high res and cap, 1.98 V, -40 C
+     - yes
+     - 59.6 / 53.4
+     - 65
+     - 2.37
+     - quiet
+     - 1.59
+     - quiet
+     - 345, yes
+     - 53.1
+   * - ff, high res and cap, 1.98 V, 105 C
+     - yes
+     - 54.7 / 58.3
+     - 94
+     - 2.38
+     - quiet
+     - 1.60
+     - quiet
+     - 365, yes
+     - 70.4
+
+
+Every crossing arms, flags 120 fC and the published pulse, ignores 30 fC and 2 uA, and keeps both loops above 50
+degrees. The first cut's two failures at the crossings are gone: a 120 fC strike at fs, 1.62 V, 105 C now flags in
+3.23 ns, and the input loop at sf, 1.98 V, -40 C has 54.6 degrees. The armed supply current exceeds 70 uA at the
+hot crossings with fast devices or low resistors (up to 97 uA at ff, 1.62 V, 105 C), where the bias runs high.
+The specification sets that limit at tt only.

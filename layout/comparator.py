@@ -8,7 +8,7 @@ from types import SimpleNamespace
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import IMPLANT, NWELL, label, mosfet, new_layout, nm, rect, ring, riser, strap, via, write  # noqa: E402
+from devices import IMPLANT, NWELL, label, mosfet, new_layout, nm, rect, ring, riser, spice_cards, strap, via, write  # noqa: E402
 from devices import row as unit_row  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -51,13 +51,7 @@ def snap(value):
 # SCHEMATIC
 def read_schematic(path, name):
     """Ports and transistors of one subcircuit."""
-    lines = []
-    for text in open(path):
-        text = text.split(";")[0].rstrip()
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        elif text.strip() and not text.startswith("*"):
-            lines.append(text)
+    lines = spice_cards(path)
 
     ports, parts, inside = None, [], False
     for line in lines:

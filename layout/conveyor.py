@@ -8,7 +8,7 @@ from types import SimpleNamespace
 from klayout.db import DBox, DCellInstArray, DTrans, DVector
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import label, mosfet, new_layout, nm, rect, ring, riser, strap, via, write  # noqa: E402
+from devices import label, mosfet, new_layout, nm, rect, ring, riser, spice_cards, strap, via, write  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "conveyor.spice")
@@ -79,13 +79,7 @@ SD_LENGTH = 0.29
 # SCHEMATIC
 def read_schematic(path, top):
     """Ports of subcircuit top and every transistor in it, with the stage subcircuits flattened."""
-    lines = []
-    for text in open(path):
-        text = text.split(";")[0].rstrip()
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        elif text.strip() and not text.startswith("*"):
-            lines.append(text)
+    lines = spice_cards(path)
 
     subcircuits, current = {}, None
     for line in lines:

@@ -315,3 +315,16 @@ def write(layout, path):
     if folder:
         os.makedirs(folder, exist_ok=True)
     layout.write(path)
+
+
+# SCHEMATIC
+def spice_cards(path):
+    """Lines of a SPICE file with comments dropped and continuation lines joined."""
+    lines = []
+    for text in open(path):
+        text = text.split(";")[0].rstrip()
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        elif text.strip() and not text.startswith("*"):
+            lines.append(text)
+    return lines

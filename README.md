@@ -18,67 +18,79 @@ Block diagram
    | +----------+   +-----------------+           | beta multiplier|
    | | injector |   |    conveyor     |           | start-up, PD   |
    | | MIM step |   | sink, booster,  |<--ICONV---+----------------+
-   | +----------+   | I_S source,     |                  | ICMP
+   | +----------+   | I_S and replica,|                  | ICMP
    |    ^ FIRE      | 1:1 copy with   |                  v
    |                | regulated       |  IOUT   +----------------+  TRIP  +------------+
    |                | cascode, switch |-------->|   comparator   |------->| flag_latch |--> FLAG
-   |                +-----------------+         | I_TH, replica, |        | set-domin. |
-   |                   ^ PD, HOLD               | C_INT, gain    |        +------------+
+   |                +-----------------+         | I_TH, clamp,   |        | set-domin. |
+   |                   ^ PD, HOLD               | gain stage     |        +------------+
    |                                            +----------------+          ^ CLR, CLEAR, PD
 
  sequencer (SystemVerilog, CLK 50 MHz): RST_N, PD, BIAS_OK, FLAG -> HOLD, FIRE, CLR, READY, FAIL
 ```
 
 A strike pushes its charge onto the well capacitance first. The conveyor's booster then drives a grounded-source
-sink that drains the charge back to the rest point (about 49 mV at tt), and a copy of the sink, whose drain a
-regulated cascode holds at the well's potential, carries the same current out of the comparator's integrating
-node. That node is pulled up by the threshold current and a replica of the standing current, so it falls through
-the gain stage's trip point only when the drained charge exceeds the threshold charge, and the latch holds FLAG.
+sink that drains the charge back to the rest point (about 82 mV at tt, where the sink is saturated), and a copy of
+the sink, whose drain a regulated cascode holds at the well's potential, carries the same current out of the
+comparator's integrating node. A replica of the standing current, on the same diode as the standing current
+itself, feeds that node back, so only the drained current is left. The threshold current pulls the node up, so it
+falls through the gain stage's trip point only when the drained charge exceeds the threshold charge, and the latch
+holds FLAG.
 
 Results
 -------
 
-Figures from the schematic (transistors with estimated wire loads), printed by `signoff run signoff/kapwell.toml`
-at commit `1adecd1`. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold
-(1.98 V, -40 C) and ff_hot (1.98 V, 105 C); mismatch is 20 fixed-seed samples at tt.
+Figures printed by `signoff run signoff/kapwell.toml` at commit `22dc926`, with the conveyor and comparator
+simulated from their extracted layouts and the bias, latch and injector from their schematics. Corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V,
+105 C). Mismatch is 20 fixed-seed samples, at tt unless the row names another corner.
 
 | Row | Limit | Worst (where) | Range | Status |
 |---|---|---|---|---|
 | 120 fC strike sets the flag (tt, every corner, 20 mismatch samples) | flag 1 | 1 | 1 at every run | met |
-| Flag latency, 120 fC 50/200 ps | at most 5 ns | 4.93 ns (ss_hot) | 2.47 to 4.93 ns, 3.46 ns at tt | met |
-| Flag latency, 120 fC, mismatch at tt | at most 5 ns | 3.80 ns | 3.11 to 3.80 ns | met |
-| Flag latency, published 50/200 ps pulses (300, 525 fC) | at most 5 ns | 3.29 ns (ss_hot, 300 fC) | 1.50 to 3.29 ns | met |
-| Flag latency, published 100/400 ps pulses (501 to 1200 fC) | at most 5 ns | 2.97 ns (ss_hot, 501 fC) | 1.30 to 2.97 ns | met |
-| No flag from 30 fC (every corner, 20 mismatch samples) | flag 0 | 0 | 0 at every run | met |
+| Flag latency, 120 fC 50/200 ps | at most 5 ns | 4.16 ns (ss_cold) | 1.98 to 4.16 ns | met |
+| Flag latency, 120 fC, mismatch at tt | at most 5 ns | 3.18 ns | 2.61 to 3.18 ns | met |
+| Flag latency, 120 fC, mismatch at ss_hot | at most 5 ns | 4.63 ns | 3.61 to 4.63 ns | met |
+| Flag latency, 120 fC, mismatch at ss_cold | at most 5 ns | 5.03 ns (sample 10) | 3.60 to 5.03 ns, 1 of 20 over | missed, pending |
+| Flag latency, published 50/200 ps pulses (300, 525 fC) | at most 5 ns | 2.66 ns (ss_cold, 300 fC) | 1.22 to 2.66 ns | met |
+| Flag latency, published 100/400 ps pulses (501 to 1200 fC) | at most 5 ns | 2.41 ns (ss_cold, 501 fC) | 1.13 to 2.41 ns | met |
+| No flag from 30 fC (every corner, mismatch at tt and ff_cold) | flag 0 | 0 | 0 at every run | met |
+| No flag from 30 fC, mismatch at ff_hot | flag 0 | 1 (sample 13) | 1 of 20 flags | missed, pending |
 | No flag from 2 uA over 2 us (every corner, mismatch at tt and ss_cold) | flag 0 | 0 | 0 at every run | met |
-| Well at rest (every corner, mismatch at tt) | within 150 mV | 64.6 mV (ff_hot) | 37.6 to 64.6 mV | met |
-| Well rise, 120 fC | at most 300 mV | 63.9 mV (ff_cold) | 40.7 to 63.9 mV | met |
-| READY after power-down release, sequencer co-simulated | at most 500 ns | 405 ns (ss_hot) | 345 to 405 ns, 365 ns at tt | met |
-| Late 120 fC strike one clock after READY sets the flag | flag 1 | 1 | 1 at every run | met |
-| Active supply current, tt, 1.8 V, 27 C | at most 70 uA | 59.8 uA | | met |
-| Power-down current, ff_hot, 1.98 V, 105 C | at most 2 uA | 0.91 uA | | met |
-| Input loop phase margin, 0 and 2 uA leakage | at least 45 deg | 45.7 deg (ff_cold) | 45.7 to 64.7 deg | met |
-| Cascode loop phase margin, 0 and 2 uA leakage | at least 45 deg | 58.3 deg (ff_cold) | 58.3 to 67.0 deg | met |
+| Well at rest (every corner, mismatch at tt) | within 150 mV | 98.8 mV (ff_hot) | 67.3 to 98.8 mV | met |
+| Well rise, 120 fC | at most 300 mV | 61.5 mV (ff_cold) | 40.0 to 61.5 mV | met |
+| READY after power-down release, sequencer co-simulated | at most 500 ns | 405 ns (ss_hot) | 345 to 405 ns | met |
+| Late 120 fC strike one clock after READY sets the flag | flag 1 | 1 | 1 at every corner | met |
+| Active supply current, tt, 1.8 V, 27 C | at most 70 uA | 67.6 uA | | met |
+| Power-down current, ff_hot, 1.98 V, 105 C | at most 2 uA | 0.95 uA | | met |
+| Input loop phase margin, 0 and 2 uA leakage | at least 45 deg | 51.1 deg (ff_hot, 2 uA) | 51.1 to 70.8 deg | met |
+| Cascode loop phase margin, 0 and 2 uA leakage | at least 45 deg | 56.2 deg (ss_cold) | 56.2 to 63.3 deg | met |
 | Bias start on PD release and on a supply ramp | started 1 | 1 | 1 at every run | met |
-| Stretch: flag within 2 ns | at most 2 ns | 4.93 ns (ss_hot) | | missed, gates nothing |
-| Stretch: 60 fC detected at every corner | flag 1 | 0 (ss_hot) | flagged at one corner of five | missed, gates nothing |
-| Threshold charge, 50/200 ps (`make qth` at each corner) | | 53.6 fC at tt | 43.7 (ff_cold) to 72.4 fC (ss_hot) | |
+| Stretch: flag within 2 ns | at most 2 ns | 4.16 ns (ss_cold) | | missed, gates nothing |
+| Stretch: 60 fC detected at every corner | flag 1 | 0 (ss_cold) | flagged at three corners of five | missed, gates nothing |
+| Conveyor, drawn (`signoff run signoff/conveyor.toml`) | DRC, LVS | clean, matched | 2850 um2 | met |
+| Comparator, drawn (`signoff run signoff/comparator.toml`) | DRC, LVS | clean, matched | 523 um2 | met |
 | Model, logic bench, reset test, flow | | | | not built yet, pending |
 
-Rows that are not met, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
-prints.
+The threshold charge, the crossings of process, supply and temperature, and the design targets that are missed
+are in `doc/datasheet.rst` and `doc/records.rst`. Rows that are not met, and parts not built yet, are listed with
+their reasons in `signoff/pending`, which CI prints.
 
 Set-up and use
 --------------
 
 The project needs the sign-off command `signoff`, ngspice 45 with XSPICE and the Icarus co-simulation library,
-Icarus Verilog, Python 3 and the sky130A kit at `$PDK_ROOT`. All of them are on the project's machine image.
+Icarus Verilog, Magic, Netgen, KLayout, Python 3 with the `klayout` module, and the sky130A kit at `$PDK_ROOT`.
+All of them are on the project's machine image, and `.ci/run` installs the Python packages.
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the sequencer and runs the 120 fC strike at tt; prints flag and latency |
+| `make sim` | builds the sequencer and both layouts, runs one 120 fC strike at tt and prints flag and latency |
 | `make check` | runs the tests and `signoff run` on every configuration in `signoff/` |
-| `make qth` | threshold charge at tt by bisection over strike charge |
+| `make layout` | draws the conveyor and comparator into `build/layout/` |
+| `make qth CORNER=tt` | threshold charge at a corner by bisection over strike charge |
+| `make qth-samples CORNER=tt` | threshold charge of each of the 20 mismatch samples |
+| `make crossed` | the benches at ten crossings of process, supply, temperature and passives, outside CI |
 | `make well-cap` | well capacitance at the five corners |
 | `make copy-ratio` | copy ratio against well voltage at ss_cold and ff_hot |
 | `make loop-peak` | loop margins at a standing current equal to the 120 fC peak sink current |
@@ -98,8 +110,10 @@ Files
 | `circuits/` | one SPICE subcircuit a block, and the top level `kapwell` |
 | `rtl/sequencer.sv` | arming sequencer |
 | `bench/` | ngspice benches, the well fixture and the recorded runs |
+| `layout/` | klayout.db scripts of the conveyor and comparator, their device library and a GDS renderer |
 | `kapwell/measure.py` | latency and threshold charge by bisection |
+| `kapwell/crossed.py` | runs the benches at the crossed corners in scratch copies of the project |
 | `kapwell/loop_bench.py` | loop bench, which opens the conveyor's two loops in the netlist that signoff supplies |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | datasheet, design review, design notes and recorded runs |
+| `doc/` | datasheet, design review, design notes, recorded runs and layout plots |
 | `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
