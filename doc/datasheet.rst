@@ -98,8 +98,8 @@ threshold charge comes from ``make qth CORNER=...`` on the same design.
      - 1.13 to 2.66 ns
      - 5 ns
    * - Threshold charge, 50/200 ps (``make qth``)
-     - QTH_TT
-     - QTH_RANGE
+     - 55.0 fC
+     - 39.7 fC (ff_hot) to 72.1 fC (ss_cold)
      - flags 120 fC, not 30 fC
    * - 30 fC strike, 20 mismatch samples
      - no flag
@@ -143,7 +143,7 @@ Rows not met
 
 - At ss_cold, 1 of 20 mismatch samples flags a 120 fC strike after 5.03 ns. The nominal latency there is 4.16 ns.
 - At ff_hot, 1 of 20 mismatch samples flags a 30 fC strike. The gain stage trips nearest to the rest level there.
-- The design targets for the threshold charge are missed: it spans QTH_RANGE over the five corners against 45 to
+- The design targets for the threshold charge are missed: it spans 39.7 to 72.1 fC over the five corners against 45 to
   80 fC, and its 3-sigma mismatch at tt is about 30% against 15% (schematic runs in the design notes). The four
   attempts are in the design notes.
 

@@ -192,10 +192,10 @@ Attempt 4 was judged by ``signoff sim`` with both blocks extracted.
      - the loop crosses over 15% faster at ss_hot for the same margin at ff_cold, which narrows Q_th, at the cost of
        the pair's matching
    * - 4. Attempt 3 drawn and extracted, seven threshold units, stronger gain stage, 13 uA cascode tail
-     - 39 (ff_hot) to 72 (ss_cold)
-     - see the recorded runs
-     - 4.13, 5.03 worst of 20 samples at ss_cold
-     - see the recorded runs
+     - 39.7 (ff_hot) to 72.1 (ss_cold), five corners (``make qth``), every crossing flags 120 fC and ignores 30 fC
+     - not rerun; attempt 3's pair
+     - 4.13 nominal, 4.63 worst of 20 samples; 5.03 worst of 20 at ss_cold
+     - 51.1 (ff_hot, 2 uA)
      - the design; the layout added 0.8 ns at ss_hot until the cascode amplifier's tail was raised
 
 The design keeps attempt 4. The 15% target for mismatch and the 45 to 80 fC window are missed, and 1 of 20

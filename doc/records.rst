@@ -86,6 +86,31 @@ standing leakage.
   is the detection itself, and it ends when the well has recovered. The cascode loop's margin under a strike is
   not measured by this run.
 
+Threshold charge
+----------------
+
+``make qth CORNER=...`` bisects the strike charge (50/200 ps) to 1 fC with the strike bench, one run a step, at
+commit ``22dc926`` with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Q_th (fC)
+     - 55.0
+     - 72.1
+     - 66.7
+     - 45.1
+     - 39.7
+
+The spread is 1.82 to 1, against 1.66 to 1 in the first cut, and ff_hot falls below the design target of 45 fC.
+There the rest level is nearest the gain stage's trip point, and 1 of 20 mismatch samples flags 30 fC.
+
 Threshold charge, first cut
 ---------------------------
 

@@ -259,7 +259,7 @@ def main(argv=None):
     except MeasureError as error:
         print(f"qth failed: {error}", file=sys.stderr)
         return 1
-    print(f"qth_fc = {qth:.1f} ({args.corner}, {args.rise:g}/{args.fall:g} ps, schematic)")
+    print(f"qth_fc = {qth:.1f} ({args.corner}, {args.rise:g}/{args.fall:g} ps)")
     return 0
 
 
