@@ -263,3 +263,25 @@ degrees. The first cut's two failures at the crossings are gone: a 120 fC strike
 3.23 ns, and the input loop at sf, 1.98 V, -40 C has 54.6 degrees. The armed supply current exceeds 70 uA at the
 hot crossings with fast devices or low resistors (up to 97 uA at ff, 1.62 V, 105 C), where the bias runs high.
 The specification sets that limit at tt only.
+
+Mismatch at the worst corners of the other rows
+-----------------------------------------------
+
+``signoff sim signoff/kapwell.toml BENCH --corner C`` runs a bench's mismatch rows (20 fixed seeds) at corner C.
+Commit ``a90392b``, extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Corner
+     - Result
+   * - READY after power-down release (``arm_mc``)
+     - ss_hot
+     - 385 to 405 ns, limit 500 ns
+   * - Bias start on power-down release (``startup_pd_mc``)
+     - ss_cold
+     - started in all 20 samples
+
+The strike and leakage rows under mismatch at their worst corners are project rows of ``signoff/kapwell.toml``
+and run in CI.
