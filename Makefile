@@ -4,11 +4,11 @@ CONFIG   := signoff/kapwell.toml
 RECORDS  := bench/records.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout sim qth qth-samples crossed test check signoff well-cap copy-ratio loop-peak plots clean
+.PHONY: all rtl model layout flow sim qth qth-samples crossed test check signoff well-cap copy-ratio loop-peak plots clean
 
 LAYOUTS  := conveyor comparator
 
-all: rtl layout
+all: rtl model layout
 
 # LOGIC
 rtl: build/rtl/sequencer.vvp
@@ -16,6 +16,17 @@ rtl: build/rtl/sequencer.vvp
 build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ $<
+
+# MODEL
+model: build/model/kapwell.osdi
+
+build/model/kapwell.osdi: model/kapwell.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# SEQUENCER PLACE AND ROUTE
+flow: rtl
+	$(PYTHON) flow/run.py
 
 # LAYOUT
 layout: $(LAYOUTS:%=build/layout/%.gds)
@@ -70,7 +81,7 @@ loop-peak:
 	echo "sink rise above rest: $$extra uA"; \
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --at ileak_ua=$$extra
 
-plots: rtl
+plots: rtl model layout
 	PYTHONPATH=. $(PYTHON) doc/plots.py
 
 clean:

@@ -39,6 +39,7 @@ Bstrike vmon well i = {q_late/tf_late}*(v(rise_copy) - v(fall_out))
 
 .tran 100p 700n
 .save v(well) v(flag) v(fire) v(ready) v(fail) v(pd_src) v(bias_ok) v(vdda) v(xdut.iout) v(go) i(VMON)
++ v(hold) v(clr)
 
 .control
 set num_threads=1
@@ -97,5 +98,10 @@ if go_peak > 0.5
   echo "late_node_drop_mv = $&late_node_drop_mv"
   echo "late_after_ns = $&late_after_ns"
 end
+
+* WAVEFORMS FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+wrdata arm.txt v(pd_src) v(bias_ok) v(hold) v(clr) v(fire) v(flag) v(ready) v(fail) v(well)
 .endc
 .end

@@ -228,3 +228,52 @@ Planted faults
   layout, since the comparator is simulated from it.
 - The layout fault draws one threshold unit of the comparator as a dummy on VDDA. LVS reports the threshold
   mirror one unit short.
+- The model fault draws the replica of I_S with four units instead of eight. The node then keeps only
+  I_TH less 4 uA at rest, and Q_th falls by about 40% (33.7 fC at tt, 20.8 fC at ff_hot on the extracted core).
+  The model reads the smaller spare current from the faulty blocks, and at ff_hot its sleep-wake record flags
+  30 fC strikes (13 errors in a scratch run), so ``model_sleep_wake`` fails. Leaving units out of the threshold
+  mirror was taken already, and a slip in the gain stage's sizes moved Q_th by a few femtocoulombs only.
+- The logic fault lets the check step judge the two stale samples that predate CLR falling. A strike that sets
+  FLAG during the clear step, which CLR wipes, then ends the arming in FAIL, and the logic bench counts it.
+
+Model
+-----
+
+The Verilog-A model (``model/kapwell.va``) takes 22 parameters from block runs at the corner it runs at
+(``kapwell/model_bench.py``). Each entry below was met while it was built.
+
+- The first operating point of a deck with the model failed with every node at NaN. Every node is zero on the
+  first Newton step, so VDDA is zero too, and the logic thresholds divided by it. They now have a 10 mV floor.
+- A single lag for the sink current fitted the conveyor's input admittance with 26% rms error. Near 200 MHz the
+  measured admittance passes through a series resonance, which one pole cannot give, and above 1 GHz the injector's
+  MIM capacitor sits behind the plate driver's resistance. Two poles and the injector's R and C fit with 6 to 13%
+  over the corners. Q_th then agreed within 1% at tt.
+- The gain stage's delay was first read with the node pulled by twice its spare current. At ss_cold that gave
+  3.6 ns, where a 120 fC strike drives the node about ten times harder, and the model's sleep-wake record missed
+  15 strikes of 120 fC by the 5 ns rule. The step is now the spare current plus 30 uA, near the copy's peak in a
+  120 fC strike. The model's latency at 120 fC is then 4.34 ns at ss_cold against 4.16 ns on the transistors, and
+  4.00 ns against 4.06 ns at ss_hot.
+- At ss_hot the block run flagged before its node step. With no well on WELL the conveyor rang when HOLD opened and
+  tripped the comparator. The block run now carries the bench's well fixture, and it fails if FLAG is high before
+  the step.
+- With trapezoidal integration the long record took 635,000 points for 7.7 us, because the model's stiff output
+  nodes rang and cut the step to under a picosecond. The model's decks use Gear integration, and the 201 us record
+  runs in about 10 s.
+- ngspice stepped over the double-exponential sources in the long record, whose steps are nanoseconds, and the
+  well saw a 525 fC strike as 2 mV. The record writes each strike as a PWL whose corners are breakpoints, scaled to
+  carry exactly its charge.
+- The latency measurement failed late in the record: its bisection's tolerance was a fraction of the sample
+  interval, which fell below the float resolution of a time near 163 us between samples femtoseconds apart. The
+  tolerance has a floor of a few ulps, with a test.
+
+Sequencer
+---------
+
+- The logic bench found a strike whose FLAG rose 52 ns after CLR fell, in the last cycles of the four-cycle
+  check, giving READY with FLAG high. The first two samples of the check predate CLR falling and are ignored, so
+  the check judged only two samples. It is now five cycles long and judges three. READY comes 20 ns later
+  (385 to 425 ns over the corners, ``arm`` bench). A sample needs two edges to reach the state machine, so FLAG
+  rising in the last two cycles before READY is still in the synchroniser at READY, whatever the check's length.
+  It reaches baseband as FLAG high with READY, as a strike after arming does.
+- With both supplies held at 0 V, the bench's bridges still drove the unpowered kit buffers to VDD, and ngspice
+  took femtosecond steps. The supply-ramp scenario starts its ramp at time zero.

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reviewers who worked only from the specification and the
 plan. A second review of the plan followed later. Both worked by reading and hand calculation. The table keeps every
 fault they could show, with the fix that the plan and the design now carry and the test or run that covers it.
-A cover marked *not built yet* stands in ``signoff/pending`` until the part exists. Figures in the table come from
+Figures in the table come from
 ``signoff run signoff/kapwell.toml`` on the schematic of commit ``1adecd1``, or from the recorded run named.
 
 Serious findings
@@ -45,12 +45,16 @@ Serious findings
        latch, and the fire step could accept a sample taken before FIRE rose.
      - CLR falls before the check, the check judges only samples taken after that, FIRE rises only after FLAG
        was seen low, and the fire step ignores its first two samples. Built into ``rtl/sequencer.sv``.
-     - Logic bench scenarios with a false flag after clear and a strike during the check: *not built yet*.
+     - Logic bench scenarios ``flag_after_clear``, ``strike_in_check`` (FAIL, then READY after a PD retry),
+       ``strike_late_in_check`` and ``strike_in_clear`` (a flag that CLR wipes still ends in READY). The bench
+       found that the four-cycle check judged two samples only; the check is now five cycles (design notes,
+       Sequencer).
    * - R5
      - After a supply ramp with PD low the sequencer's flops start in any state, and one that decodes to armed
        gives READY with no self-test.
      - RST_N, the chip's power-on reset, is ORed into the asynchronous reset. Built into ``rtl/sequencer.sv``.
-     - Icarus reset test with PD low from time zero, and a logic bench scenario: *not built yet*.
+     - Icarus reset test (``bench/sequencer_reset_tb.sv``, four cases with RST_N and PD low or unknown from time
+       zero, no unknown output after reset) and the ``supply_ramp`` scenario of the logic bench.
    * - R6
      - The input loop's budget did not close at 1.5 ns, and a loop broken at the booster output with an LC break
        reads near 90 degrees whatever the margin is. A strike raises the sink's gm and cuts the margin.
@@ -71,7 +75,8 @@ Minor findings
      - Covered by
    * - The step timeouts allowed READY at 520 ns.
      - The sequence is bounded at 23 cycles plus the PD phase, and a 24-cycle limit gives FAIL.
-     - ``LIMIT_CYCLES`` in ``rtl/sequencer.sv``. Slow-bias scenario of the logic bench: *not built yet*.
+     - ``LIMIT_CYCLES`` in ``rtl/sequencer.sv`` and the ``slow_bias`` scenario of the logic bench (BIAS_OK seven
+       clocks after release gives READY 445 ns after release, inside the 24-clock limit).
    * - BIAS_OK at half of nominal kept only 18% margin at ss_cold.
      - BIAS_OK trips at a third of the tt current.
      - ``startup`` rows and the ``arm`` row at ss_cold.

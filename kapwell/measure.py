@@ -71,7 +71,8 @@ def crossing_time(time, value, level, edge="rise", after=None):
         v = v0 + (v1 - v0) * (t - t0) / (t1 - t0)
         return v >= level if edge == "rise" else v < level
 
-    return bisect(past_level, t0, t1, tolerance=(t1 - t0) * 1e-9)
+    # a few ulps at least, since samples microseconds into a record can lie femtoseconds apart
+    return bisect(past_level, t0, t1, tolerance=max((t1 - t0) * 1e-9, 8 * np.spacing(t1)))
 
 
 def latency(time, flag, onset, supply):

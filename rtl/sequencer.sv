@@ -7,7 +7,7 @@ module sequencer #(
     parameter int SETTLE_CYCLES  = 3,   // I_S refills the well
     parameter int FIRE_CYCLES    = 4,
     parameter int CLEAR_CYCLES   = 2,
-    parameter int CHECK_CYCLES   = 4,
+    parameter int CHECK_CYCLES   = 5,   // two stale samples, then three taken after CLR fell
     parameter int STALE_SAMPLES  = 2,   // FLAG samples still in the synchroniser
     parameter int LIMIT_CYCLES   = 24   // from PD release, FAIL past this
 ) (

@@ -38,6 +38,14 @@ def test_crossing_after_onset_skips_earlier_edge():
     assert crossing_time(time, value, 1.0, after=3.0) == pytest.approx(4.5)
 
 
+def test_crossing_between_close_samples_late_in_a_record():
+    # two samples 2 fs apart, 163 us into a record
+    start = 163.2997e-6
+    time = np.array([start - 1e-9, start, start + 2e-15, start + 1e-9])
+    value = np.array([0.0, 0.5, 1.3, 1.8])
+    assert crossing_time(time, value, 0.9) == pytest.approx(start + 1e-15, abs=1e-18)
+
+
 def test_latency_counts_from_onset():
     time = np.linspace(0.0, 200e-9, 2001)
     flag = np.where(time > 103.2e-9, 1.8, 0.0)

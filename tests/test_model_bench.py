@@ -1,0 +1,229 @@
+import math
+
+import numpy as np
+import pytest
+
+from kapwell.model_bench import (CLEAR_AFTER, PUBLISHED, BenchError, Event, Wake, fit_input, fit_lag,
+                                 fit_node, injector_admittance, judge_record, logic_wave, node_current,
+                                 printed_values, read_table, sink_limit, sleep_wake_schedule, strike_points)
+
+VDD = 1.8
+
+
+# FITS
+
+def test_input_fit_returns_the_poles_it_was_given():
+    freq = np.logspace(5, 9.7, 95)
+    omega = 2 * np.pi * freq
+    admittance = (1j * omega * 190e-15 + injector_admittance(omega, 111e-15, 2.9e3)
+                  + 0.75e-3 / ((1 + 1j * omega * 1.2e-9) * (1 + 1j * omega * 0.35e-9)))
+    g, c, tau_1, tau_2, residual = fit_input(freq, admittance, 111e-15, 2.9e3)
+    assert g == pytest.approx(0.75e-3, rel=1e-3)
+    assert c == pytest.approx(190e-15, rel=0.03)
+    assert tau_1 == pytest.approx(1.2e-9, rel=0.03)
+    assert tau_2 == pytest.approx(0.35e-9, rel=0.03)
+    assert residual < 0.01
+
+
+def test_input_fit_orders_the_poles():
+    freq = np.logspace(5, 9.7, 95)
+    omega = 2 * np.pi * freq
+    admittance = 1j * omega * 100e-15 + 1e-3 / ((1 + 1j * omega * 0.2e-9) * (1 + 1j * omega * 2e-9))
+    _, _, tau_1, tau_2, _ = fit_input(freq, admittance, 0.0, 1.0)
+    assert tau_1 == pytest.approx(2e-9, rel=0.03)
+    assert tau_2 == pytest.approx(0.2e-9, rel=0.03)
+
+
+def test_input_fit_refuses_a_negative_conductance():
+    freq = np.logspace(5, 9, 10)
+    with pytest.raises(BenchError):
+        fit_input(freq, -1e-3 + 1j * 2 * np.pi * freq * 1e-13, 0.0, 1.0)
+
+
+def test_lag_fit():
+    freq = np.logspace(6, 9.5, 50)
+    ratio = 1 / (1 + 2j * np.pi * freq * 0.12e-9)
+    tau, residual = fit_lag(freq, ratio)
+    assert tau == pytest.approx(0.12e-9, rel=0.01)
+    assert residual < 1e-3
+
+
+def test_node_fit_returns_the_clamp_it_was_given():
+    voltage = np.arange(0.4, 1.8, 0.005)
+    current = node_current(voltage, 15e-6, 8e-6, 1.37, 0.068, VDD)
+    i_up, v_slope, error = fit_node(voltage, current, 0.85, 1.37, 8e-6, VDD)
+    assert i_up == pytest.approx(15e-6, rel=0.01)
+    assert v_slope == pytest.approx(0.068, rel=0.03)
+    assert error < 0.01
+
+
+def test_node_fit_needs_points_near_rest():
+    voltage = np.array([0.4, 0.5, 0.6])
+    with pytest.raises(BenchError):
+        fit_node(voltage, voltage * 0, 0.85, 1.37, 8e-6, VDD)
+
+
+def test_sink_limit_through_a_bent_point():
+    i_max = 50e-6
+    linear = 200e-6
+    assert sink_limit(i_max * math.tanh(linear / i_max), linear) == pytest.approx(i_max, rel=1e-3)
+
+
+def test_sink_limit_of_a_straight_sink_is_far_away():
+    assert sink_limit(230e-6, 230e-6) >= 100 * 230e-6 * 0.999
+
+
+# STRIKES
+
+@pytest.mark.parametrize("charge, rise, fall", [(120, 50, 200), (1200, 100, 400)])
+def test_strike_carries_its_charge(charge, rise, fall):
+    times, current = strike_points(Event(5e-6, "strike", charge, rise, fall))
+    area = np.sum(0.5 * (current[1:] + current[:-1]) * np.diff(times))
+    assert area == pytest.approx(charge * 1e-15, rel=1e-9)
+    assert times[0] == pytest.approx(5e-6)
+    assert current.min() >= 0
+    # peak of the double exponential
+    peak = rise * fall / (fall - rise) * math.log(fall / rise) * 1e-12
+    assert times[np.argmax(current)] - 5e-6 == pytest.approx(peak, rel=0.15)
+
+
+def test_logic_wave_toggles_from_its_start_level():
+    text = logic_wave(VDD, [2e-9, 1e-9], True)
+    values = [float(word) for word in text[4:-1].split()]
+    levels = values[1::2]
+    assert levels == [VDD, VDD, 0.0, 0.0, VDD]
+
+
+# RECORD JUDGE
+
+def wave(edges, stop=3e-6, step=0.05e-9):
+    """Flag high between each pair of edges."""
+    time = np.arange(0, stop, step)
+    flag = np.zeros_like(time)
+    for rise, fall in edges:
+        flag[(time >= rise) & (time < fall)] = VDD
+    return time, flag
+
+
+WAKE = Wake(release=0.1e-6, hold_end=0.3e-6, settle_end=0.36e-6, clear_start=0.42e-6, clear_end=0.46e-6,
+            ready=0.54e-6, sleep=2.5e-6)
+TEST_FLAG = (0.365e-6, 0.43e-6)
+
+
+def test_record_with_every_flag_in_place_is_clean():
+    strike = Event(1.0e-6, "strike", 120, 50, 200, due="flag")
+    quiet = Event(1.5e-6, "strike", 30, 50, 200, due="none")
+    time, flag = wave([TEST_FLAG, (1.0e-6 + 3e-9, 1.0e-6 + CLEAR_AFTER + 10e-9)])
+    assert judge_record(time, flag, VDD, [WAKE], [strike, quiet]) == []
+
+
+def test_late_flag_is_missed():
+    strike = Event(1.0e-6, "strike", 120, 50, 200, due="flag")
+    time, flag = wave([TEST_FLAG, (1.0e-6 + 6e-9, 1.0e-6 + CLEAR_AFTER)])
+    errors = judge_record(time, flag, VDD, [WAKE], [strike])
+    assert len(errors) == 1 and errors[0].startswith("missed 120 fC")
+
+
+def test_flag_from_a_quiet_strike_is_an_error():
+    quiet = Event(1.5e-6, "strike", 30, 50, 200, due="none")
+    time, flag = wave([TEST_FLAG, (1.5e-6 + 3e-9, 1.5e-6 + 50e-9)])
+    errors = judge_record(time, flag, VDD, [WAKE], [quiet])
+    assert len(errors) == 1 and errors[0].startswith("flag with none due at 1.503")
+
+
+def test_flag_in_power_down_is_an_error():
+    asleep = Event(2.7e-6, "strike", 1200, 100, 400, due="none")
+    time, flag = wave([TEST_FLAG, (2.7e-6 + 1e-9, 2.8e-6)])
+    errors = judge_record(time, flag, VDD, [WAKE], [asleep])
+    assert errors == ["flag with none due at 2.701 us"]
+
+
+def test_free_strike_may_flag_until_its_clear():
+    free = Event(1.0e-6, "strike", 60, 50, 200, due="free")
+    time, flag = wave([TEST_FLAG, (1.0e-6 + 3e-9, 1.0e-6 + CLEAR_AFTER + 10e-9)])
+    assert judge_record(time, flag, VDD, [WAKE], [free]) == []
+    time, flag = wave([TEST_FLAG, (1.0e-6 + 3e-9, 1.0e-6 + 2 * CLEAR_AFTER)])
+    assert len(judge_record(time, flag, VDD, [WAKE], [free])) == 1
+
+
+def test_missing_test_charge_is_an_error():
+    time, flag = wave([])
+    errors = judge_record(time, flag, VDD, [WAKE], [])
+    assert errors == ["test charge of the wake at 0.100 us did not flag"]
+
+
+def test_errors_in_either_order_are_all_counted():
+    first = Event(1.0e-6, "strike", 30, 50, 200, due="none")
+    second = Event(1.5e-6, "strike", 120, 50, 200, due="flag")
+    time, flag = wave([TEST_FLAG, (1.0e-6 + 3e-9, 1.0e-6 + 50e-9)])
+    assert len(judge_record(time, flag, VDD, [WAKE], [first, second])) == 2
+    assert len(judge_record(time, flag, VDD, [WAKE], [second, first])) == 2
+
+
+# SCHEDULE
+
+def test_schedule_is_long_and_holds_every_pulse_armed():
+    wakes, events, stop = sleep_wake_schedule()
+    assert stop >= 200e-6
+    armed = [event for event in events if event.kind == "strike"
+             and any(wake.ready <= event.time < wake.sleep for wake in wakes)]
+    shapes = {(event.charge_fc, event.rise_ps, event.fall_ps) for event in armed}
+    assert set(PUBLISHED) <= shapes
+    assert {(30, 50, 200), (60, 50, 200), (120, 50, 200)} <= shapes
+    assert any(event.kind == "leak" for event in events)
+    assert any(any(wake.sleep <= event.time < wake.sleep + 4e-6 for wake in wakes) for event in events)
+    assert any(any(wake.release <= event.time < wake.settle_end for wake in wakes) for event in events)
+    assert any(any(0 <= event.time - wake.ready < 80e-9 for wake in wakes) for event in events)
+
+
+def test_schedule_repeats_for_one_seed():
+    assert sleep_wake_schedule(7)[1] == sleep_wake_schedule(7)[1]
+    assert sleep_wake_schedule(7)[1] != sleep_wake_schedule(8)[1]
+
+
+# READING
+
+def test_printed_values():
+    assert printed_values("x = 1.5\n  y = -2e-3 \n", ("x", "y")) == {"x": 1.5, "y": -2e-3}
+
+
+@pytest.mark.parametrize("text", ["x = 1\n", "x = 1\nx = 2\ny = 3\n", "x = nan\ny = 1\n", "x = one\ny = 1\n"])
+def test_garbled_printed_values_fail(text):
+    with pytest.raises(BenchError):
+        printed_values(text, ("x", "y"))
+
+
+def test_table_reads_complex_columns(tmp_path):
+    path = tmp_path / "ac.txt"
+    path.write_text(" frequency i(v1) i(v1)\n 1e3 1 2\n 1e4 3 -4\n")
+    table = read_table(path, complex_values=True)
+    assert list(table["i(v1)"]) == [1 + 2j, 3 - 4j]
+
+
+@pytest.mark.parametrize("text", ["", " time v(a)\n 0 1\n", " time v(a)\n 0 1\n 1 x\n", " time v(a)\n 0 1\n 1\n"])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(BenchError):
+        read_table(tmp_path / "none.txt")
+
+
+def test_values_round_trip(tmp_path):
+    from kapwell.model_bench import read_values, write_values
+    path = tmp_path / "parameters.txt"
+    write_values(path, {"g_in": 7.5369e-4, "v_trip": 0.8525})
+    assert read_values(path) == {"g_in": pytest.approx(7.5369e-4), "v_trip": pytest.approx(0.8525)}
+
+
+@pytest.mark.parametrize("text", ["", "g_in 1e-3\n", "g_in = fast\n", "g_in = inf\n"])
+def test_garbled_values_fail(tmp_path, text):
+    from kapwell.model_bench import read_values
+    path = tmp_path / "parameters.txt"
+    path.write_text(text)
+    with pytest.raises(BenchError):
+        read_values(path)

@@ -80,21 +80,24 @@ Set-up and use
 --------------
 
 The project needs the sign-off command `signoff`, ngspice 45 with XSPICE and the Icarus co-simulation library,
-Icarus Verilog, Magic, Netgen, KLayout, Python 3 with the `klayout` module, and the sky130A kit at `$PDK_ROOT`.
-All of them are on the project's machine image, and `.ci/run` installs the Python packages.
+Icarus Verilog, OpenVAF, Magic, Netgen, KLayout, OpenROAD-flow-scripts at `$FLOW_HOME` with its own OpenROAD and
+Yosys, Python 3 with the `klayout` module, and the sky130A kit at `$PDK_ROOT`. All of them are on the project's
+machine image, and `.ci/run` checks them and installs the Python packages.
 
 | command | what it does |
 |---|---|
 | `make sim` | builds the sequencer and both layouts, runs one 120 fC strike at tt and prints flag and latency |
 | `make check` | runs the tests and `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the conveyor and comparator into `build/layout/` |
+| `make model` | compiles the Verilog-A model into `build/model/kapwell.osdi` |
+| `make flow` | places and routes the sequencer with the stock OpenROAD flow on sky130hd, in `build/flow/` |
 | `make qth CORNER=tt` | threshold charge at a corner by bisection over strike charge |
 | `make qth-samples CORNER=tt` | threshold charge of each of the 20 mismatch samples |
 | `make crossed` | the benches at ten crossings of process, supply, temperature and passives, outside CI |
 | `make well-cap` | well capacitance at the five corners |
 | `make copy-ratio` | copy ratio against well voltage at ss_cold and ff_hot |
 | `make loop-peak` | loop margins at a standing current equal to the 120 fC peak sink current |
-| `make plots` | datasheet curves in `doc/` |
+| `make plots` | datasheet curves in `doc/`, from the model bench at five corners and from the extracted core |
 
 On a fresh machine, `bash .ci/run` installs what the project uses and passes the tests, and `make sim` runs the
 main job.
@@ -109,11 +112,15 @@ Files
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top level `kapwell` |
 | `rtl/sequencer.sv` | arming sequencer |
+| `model/kapwell.va` | Verilog-A model of the macro |
+| `flow/` | the sequencer's flow settings, constraints and the script that runs the flow and reads its slack |
 | `bench/` | ngspice benches, the well fixture and the recorded runs |
 | `layout/` | klayout.db scripts of the conveyor and comparator, their device library and a GDS renderer |
 | `kapwell/measure.py` | latency and threshold charge by bisection |
 | `kapwell/crossed.py` | runs the benches at the crossed corners in scratch copies of the project |
 | `kapwell/loop_bench.py` | loop bench, which opens the conveyor's two loops in the netlist that signoff supplies |
+| `kapwell/model_bench.py` | model bench: parameters from block runs, Q_th on transistors and model, long records |
+| `kapwell/logic_bench.py` | sequencer bench around the model with d_cosim, and the Icarus reset test |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes, recorded runs and layout plots |
-| `tests/` | tests of the measurement code, and planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement and bench code, and planted faults in `tests/faults/` |
