@@ -81,8 +81,11 @@ loop-peak:
 	echo "sink rise above rest: $$extra uA"; \
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --at ileak_ua=$$extra
 
-plots: rtl model layout
+SEQUENCER_GDS := build/flow/results/sky130hd/sequencer/base/6_final.gds
+
+plots: rtl model layout flow
 	PYTHONPATH=. $(PYTHON) doc/plots.py
+	$(PYTHON) layout/render.py $(SEQUENCER_GDS) doc/sequencer_layout.png 480
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@ import concurrent.futures
 import dataclasses
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -15,6 +16,8 @@ from kapwell.model_bench import (MODEL_NAME, WELL_LOAD, BenchError, block_parame
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SEQUENCER = ROOT / "rtl" / "sequencer.sv"
 SEQUENCER_BUILD = ROOT / "build" / "rtl" / "sequencer.vvp"
+# ngspice lowercases the d_cosim model line, so the decks name a copy in the run folder
+SEQUENCER_COPY = "./sequencer.vvp"
 MODEL_SOURCE = ROOT / "model" / "kapwell.va"
 MODEL_BUILD = ROOT / "build" / "model" / "kapwell.osdi"
 RESET_TESTBENCH = ROOT / "bench" / "sequencer_reset_tb.sv"
@@ -631,13 +634,13 @@ def deck(scenario, corner, params):
         clock_start=CLOCK_START, clock=CLOCK, width=CLOCK / 2 - 100e-12,
         reset=logic_source(vdd, [scenario.reset_release], False),
         power_down=logic_source(vdd, scenario.pd_edges, scenario.pd_starts_high), model_name=MODEL_NAME,
-        sequencer=SEQUENCER_BUILD, extra="\n".join(scenario.extra), stop=scenario.stop, saved=saved,
+        sequencer=SEQUENCER_COPY, extra="\n".join(scenario.extra), stop=scenario.stop, saved=saved,
         table=f"logic_{scenario.name}.txt")
 
 
 def cosim_messages(log):
     """Lines that Icarus wrote while loading the sequencer. ngspice carries on without it and calls that a run."""
-    return [line.strip() for line in log.splitlines() if line.startswith(f"{SEQUENCER_BUILD}:")]
+    return [line.strip() for line in log.splitlines() if line.startswith(f"{SEQUENCER_COPY}:")]
 
 
 def run_scenario(scenario, corner, params):
@@ -717,6 +720,7 @@ def main():
         require_built(SEQUENCER, SEQUENCER_BUILD, "make rtl")
         require_built(MODEL_SOURCE, MODEL_BUILD, "openvaf model/kapwell.va -o build/model/kapwell.osdi")
         corner = corner_from_environment()
+        shutil.copyfile(SEQUENCER_BUILD, corner.folder / SEQUENCER_COPY)
         params, _ = block_parameters(corner)
         (corner.folder / "logic_parameters.txt").write_text(
             "".join(f"{name} = {value:.6g}\n" for name, value in sorted(params.items())))

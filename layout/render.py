@@ -8,7 +8,7 @@ PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "li
                           "sky130A.lyp")
 
 
-def render(gds, png):
+def render(gds, png, width=WIDTH):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     if os.path.exists(PROPERTIES):
@@ -20,12 +20,12 @@ def render(gds, png):
 
     box = view.active_cellview().cell.dbbox()
     box = box.enlarged(box.width() / 100, box.width() / 100)
-    height = round(WIDTH * box.height() / box.width())
+    height = round(width * box.height() / box.width())
     folder = os.path.dirname(png)
     if folder:
         os.makedirs(folder, exist_ok=True)
-    view.save_image_with_options(png, WIDTH, height, 0, 0, 0, box, False)
+    view.save_image_with_options(png, width, height, 0, 0, 0, box, False)
 
 
 if __name__ == "__main__":
-    render(sys.argv[1], sys.argv[2])
+    render(sys.argv[1], sys.argv[2], *(int(value) for value in sys.argv[3:4]))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kapwell.logic_bench import (CLOCK, SEQUENCER_BUILD, BenchError, Wave, arming_schedule, check_defined,
+from kapwell.logic_bench import (CLOCK, SEQUENCER_COPY, BenchError, Wave, arming_schedule, check_defined,
                                  check_fail_at, check_flag_low_at_ready, check_never, cosim_messages, crossings,
                                  edge_after, first_after, ideal_edges, longest_between, read_reset_report,
                                  self_test_fault)
@@ -188,6 +188,6 @@ def test_reset_report_refuses_missing_or_garbled_lines(text):
 # CO-SIMULATION LOG
 
 def test_cosim_messages_name_the_sequencer_only():
-    log = f"Note: a line\n{SEQUENCER_BUILD}: Unable to open input file.\nother: syntax error\n"
-    assert cosim_messages(log) == [f"{SEQUENCER_BUILD}: Unable to open input file."]
+    log = f"Note: a line\n{SEQUENCER_COPY}: Unable to open input file.\nother: syntax error\n"
+    assert cosim_messages(log) == [f"{SEQUENCER_COPY}: Unable to open input file."]
     assert cosim_messages("No. of Data Rows : 7762\n") == []
