@@ -4,14 +4,14 @@ kapwell datasheet
 kapwell watches an isolated p-well in deep n-well and raises FLAG when a particle strike deposits 120 fC or more
 in it. The macro holds the well about 80 mV above ground with a current conveyor, copies the current that drains
 each strike's charge, cancels the copy of its own standing current with a replica, and integrates what is left
-against a threshold current. A set-dominant latch holds the result
-until it is cleared. After every wake-up a sequencer steps a 200 fC test charge into the well and asserts READY only
-when the whole chain has flagged it and cleared again.
+against a threshold current. A set-dominant latch holds the result until it is cleared. After every wake-up a
+sequencer steps a 200 fC test charge into the well and asserts READY only when the whole chain has flagged it and
+cleared again.
 
-The conveyor and comparator are drawn, and every figure of the whole macro below comes from their extracted
-layouts together with the schematics of the bias, latch and injector (written *extracted core*). A figure from the
-schematic alone says so. The Verilog-A model is not built, so no figure comes from the model. The run that made each
-figure is named with it.
+Every figure names its source and the run that made it. *Extracted core* means the conveyor and comparator from
+their extracted layouts with the bias, latch and injector from their schematics. *Model* means the Verilog-A model
+(``model/kapwell.va``) with the parameters that the model bench read from block runs of the extracted core at the
+same corner. A figure from the schematic alone says so.
 
 Pins
 ----
@@ -66,16 +66,17 @@ Operating conditions
    * - Deep n-well (VMON)
      - at the monitored circuit's supply
    * - Well capacitance
-     - 1.53 to 2.61 pF over the corners (``make well-cap``)
+     - 1.53 to 2.61 pF over the corners (``make well-cap``, schematic)
    * - Strike shape
      - double exponential, 50/200 ps or 100/400 ps
 
 Characteristics
 ---------------
 
-Figures come from ``signoff run signoff/kapwell.toml`` at commit ``22dc926`` over the five corners (tt, ss_cold,
+Figures come from ``signoff run signoff/kapwell.toml`` at commit ``7f52767`` over the five corners (tt, ss_cold,
 ss_hot, ff_cold, ff_hot), extracted core, with 20 fixed-seed mismatch samples at tt and at the corner named. The
-threshold charge comes from ``make qth CORNER=...`` on the same design.
+threshold charge on the transistors comes from the model bench of the same run, which bisects the strike bench's
+charge to 1 fC.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +87,7 @@ threshold charge comes from ``make qth CORNER=...`` on the same design.
      - Over corners
      - Limit
    * - Flag latency, 120 fC, 50/200 ps
-     - 2.93 ns
+     - 2.88 ns
      - 1.98 to 4.16 ns (ss_cold)
      - 5 ns
    * - Flag latency, 120 fC, 20 mismatch samples
@@ -97,9 +98,9 @@ threshold charge comes from ``make qth CORNER=...`` on the same design.
      -
      - 1.13 to 2.66 ns
      - 5 ns
-   * - Threshold charge, 50/200 ps (``make qth``)
-     - 55.0 fC
-     - 39.7 fC (ff_hot) to 72.1 fC (ss_cold)
+   * - Threshold charge, 50/200 ps
+     - 54.8 fC
+     - 39.6 fC (ff_hot) to 72.4 fC (ss_cold)
      - flags 120 fC, not 30 fC
    * - 30 fC strike, 20 mismatch samples
      - no flag
@@ -117,9 +118,9 @@ threshold charge comes from ``make qth CORNER=...`` on the same design.
      - 49 mV
      - 40 to 62 mV
      - 300 mV
-   * - READY after PD release
-     - 365 ns
-     - 345 to 405 ns
+   * - READY after PD release, sequencer in Icarus
+     - 385 ns
+     - 365 to 425 ns (ss_hot)
      - 500 ns
    * - Supply current, armed
      - 67.6 uA
@@ -138,51 +139,72 @@ threshold charge comes from ``make qth CORNER=...`` on the same design.
      - 56.2 to 63.3 degrees
      - 45 degrees
 
-Rows not met
-------------
+Model
+-----
 
-- At ss_cold, 1 of 20 mismatch samples flags a 120 fC strike after 5.03 ns. The nominal latency there is 4.16 ns.
-- At ff_hot, 1 of 20 mismatch samples flags a 30 fC strike. The gain stage trips nearest to the rest level there.
-- The design targets for the threshold charge are missed: it spans 39.7 to 72.1 fC over the five corners against 45 to
-  80 fC, and its 3-sigma mismatch at tt is about 30% against 15% (schematic runs in the design notes). The four
-  attempts are in the design notes.
+The model writes the macro as the equations of its blocks. The well capacitance is the bench's own fixture. The
+conveyor adds its own capacitance and a sink current that follows g_in times the well's excursion from its rest
+point through two poles, held between zero and a saturation current. The copy follows the sink through a third
+pole, the replica and threshold currents pull the integrating node up, and a clamp whose current rises
+exponentially takes the spare current at rest. The node drives a gain stage with its own delay, and the latch is a
+first-order bistable equation in which TRIP outweighs CLR and CLEAR and PD outweighs TRIP. The bias starts through
+two equal poles, and the injector is its MIM capacitor behind the plate driver's resistance. The model uses no
+event function.
 
-Both rows stand in ``signoff/pending``. The stretch rows (a flag within 2 ns, 60 fC at every corner) are missed.
-
-Budgets as built
-----------------
-
-- The well's refill after the switch opens is C_W times V_rest, about 170 fC at tt and 250 fC at ss_hot. I_S
-  refills it before the fire step at every corner (the ``arm`` rows, ``fire_step`` 69 to 103 mV).
-- I_TH is seven units of the ICMP mirror, and its DC rejection of 2 uA with mismatch is met at ss_cold, where the
-  bias current is lowest (``quiet_leak_mc_ss_cold``).
-- The supply current is 67.6 uA at tt in all (``idd_active``). The cascode amplifier's tail was raised to 13 uA to
-  keep CASC from slewing during a strike.
-
-Layout
-------
+At each corner ``kapwell/model_bench.py`` runs the blocks of the extracted core at rest (operating point, input
+and node admittance, sink and node currents swept at DC) and in transient (bias start, injector charge, a node
+step near a 120 fC strike's overdrive), and fits the model's 22 parameters to those runs. Each row below comes
+from the model bench in the run named above.
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
-     - Size
-     - Sign-off
-   * - Conveyor
-     - 2850 um2 (``signoff run signoff/conveyor.toml``)
-     - DRC clean (KLayout and Magic), LVS matched, rest error and rest voltage met at five corners, extracted
-   * - Comparator
-     - 523 um2 (``signoff run signoff/comparator.toml``)
-     - DRC clean, LVS matched, trip current 7.2 to 7.4 uA at five corners, extracted
+   * - Corner
+     - Q_th, extracted core (fC)
+     - Q_th, model (fC)
+     - Difference
+     - Published pulses missed by the model
+     - Sleep-wake record errors
+   * - tt
+     - 54.8
+     - 55.4
+     - 1.1%
+     - 0 of 6
+     - 0
+   * - ss_cold
+     - 72.4
+     - 68.3
+     - 5.7%
+     - 0 of 6
+     - 0
+   * - ss_hot
+     - 66.5
+     - 67.1
+     - 0.9%
+     - 0 of 6
+     - 0
+   * - ff_cold
+     - 44.9
+     - 45.5
+     - 1.3%
+     - 0 of 6
+     - 0
+   * - ff_hot
+     - 39.6
+     - 40.2
+     - 1.5%
+     - 0 of 6
+     - 0
 
-.. figure:: conveyor_layout.png
+The limit on the difference is 20%. The input admittance fits with 5.5 to 12.6% rms error over the corners, and the
+copy and node fits within 7%. The model's latency at 120 fC is 4.34 ns at ss_cold against 4.16 ns on the extracted
+core.
 
-   Conveyor layout, drawn by ``layout/conveyor.py``.
-
-.. figure:: comparator_layout.png
-
-   Comparator layout, drawn by ``layout/comparator.py``. The threshold and reference units form a common-centroid
-   array with dummies.
+The sleep-wake record is 201 us long at each corner: ten wakes, each armed by the sequencer's outputs with the bias
+wait at its full length, 166 strikes at times drawn from a fixed seed, and 2 uA leakage steps of 2 us. Strikes of
+120 fC and the published pulses must flag within 5 ns while armed, 30 fC strikes and leakage must not flag, and
+nothing may flag in power-down. A 60 fC strike may flag or not, and strikes during arming fall while HOLD or CLR is
+asserted. Each test charge must flag before the clear step. The expectation comes from the strike list alone.
 
 Arming sequence
 ---------------
@@ -213,26 +235,113 @@ One clock is 20 ns. The sequencer leaves reset two clocks after PD or RST_N is r
      - FIRE, CLR
      -
    * - check
-     - 4
+     - 5
      - FIRE
-     - FLAG high on a sample taken after CLR fell gives FAIL
+     - FLAG high on any of the three samples taken after CLR fell gives FAIL
    * - armed
      -
      - FIRE, READY
      - PD or RST_N
 
-A sequence that has not reached READY 24 clocks after release ends in FAIL.
+A sequence that has not reached READY 24 clocks after release ends in FAIL. A FLAG sample needs two clocks to reach
+the state machine, so FLAG rising in the last two clocks before READY reaches baseband as FLAG high with READY, as
+after any strike once armed.
+
+Sequencer verification
+----------------------
+
+The logic bench (``kapwell/logic_bench.py``) runs the sequencer in Icarus through d_cosim around the model at tt,
+with the well fixture, a 50 MHz clock and every signal through kit standard cells, and checks each scenario against
+the sequence above. In the CI run named above, 11 of 11 scenarios pass with no failed check: normal arming, a bias
+that never comes, no test charge, FLAG stuck high, a false flag right after the clear, a strike one clock into the
+check followed by a PD retry, a strike in the last clocks of the check, a strike in the clear step, PD in mid
+sequence, a supply ramp with PD low and RST_N as the only reset, and a bias seven clocks late. The reset test in
+Icarus alone (``bench/sequencer_reset_tb.sv``) drives every input through reset in four cases, including PD low
+and RST_N unknown from time zero, and finds no unknown output after reset.
+
+The sequencer goes through the stock OpenROAD flow on sky130hd at 50 MHz (``make flow``, ``flow/run.py``). It
+routes with no violation on a 65.5 by 65.5 um die with 1479 um2 of cells. With a 5% derate it has 13.17 ns of
+setup slack and 0.91 ns of hold slack at the slow corner (ss, -40 C, 1.60 V), and 15.03 ns and 0.24 ns at the fast
+corner (ff, -40 C, 1.95 V).
+
+Rows not met
+------------
+
+- At ss_cold, 1 of 20 mismatch samples flags a 120 fC strike after 5.03 ns. The nominal latency there is 4.16 ns.
+- At ff_hot, 1 of 20 mismatch samples flags a 30 fC strike. The gain stage trips nearest to the rest level there.
+- The design targets for the threshold charge are missed: it spans 39.6 to 72.4 fC over the five corners against 45 to
+  80 fC, and its 3-sigma mismatch at tt is about 30% against 15% (schematic runs in the design notes). The four
+  attempts are in the design notes.
+
+Both rows stand in ``signoff/pending``. The stretch rows (a flag within 2 ns, 60 fC at every corner) are missed.
+
+Budgets as built
+----------------
+
+- The well's refill after the switch opens is C_W times V_rest, about 170 fC at tt and 250 fC at ss_hot. I_S
+  refills it before the fire step at every corner (the ``arm`` rows, ``fire_step`` 69 to 103 mV).
+- I_TH is seven units of the ICMP mirror, and its DC rejection of 2 uA with mismatch is met at ss_cold, where the
+  bias current is lowest (``quiet_leak_mc_ss_cold``).
+- The supply current is 67.6 uA at tt in all (``idd_active``). The cascode amplifier's tail was raised to 13 uA to
+  keep CASC from slewing during a strike.
 
 Curves
 ------
 
+Every curve is generated by ``make plots`` (``doc/plots.py`` and ``layout/render.py``) at commit ``7f52767``.
+
 .. figure:: strike_tt.png
 
-   Well, integrating node and FLAG for 30, 60 and 120 fC strikes at tt.
+   Well, integrating node and FLAG for 30, 60 and 120 fC strikes at tt, extracted core.
 
 .. figure:: latency.png
 
-   Flag latency against strike charge at tt, ss_hot and ff_cold. The red line is the 5 ns limit.
+   Flag latency against strike charge, 50/200 ps, at tt, ss_cold and ff_hot, extracted core (solid) and model
+   (dashed). The red line is the 5 ns limit.
 
-Both plots are generated by ``make plots`` (``doc/plots.py``) from the strike and waveform benches at commit
-``1adecd1``, on the first cut's schematic. They are not yet redrawn for the extracted core.
+.. figure:: detection.png
+
+   Detection against charge for both published pulse shapes at the five corners, model. A point is missing where
+   the model does not flag. Dotted lines mark the published charges.
+
+.. figure:: sleep_wake.png
+
+   The 201 us sleep-wake record at tt, model. Above, FLAG, power-down and the strikes by class. Below, the first
+   wake, with the test charge, a 60 fC strike that flags, 525 fC strikes and a quiet 30 fC strike.
+
+.. figure:: arming.png
+
+   Arming at tt with the sequencer in Icarus around the extracted core, and a 120 fC strike one clock after
+   READY.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Sign-off
+   * - Conveyor
+     - 2850 um2 (``signoff run signoff/conveyor.toml``)
+     - DRC clean (KLayout and Magic), LVS matched, rest error and rest voltage met at five corners, extracted
+   * - Comparator
+     - 523 um2 (``signoff run signoff/comparator.toml``)
+     - DRC clean, LVS matched, trip current 7.2 to 7.4 uA at five corners, extracted
+   * - Sequencer
+     - 4287 um2 die, 1479 um2 of cells (``make flow``)
+     - routed with no violation; the kit's DRC and LVS decks are not run on it
+
+.. figure:: conveyor_layout.png
+
+   Conveyor layout, drawn by ``layout/conveyor.py``.
+
+.. figure:: comparator_layout.png
+
+   Comparator layout, drawn by ``layout/comparator.py``. The threshold and reference units form a common-centroid
+   array with dummies.
+
+.. figure:: sequencer_layout.png
+
+   Sequencer after the stock flow on sky130hd.

@@ -272,8 +272,11 @@ Sequencer
 - The logic bench found a strike whose FLAG rose 52 ns after CLR fell, in the last cycles of the four-cycle
   check, giving READY with FLAG high. The first two samples of the check predate CLR falling and are ignored, so
   the check judged only two samples. It is now five cycles long and judges three. READY comes 20 ns later
-  (385 to 425 ns over the corners, ``arm`` bench). A sample needs two edges to reach the state machine, so FLAG
+  (365 to 425 ns over the corners, ``arm`` bench). A sample needs two edges to reach the state machine, so FLAG
   rising in the last two cycles before READY is still in the synchroniser at READY, whatever the check's length.
   It reaches baseband as FLAG high with READY, as a strike after arming does.
 - With both supplies held at 0 V, the bench's bridges still drove the unpowered kit buffers to VDD, and ngspice
   took femtosecond steps. The supply-ramp scenario starts its ramp at time zero.
+- In a clean clone whose path held a capital letter, Icarus could not open the sequencer from the logic bench,
+  because ngspice lowercases the d_cosim model line. The bench copies the compiled sequencer into its run folder
+  and names it there in lower case, which is what signoff does for the plain arm bench.

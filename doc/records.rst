@@ -268,7 +268,7 @@ Mismatch at the worst corners of the other rows
 -----------------------------------------------
 
 ``signoff sim signoff/kapwell.toml BENCH --corner C`` runs a bench's mismatch rows (20 fixed seeds) at corner C.
-Commit ``a90392b``, extracted core.
+Extracted core, at commit ``a90392b`` unless the row names another.
 
 .. list-table::
    :header-rows: 1
@@ -276,9 +276,9 @@ Commit ``a90392b``, extracted core.
    * - Row
      - Corner
      - Result
-   * - READY after power-down release (``arm_mc``)
+   * - READY after power-down release (``arm_mc``), commit ``7f52767`` with the five-cycle check
      - ss_hot
-     - 385 to 405 ns, limit 500 ns
+     - 405 to 425 ns, limit 500 ns (385 to 405 ns with the four-cycle check at ``a90392b``)
    * - Bias start on power-down release (``startup_pd_mc``)
      - ss_cold
      - started in all 20 samples

@@ -40,8 +40,9 @@ holds FLAG.
 Results
 -------
 
-Figures printed by `signoff run signoff/kapwell.toml` at commit `22dc926`, with the conveyor and comparator
-simulated from their extracted layouts and the bias, latch and injector from their schematics. Corners are tt
+Figures printed by `signoff run signoff/kapwell.toml` at commit `7f52767`, with the conveyor and comparator
+simulated from their extracted layouts and the bias, latch and injector from their schematics. Model rows use the
+Verilog-A model with the parameters read from those blocks at the same corner. Corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V,
 105 C). Mismatch is 20 fixed-seed samples, at tt unless the row names another corner.
 
@@ -59,7 +60,7 @@ simulated from their extracted layouts and the bias, latch and injector from the
 | No flag from 2 uA over 2 us (every corner, mismatch at tt and ss_cold) | flag 0 | 0 | 0 at every run | met |
 | Well at rest (every corner, mismatch at tt) | within 150 mV | 98.8 mV (ff_hot) | 67.3 to 98.8 mV | met |
 | Well rise, 120 fC | at most 300 mV | 61.5 mV (ff_cold) | 40.0 to 61.5 mV | met |
-| READY after power-down release, sequencer co-simulated | at most 500 ns | 405 ns (ss_hot) | 345 to 405 ns | met |
+| READY after power-down release, sequencer co-simulated | at most 500 ns | 425 ns (ss_hot) | 365 to 425 ns | met |
 | Late 120 fC strike one clock after READY sets the flag | flag 1 | 1 | 1 at every corner | met |
 | Active supply current, tt, 1.8 V, 27 C | at most 70 uA | 67.6 uA | | met |
 | Power-down current, ff_hot, 1.98 V, 105 C | at most 2 uA | 0.95 uA | | met |
@@ -70,7 +71,13 @@ simulated from their extracted layouts and the bias, latch and injector from the
 | Stretch: 60 fC detected at every corner | flag 1 | 0 (ss_cold) | flagged at three corners of five | missed, gates nothing |
 | Conveyor, drawn (`signoff run signoff/conveyor.toml`) | DRC, LVS | clean, matched | 2850 um2 | met |
 | Comparator, drawn (`signoff run signoff/comparator.toml`) | DRC, LVS | clean, matched | 523 um2 | met |
-| Model, logic bench, reset test, flow | | | | not built yet, pending |
+| Threshold charge, model against extracted core | within 20% | 5.7% (ss_cold) | 0.9 to 5.7% | met |
+| Published pulses the model misses | 0 | 0 | 0 at every corner | met |
+| Errors in the 201 us sleep-wake record, model | 0 | 0 | 0 at every corner | met |
+| Sequencer bench around the model, failed checks | 0 | 0 | 11 of 11 scenarios pass | met |
+| Unknown outputs after reset, Icarus | 0 | 0 | four reset cases | met |
+| Sequencer flow, sky130hd at 50 MHz: route violations | 0 | 0 | | met |
+| Sequencer flow: setup and hold slack, slow and fast, 5% derate | at least 0 | 0.24 ns (hold, fast) | 0.24 to 15.03 ns | met |
 
 The threshold charge, the crossings of process, supply and temperature, and the design targets that are missed
 are in `doc/datasheet.rst` and `doc/records.rst`. Rows that are not met, and parts not built yet, are listed with
