@@ -1,4 +1,5 @@
 import dataclasses
+import itertools
 import math
 import pathlib
 import random
@@ -520,20 +521,17 @@ def threshold(corner, params, on_model):
     kind = "model" if on_model else "transistors"
     dut = model_line(params) + "\n" + model_card(params) if on_model else \
         "Xdut well pd hold fire clr clear flag bias_ok vdda 0 kapwell"
-    steps = []
+    runs = itertools.count()
 
     def flags(charge):
-        name = f"qth_{kind}_{len(steps):02d}"
         deck = strike_deck(corner, dut, charge, *BENCH_PULSE, with_netlist=not on_model)
-        flagged, _ = strike_flag(corner.folder, name, deck, corner.vdd)
-        steps.append((charge, flagged))
+        flagged, _ = strike_flag(corner.folder, f"qth_{kind}_{next(runs):02d}", deck, corner.vdd)
         return flagged
 
     try:
-        value = bisect(flags, QTH_LOW_FC, QTH_HIGH_FC, QTH_STEP_FC)
+        return bisect(flags, QTH_LOW_FC, QTH_HIGH_FC, QTH_STEP_FC)
     except MeasureError as error:
         raise BenchError(f"threshold charge on the {kind}: {error}") from None
-    return value, steps
 
 
 # MODEL RECORDS
@@ -633,10 +631,11 @@ def sleep_wake_schedule(seed=SEED):
                             "strike", *charge, due="none"))
         time = wake.sleep + SLEEP_LENGTH
 
-    for charge in charges:
-        if not any(event.kind == "strike" and (event.charge_fc, event.rise_ps, event.fall_ps) == charge
-                   and event.due != "none" or charge[0] <= 30 for event in events):
-            raise BenchError(f"the record has no armed strike of {charge[0]} fC; change the seed")
+    armed = {(event.charge_fc, event.rise_ps, event.fall_ps) for event in events if event.kind == "strike"
+             and any(wake.ready <= event.time < wake.sleep for wake in wakes)}
+    missing = [charge for charge in charges if charge not in armed]
+    if missing:
+        raise BenchError(f"the record has no armed strike of {missing[0][0]} fC; change the seed")
     return wakes, events, time + 1e-6
 
 
@@ -865,8 +864,8 @@ def main():
         write_values(corner.folder / PARAMETERS, params)
         write_values(corner.folder / "fits.txt", fits)
 
-        qth, steps = threshold(corner, params, on_model=False)
-        qth_model, model_steps = threshold(corner, params, on_model=True)
+        qth = threshold(corner, params, on_model=False)
+        qth_model = threshold(corner, params, on_model=True)
         missed, published_errors = published_record(corner, params)
         errors, _, _ = sleep_wake_record(corner, params)
     except (OSError, BenchError, NetlistError, MeasureError) as error:
