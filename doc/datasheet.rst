@@ -198,7 +198,7 @@ from the model bench in the run named above.
 
 The limit on the difference is 20%. The input admittance fits with 5.5 to 12.6% rms error over the corners, and the
 copy and node fits within 7%. The model's latency at 120 fC is 4.34 ns at ss_cold against 4.16 ns on the extracted
-core.
+core (the latency curve of ``make plots`` below).
 
 The sleep-wake record is 201 us long at each corner: ten wakes, each armed by the sequencer's outputs with the bias
 wait at its full length, 166 strikes at times drawn from a fixed seed, and 2 uA leakage steps of 2 us. Strikes of
