@@ -4,7 +4,7 @@ CONFIG   := signoff/kapwell.toml
 RECORDS  := bench/records.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout flow sim qth qth-samples crossed test check signoff well-cap copy-ratio loop-peak plots clean
+.PHONY: all rtl model layout flow sim qth qth-samples crossed terms test check signoff well-cap copy-ratio loop-peak plots clean
 
 LAYOUTS  := conveyor comparator
 
@@ -50,6 +50,10 @@ qth-samples: rtl layout
 
 crossed: rtl layout
 	$(PYTHON) -m kapwell.crossed --config $(CONFIG)
+
+# threshold charge split into its drain and node terms at the five corners, for the design notes
+terms: rtl layout
+	$(PYTHON) -m kapwell.terms --table doc/threshold_terms.rst
 
 # TESTS AND SIGN-OFF
 test:

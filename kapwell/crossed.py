@@ -45,8 +45,9 @@ def corner_block(name, corner):
     return "\n".join(lines) + "\n"
 
 
-def scratch_copy(root, work, name):
-    """A copy of the project whose limits file has one more corner; the locked file is never touched."""
+def scratch_copy(root, work, name, crossing=True):
+    """A copy of the project, for a crossing with one more corner in its limits file; the locked file is never
+    touched."""
     folder = work / name
     if folder.exists():
         shutil.rmtree(folder)
@@ -61,8 +62,9 @@ def scratch_copy(root, work, name):
         for built in ("rtl", "layout"):
             if (root / "build" / built).exists():
                 shutil.copytree(root / "build" / built, folder / "build" / built)
-    limits = folder / "signoff" / "kapwell.limits.toml"
-    limits.write_text(limits.read_text() + corner_block(name, CROSSINGS[name]))
+    if crossing:
+        limits = folder / "signoff" / "kapwell.limits.toml"
+        limits.write_text(limits.read_text() + corner_block(name, CROSSINGS[name]))
     return folder
 
 
