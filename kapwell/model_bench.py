@@ -6,6 +6,7 @@ import random
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -29,8 +30,13 @@ LATENCY_LIMIT = 5e-9
 QTH_LOW_FC = 10.0
 QTH_HIGH_FC = 160.0
 QTH_STEP_FC = 1.0
+QTH_WINDOW_FC = 7.5  # each side of the model's threshold
 STRIKE_ONSET = 100e-9
 STEP_CURRENT = 30e-6
+
+
+# signoff runs the five corners side by side, so each keeps to a few ngspice runs at once
+RUNS = 4
 
 
 class BenchError(RuntimeError):
@@ -162,7 +168,7 @@ class Corner:
     std_cells: pathlib.Path
 
 
-REST_DECK = """model parameters from the blocks at rest
+REST_DECK = """model parameters from the blocks at rest, {title}
 .include {header}
 .include {netlist}
 
@@ -188,9 +194,15 @@ Vforce_node force_node 0 dc 0
 Rforce_node force_node iout 1e12
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
+{analyses}
+.endc
+.end
+"""
 
+REST_POINT = """
 * REST POINT
 op
 let v_rest = v(well)
@@ -211,18 +223,6 @@ ac dec 20 1e4 2e10
 wrdata ac_node.txt i(vac_node)
 alter @vac_node[acmag] = 0
 
-* SINK CURRENT AGAINST THE WELL
-alter @rforce_well[resistance] = 1e-3
-dc vforce_well 0 0.6 0.005
-wrdata dc_well.txt i(vforce_well)
-alter @rforce_well[resistance] = 1e12
-
-* NODE CURRENT AND TRIP
-alter @rforce_node[resistance] = 1e-3
-dc vforce_node 0.4 {vdd} 0.005
-wrdata dc_node.txt i(vforce_node) v(trip)
-alter @rforce_node[resistance] = 1e12
-
 * SWITCH AND POWER-DOWN
 alter vhold dc = {vdd}
 op
@@ -233,8 +233,20 @@ alter vpd dc = {vdd}
 op
 let idd_pd = -i(vdda)
 echo "idd_pd = $&idd_pd"
-.endc
-.end
+"""
+
+WELL_SWEEP = """
+* SINK CURRENT AGAINST THE WELL
+alter @rforce_well[resistance] = 1e-3
+dc vforce_well 0 0.6 0.005
+wrdata dc_well.txt i(vforce_well)
+"""
+
+NODE_SWEEP = """
+* NODE CURRENT AND TRIP
+alter @rforce_node[resistance] = 1e-3
+dc vforce_node {start} {stop} {step}
+wrdata {table} i(vforce_node) v(trip)
 """
 
 STEP_DECK = """model parameters from the blocks in transient
@@ -265,6 +277,7 @@ Vwell_probe well_probe 0 0
 
 .tran 20p 320n
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
@@ -354,8 +367,38 @@ def sink_limit(i_at, linear):
                   1e-4 * i_at)
 
 
-def block_parameters(corner):
+def sweep_segments(start, stop, step, count):
+    """First and last points of count nearly equal pieces of a dc sweep, on the sweep's own grid."""
+    points = round((stop - start) / step) + 1
+    if count < 1 or points < count or not math.isclose(start + (points - 1) * step, stop, abs_tol=1e-9):
+        raise BenchError(f"cannot cut the sweep {start:g} to {stop:g} by {step:g} in {count}")
+    edges = [round(index * points / count) for index in range(count + 1)]
+    return [(start + first * step, stop if last == points else start + (last - 1) * step)
+            for first, last in zip(edges[:-1], edges[1:])]
+
+
+def joined(tables, step):
+    """Tables of consecutive sweep pieces as one, checked for gaps and overlaps at the joints."""
+    if not tables or any(set(table) != set(tables[0]) for table in tables):
+        raise BenchError("the sweep pieces hold different columns")
+    columns = {name: np.concatenate([table[name] for table in tables]) for name in tables[0]}
+    spacing = np.diff(columns["scale"])
+    if not np.allclose(spacing, step, rtol=1e-6, atol=1e-12):
+        raise BenchError(f"the sweep pieces do not join on a {step:g} grid")
+    return columns
+
+
+NODE_START = 0.4
+NODE_STEP = 0.005
+NODE_PIECES = 3
+
+
+def block_parameters(corner, pool=None):
     """Every model parameter, from runs of the blocks at this corner."""
+    if pool is None:
+        with ThreadPoolExecutor(max_workers=RUNS) as own:
+            return block_parameters(corner, own)
+
     nets = dict(PORT_NETS)
     top = top_lines(nets)
     values = {}
@@ -363,26 +406,24 @@ def block_parameters(corner):
     vdd = corner.vdd
     fill = {"header": corner.header, "netlist": corner.netlist, "vdd": vdd, "top": top}
 
-    # REST
-    output = run_spice(corner.folder, "rest", REST_DECK.format(**fill))
-    values.update(printed_values(output, ("v_rest", "v_node_rest", "idd_active", "v_well_hold", "idd_pd")))
-    params["v_rest"] = values["v_rest"]
-    params["idd_active"] = values["idd_active"]
-    params["idd_pd"] = max(values["idd_pd"], 0.0)
+    # RUNS AT REST
+    # The node sweep takes gmin steps at almost every point, so it is cut in pieces that run side by side.
+    # Each piece starts from its own operating point, which matched the whole sweep to 1e-12 A at ss_cold.
+    def rest_run(name, title, analyses):
+        return pool.submit(run_spice, corner.folder, name, REST_DECK.format(**fill, title=title, analyses=analyses))
 
-    dc_well = read_table(corner.folder / "dc_well.txt")
-    well_voltage, into_well = dc_well["scale"], -dc_well["i(vforce_well)"]
-    i_s = -into_well[0]
-    if i_s <= 0:
-        raise BenchError(f"standing current {i_s:.3g} A is not positive")
-    params["i_s"] = i_s
+    rest = rest_run("rest", "rest point", REST_POINT.format(vdd=vdd))
+    node_runs = []
+    for index, (start, stop) in enumerate(sweep_segments(NODE_START, vdd, NODE_STEP, NODE_PIECES)):
+        table = f"dc_node_{index}.txt"
+        node_runs.append((rest_run(f"dc_node_{index}", f"node sweep from {start:.3f} V",
+                                   NODE_SWEEP.format(start=f"{start:.3f}", stop=f"{stop:.3f}", step=NODE_STEP,
+                                                     table=table)), table))
+    well_run = rest_run("dc_well", "sink sweep", WELL_SWEEP)
 
-    hold_voltage = values["v_well_hold"]
-    if hold_voltage <= 0:
-        raise BenchError(f"well at {hold_voltage:.3g} V with the switch closed")
-    params["g_switch"] = i_s / hold_voltage
-
-    dc_node = read_table(corner.folder / "dc_node.txt")
+    for run, _ in node_runs:
+        run.result()
+    dc_node = joined([read_table(corner.folder / table) for _, table in node_runs], NODE_STEP)
     node_voltage, node_net = dc_node["scale"], dc_node["i(vforce_node)"]
     try:
         v_trip = crossing_time(node_voltage, dc_node["v(trip)"], 0.5 * vdd, edge="fall")
@@ -399,8 +440,30 @@ def block_parameters(corner):
     spare = float(np.interp(v_trip, node_voltage, node_net))
     if spare <= 0:
         raise BenchError(f"the node has no spare pull-up current at the trip point ({spare:.3g} A)")
-    run_spice(corner.folder, "step", STEP_DECK.format(**fill, step=spare + STEP_CURRENT, well_load=WELL_LOAD,
-                                                      vmon=corner.vmon))
+    step_run = pool.submit(run_spice, corner.folder, "step",
+                           STEP_DECK.format(**fill, step=spare + STEP_CURRENT, well_load=WELL_LOAD, vmon=corner.vmon))
+
+    # REST
+    values.update(printed_values(rest.result(), ("v_rest", "v_node_rest", "idd_active", "v_well_hold", "idd_pd")))
+    params["v_rest"] = values["v_rest"]
+    params["idd_active"] = values["idd_active"]
+    params["idd_pd"] = max(values["idd_pd"], 0.0)
+
+    well_run.result()
+    dc_well = read_table(corner.folder / "dc_well.txt")
+    well_voltage, into_well = dc_well["scale"], -dc_well["i(vforce_well)"]
+    i_s = -into_well[0]
+    if i_s <= 0:
+        raise BenchError(f"standing current {i_s:.3g} A is not positive")
+    params["i_s"] = i_s
+
+    hold_voltage = values["v_well_hold"]
+    if hold_voltage <= 0:
+        raise BenchError(f"well at {hold_voltage:.3g} V with the switch closed")
+    params["g_switch"] = i_s / hold_voltage
+
+    # STEP RESULTS
+    step_run.result()
     step = read_table(corner.folder / "step.txt")
     time = step["scale"]
     try:
@@ -472,7 +535,7 @@ def block_parameters(corner):
 
 # STRIKES
 
-def strike_deck(corner, dut_line, charge_fc, rise_ps, fall_ps, with_netlist, probes=()):
+def strike_deck(corner, dut_line, charge_fc, rise_ps, fall_ps, with_netlist, probes=(), table="strike.txt"):
     netlist = f".include {corner.netlist}\n" if with_netlist else ".option method=gear\n"
     return f"""strike on the armed macro, {charge_fc:.3f} fC
 .include {corner.header}
@@ -484,20 +547,21 @@ Istrike vmon well exp(0 {{q_fc*1e-15/((tf_ps-tr_ps)*1e-12)}} {STRIKE_ONSET:g} {{
 
 .tran 20p 130n
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(flag) v(well) v(vdda) {" ".join(probes)}
 run
-wrdata strike.txt v(flag) v(well) {" ".join(probes)}
+wrdata {table} v(flag) v(well) {" ".join(probes)}
 .endc
 .end
 """
 
 
-def strike_flag(folder, name, deck, vdd):
+def strike_flag(folder, name, deck, vdd, table="strike.txt"):
     """Whether the strike set the flag, and when, from the flag waveform."""
     run_spice(folder, name, deck)
-    wave = read_table(folder / "strike.txt")
+    wave = read_table(folder / table)
     time, flag = wave["scale"], wave["v(flag)"]
     settled = (time >= 30e-9) & (time < STRIKE_ONSET)
     if flag[settled].max() >= 0.5 * vdd:
@@ -517,20 +581,70 @@ def model_card(params):
     return f".model {MODEL_NAME} kapwell {values}"
 
 
-def threshold(corner, params, on_model):
+def threshold_search(flags_at, low, high, tolerance, points, limits):
+    """Smallest charge that flags, to within tolerance, searched from the window [low, high].
+
+    flags_at(charges) gives one flag for each charge, and each round asks for points charges at once. While
+    the window holds no threshold it is moved outwards by its width, which doubles every round, and it never
+    passes the limits.
+    """
+    floor, ceiling = limits
+    if not all(math.isfinite(value) for value in (low, high, floor, ceiling)) or not floor <= low < high <= ceiling:
+        raise BenchError(f"no search in [{low}, {high}] within [{floor}, {ceiling}]")
+    if points < 2 or not tolerance > 0:
+        raise BenchError(f"no search with {points} charges a round to {tolerance}")
+
+    known = {}
+    charges = np.linspace(low, high, points)
+    width = high - low
+    for _ in range(60):
+        flags = flags_at([float(charge) for charge in charges])
+        if len(flags) != len(charges):
+            raise BenchError(f"{len(flags)} flags for {len(charges)} charges")
+        known.update(zip((float(charge) for charge in charges), flags))
+        quiet = [charge for charge, flagged in known.items() if not flagged]
+        loud = [charge for charge, flagged in known.items() if flagged]
+        if quiet and loud and max(quiet) > min(loud):
+            raise BenchError(f"flags out of order: {min(loud):.3f} fC flags and {max(quiet):.3f} fC does not")
+
+        if not quiet:
+            edge = min(loud)
+            if edge <= floor:
+                raise BenchError(f"flags already at the low limit {floor:g} fC")
+            charges = np.linspace(max(floor, edge - width), edge, points + 1)[:-1]
+            width *= 2
+        elif not loud:
+            edge = max(quiet)
+            if edge >= ceiling:
+                raise BenchError(f"still no flag at the high limit {ceiling:g} fC")
+            charges = np.linspace(edge, min(ceiling, edge + width), points + 1)[1:]
+            width *= 2
+        else:
+            below, above = max(quiet), min(loud)
+            if above - below <= tolerance:
+                return 0.5 * (below + above)
+            charges = np.linspace(below, above, points + 2)[1:-1]
+    raise BenchError("threshold search did not converge")
+
+
+def threshold(corner, params, on_model, pool, window, points):
     kind = "model" if on_model else "transistors"
     dut = model_line(params) + "\n" + model_card(params) if on_model else \
         "Xdut well pd hold fire clr clear flag bias_ok vdda 0 kapwell"
     runs = itertools.count()
 
-    def flags(charge):
-        deck = strike_deck(corner, dut, charge, *BENCH_PULSE, with_netlist=not on_model)
-        flagged, _ = strike_flag(corner.folder, f"qth_{kind}_{next(runs):02d}", deck, corner.vdd)
+    def run(name, charge):
+        deck = strike_deck(corner, dut, charge, *BENCH_PULSE, with_netlist=not on_model, table=f"{name}.txt")
+        flagged, _ = strike_flag(corner.folder, name, deck, corner.vdd, table=f"{name}.txt")
         return flagged
 
+    def flags_at(charges):
+        started = [pool.submit(run, f"qth_{kind}_{next(runs):02d}", charge) for charge in charges]
+        return [future.result() for future in started]
+
     try:
-        return bisect(flags, QTH_LOW_FC, QTH_HIGH_FC, QTH_STEP_FC)
-    except MeasureError as error:
+        return threshold_search(flags_at, *window, QTH_STEP_FC, points, (QTH_LOW_FC, QTH_HIGH_FC))
+    except BenchError as error:
         raise BenchError(f"threshold charge on the {kind}: {error}") from None
 
 
@@ -686,6 +800,7 @@ Cflag_load flag 0 20f
 .option method=gear
 .tran 1n {stop:.6e} 0 {max_step:.3e}
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(flag) v(pd) v(well) v(vdda)
@@ -857,20 +972,33 @@ def corner_from_environment():
                   std_cells)
 
 
+def measure(corner, pool):
+    params, fits = block_parameters(corner, pool)
+    write_values(corner.folder / PARAMETERS, params)
+    write_values(corner.folder / "fits.txt", fits)
+
+    # The records take two runs, so the model's search takes the other two. The transistors' search starts
+    # from a window around the model's threshold.
+    published = pool.submit(published_record, corner, params)
+    sleep_wake = pool.submit(sleep_wake_record, corner, params)
+    qth_model = threshold(corner, params, True, pool, (QTH_LOW_FC, QTH_HIGH_FC), RUNS - 2)
+    window = (max(QTH_LOW_FC, qth_model - QTH_WINDOW_FC), min(QTH_HIGH_FC, qth_model + QTH_WINDOW_FC))
+    qth = threshold(corner, params, False, pool, window, RUNS)
+    missed, published_errors = published.result()
+    errors, _, _ = sleep_wake.result()
+    return params, qth, qth_model, missed, published_errors, errors
+
+
 def main():
+    pool = ThreadPoolExecutor(max_workers=RUNS)
     try:
         corner = corner_from_environment()
-        params, fits = block_parameters(corner)
-        write_values(corner.folder / PARAMETERS, params)
-        write_values(corner.folder / "fits.txt", fits)
-
-        qth = threshold(corner, params, on_model=False)
-        qth_model = threshold(corner, params, on_model=True)
-        missed, published_errors = published_record(corner, params)
-        errors, _, _ = sleep_wake_record(corner, params)
+        params, qth, qth_model, missed, published_errors, errors = measure(corner, pool)
     except (OSError, BenchError, NetlistError, MeasureError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
+    finally:
+        pool.shutdown(cancel_futures=True)
 
     with open(corner.folder / "record_errors.txt", "w") as handle:
         for line in published_errors + errors:

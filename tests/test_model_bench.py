@@ -4,8 +4,9 @@ import numpy as np
 import pytest
 
 from kapwell.model_bench import (CLEAR_AFTER, PUBLISHED, BenchError, Event, Wake, fit_input, fit_lag,
-                                 fit_node, injector_admittance, judge_record, logic_wave, node_current,
-                                 printed_values, read_table, sink_limit, sleep_wake_schedule, strike_points)
+                                 fit_node, injector_admittance, joined, judge_record, logic_wave, node_current,
+                                 printed_values, read_table, sink_limit, sleep_wake_schedule, strike_points,
+                                 sweep_segments, threshold_search)
 
 VDD = 1.8
 
@@ -71,6 +72,96 @@ def test_sink_limit_through_a_bent_point():
 
 def test_sink_limit_of_a_straight_sink_is_far_away():
     assert sink_limit(230e-6, 230e-6) >= 100 * 230e-6 * 0.999
+
+
+# THRESHOLD SEARCH
+
+def counted(threshold):
+    """Flags of an ideal detector, with the rounds asked for."""
+    rounds = []
+
+    def flags_at(charges):
+        rounds.append(list(charges))
+        return [charge >= threshold for charge in charges]
+    return flags_at, rounds
+
+
+def test_search_inside_its_window_takes_two_rounds():
+    flags_at, rounds = counted(54.3)
+    assert threshold_search(flags_at, 47.0, 62.0, 1.0, 4, (10, 160)) == pytest.approx(54.3, abs=0.5)
+    assert len(rounds) == 2 and all(len(charges) == 4 for charges in rounds)
+
+
+@pytest.mark.parametrize("threshold", [11.2, 20.6, 33.0, 70.4, 101.9, 159.5])
+def test_search_widens_either_way(threshold):
+    flags_at, rounds = counted(threshold)
+    assert threshold_search(flags_at, 40.0, 55.0, 1.0, 4, (10, 160)) == pytest.approx(threshold, abs=0.5)
+    asked = [charge for charges in rounds for charge in charges]
+    assert min(asked) >= 10 and max(asked) <= 160
+    assert len(asked) == len(set(asked))
+
+
+def test_search_over_the_whole_range_matches_the_old_ends():
+    flags_at, rounds = counted(68.0)
+    assert threshold_search(flags_at, 10.0, 160.0, 1.0, 2, (10, 160)) == pytest.approx(68.0, abs=0.5)
+    assert rounds[0] == [10.0, 160.0]
+
+
+@pytest.mark.parametrize("threshold", [5.0, 10.0, 170.0])
+def test_search_without_a_threshold_in_the_limits_fails(threshold):
+    flags_at, _ = counted(threshold)
+    with pytest.raises(BenchError):
+        threshold_search(flags_at, 40.0, 55.0, 1.0, 4, (10, 160))
+
+
+def test_search_fails_on_flags_out_of_order():
+    with pytest.raises(BenchError, match="out of order"):
+        threshold_search(lambda charges: [charge < 50 for charge in charges], 40.0, 55.0, 1.0, 4, (10, 160))
+
+
+@pytest.mark.parametrize("window", [(55.0, 40.0), (40.0, 40.0), (float("nan"), 55.0), (5.0, 55.0), (40.0, 170.0)])
+def test_search_refuses_a_garbled_window(window):
+    flags_at, rounds = counted(50.0)
+    with pytest.raises(BenchError):
+        threshold_search(flags_at, *window, 1.0, 4, (10, 160))
+    assert rounds == []
+
+
+def test_search_refuses_a_short_answer():
+    with pytest.raises(BenchError):
+        threshold_search(lambda charges: [True], 40.0, 55.0, 1.0, 4, (10, 160))
+
+
+# NODE SWEEP PIECES
+
+@pytest.mark.parametrize("stop", [1.62, 1.8, 1.98])
+def test_sweep_pieces_cover_the_grid_once(stop):
+    pieces = sweep_segments(0.4, stop, 0.005, 3)
+    grid = np.concatenate([np.arange(round((last - first) / 0.005) + 1) * 0.005 + first for first, last in pieces])
+    assert grid == pytest.approx(np.arange(round((stop - 0.4) / 0.005) + 1) * 0.005 + 0.4)
+    assert pieces[-1][1] == stop
+
+
+def test_sweep_off_its_grid_fails():
+    with pytest.raises(BenchError):
+        sweep_segments(0.4, 1.8012, 0.005, 3)
+
+
+def piece(first, count):
+    scale = first + 0.005 * np.arange(count)
+    return {"scale": scale, "i(vforce_node)": scale * 1e-6}
+
+
+def test_joined_pieces():
+    table = joined([piece(0.4, 3), piece(0.415, 2)], 0.005)
+    assert table["scale"] == pytest.approx([0.4, 0.405, 0.41, 0.415, 0.42])
+
+
+@pytest.mark.parametrize("pieces", [[piece(0.4, 3), piece(0.42, 2)], [piece(0.4, 3), piece(0.41, 2)],
+                                    [piece(0.415, 2), piece(0.4, 3)], [piece(0.4, 3), {"scale": np.array([0.415])}]])
+def test_pieces_with_a_gap_overlap_or_other_columns_fail(pieces):
+    with pytest.raises(BenchError):
+        joined(pieces, 0.005)
 
 
 # STRIKES
