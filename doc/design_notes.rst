@@ -265,6 +265,17 @@ The Verilog-A model (``model/kapwell.va``) takes 22 parameters from block runs a
 - The latency measurement failed late in the record: its bisection's tolerance was a fraction of the sample
   interval, which fell below the float resolution of a time near 163 us between samples femtoseconds apart. The
   tolerance has a floor of a few ulps, with a test.
+- The model bench ran one ngspice run at a time and took 6.3 minutes at tt and 9.4 at ss_cold, and 8.6 at ff_hot
+  with the model fault, which reruns it at five corners. The node sweep took 108 s of that at ss_cold, because it
+  takes gmin steps at nearly every point, and the ten strikes of the bisection on the transistors took 3.5 to
+  5.5 minutes. The sweep now runs in three pieces beside the other runs at rest. Each piece starts from its own
+  operating point, and the joined sweep matched the whole one to 2e-13 A at ss_cold, with every parameter the
+  same in six digits. The model's threshold is found first, two strikes a round beside its two records. The
+  transistors' search then tries four strikes a round, starting from 7.5 fC on each side of the model's threshold,
+  and moves the window outwards, doubling its width, whenever it holds no threshold. Every search stops at 1 fC as
+  before, and it fails if 10 fC flags or 160 fC does not. With four runs at once on a machine shared with other
+  jobs the bench took 3.7 minutes at tt, 4.4 at ss_cold and 3.2 at ff_hot with the fault. The thresholds moved by
+  0.5 fC at most, and the fault still gave 13 sleep-wake errors.
 
 Sequencer
 ---------

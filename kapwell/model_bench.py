@@ -408,7 +408,7 @@ def block_parameters(corner, pool=None):
 
     # RUNS AT REST
     # The node sweep takes gmin steps at almost every point, so it is cut in pieces that run side by side.
-    # Each piece starts from its own operating point, which matched the whole sweep to 1e-12 A at ss_cold.
+    # Each piece starts from its own operating point, which matched the whole sweep to 2e-13 A at ss_cold.
     def rest_run(name, title, analyses):
         return pool.submit(run_spice, corner.folder, name, REST_DECK.format(**fill, title=title, analyses=analyses))
 
