@@ -52,7 +52,7 @@ crossed: rtl layout
 	$(PYTHON) -m kapwell.crossed --config $(CONFIG)
 
 # threshold charge split into its drain and node terms at the five corners, for the design notes
-terms: rtl layout
+terms: rtl model layout
 	$(PYTHON) -m kapwell.terms --table doc/threshold_terms.rst
 
 # TESTS AND SIGN-OFF

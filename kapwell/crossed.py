@@ -34,7 +34,7 @@ RUNS = [
     ("power", []),
 ]
 
-PROJECT_FILES = ["circuits", "bench", "rtl", "signoff", "layout", "Makefile", "kapwell"]
+PROJECT_FILES = ["circuits", "bench", "rtl", "signoff", "layout", "model", "Makefile", "kapwell"]
 
 
 def corner_block(name, corner):
@@ -59,7 +59,7 @@ def scratch_copy(root, work, name, crossing=True):
         elif source.exists():
             shutil.copy2(source, folder / item)
     if (root / "build").exists():
-        for built in ("rtl", "layout"):
+        for built in ("rtl", "layout", "model"):
             if (root / "build" / built).exists():
                 shutil.copytree(root / "build" / built, folder / "build" / built)
     if crossing:

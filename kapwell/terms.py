@@ -11,7 +11,8 @@ import numpy as np
 from kapwell.crossed import scratch_copy
 from kapwell.loop_bench import NetlistError
 from kapwell.measure import MeasureError, crossing_time
-from kapwell.model_bench import (BENCH_PULSE, STRIKE_ONSET, BenchError, block_parameters, corner_from_environment,
+from kapwell.model_bench import (BENCH_PULSE, NODE_PIECES, NODE_STEP, QTH_HIGH_FC, QTH_LOW_FC, QTH_WINDOW_FC, RUNS,
+                                 STRIKE_ONSET, BenchError, block_parameters, corner_from_environment, joined,
                                  read_table, run_spice, strike_deck, threshold)
 
 DRAIN_PROBE_FC = 30.0
@@ -54,34 +55,40 @@ def terms(v_rest, v_trip, c_node, qth):
     return node, qth - node
 
 
+def measure(corner, pool):
+    params, fits = block_parameters(corner, pool)
+    dc_node = joined([read_table(corner.folder / f"dc_node_{index}.txt") for index in range(NODE_PIECES)], NODE_STEP)
+    spare = spare_current(dc_node["scale"], dc_node["i(vforce_node)"], params["v_trip"])
+
+    dut = "Xdut well pd hold fire clr clear flag bias_ok vdda 0 kapwell"
+    drain_run = pool.submit(run_spice, corner.folder, "drain",
+                            strike_deck(corner, dut, DRAIN_PROBE_FC, *BENCH_PULSE, with_netlist=True, table="drain.txt"))
+
+    # the transistors' search starts from a window around the model's threshold, as in the model bench
+    qth_model = threshold(corner, params, True, pool, (QTH_LOW_FC, QTH_HIGH_FC), RUNS)
+    window = (max(QTH_LOW_FC, qth_model - QTH_WINDOW_FC), min(QTH_HIGH_FC, qth_model + QTH_WINDOW_FC))
+    qth = threshold(corner, params, False, pool, window, RUNS) * 1e-15
+
+    drain_run.result()
+    wave = read_table(corner.folder / "drain.txt")
+    tau = decay_time(wave["scale"], wave["v(well)"], STRIKE_ONSET)
+    node, drain = terms(fits["v_node_rest"], params["v_trip"], params["c_int"], qth)
+    return {"i_spare_ua": spare * 1e6, "tau_ns": tau * 1e9, "c_node_ff": params["c_int"] * 1e15,
+            "v_rest": fits["v_node_rest"], "v_trip": params["v_trip"], "qth_fc": qth * 1e15,
+            "node_term_fc": node * 1e15, "drain_term_fc": drain * 1e15, "drain_share_pct": 100 * drain / qth}
+
+
 def bench_main():
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=RUNS)
     try:
-        corner = corner_from_environment()
-        params, fits = block_parameters(corner)
-
-        dc_node = read_table(corner.folder / "dc_node.txt")
-        spare = spare_current(dc_node["scale"], dc_node["i(vforce_node)"], params["v_trip"])
-
-        dut = "Xdut well pd hold fire clr clear flag bias_ok vdda 0 kapwell"
-        run_spice(corner.folder, "drain", strike_deck(corner, dut, DRAIN_PROBE_FC, *BENCH_PULSE, with_netlist=True))
-        wave = read_table(corner.folder / "strike.txt")
-        tau = decay_time(wave["scale"], wave["v(well)"], STRIKE_ONSET)
-
-        qth = threshold(corner, params, on_model=False) * 1e-15
-        node, drain = terms(fits["v_node_rest"], params["v_trip"], params["c_int"], qth)
+        figures = measure(corner_from_environment(), pool)
     except (OSError, BenchError, NetlistError, MeasureError) as error:
         print(f"terms: {error}", file=sys.stderr)
         return 1
-
-    print(f"i_spare_ua = {spare * 1e6:.3f}")
-    print(f"tau_ns = {tau * 1e9:.3f}")
-    print(f"c_node_ff = {params['c_int'] * 1e15:.2f}")
-    print(f"v_rest = {fits['v_node_rest']:.4f}")
-    print(f"v_trip = {params['v_trip']:.4f}")
-    print(f"qth_fc = {qth * 1e15:.2f}")
-    print(f"node_term_fc = {node * 1e15:.2f}")
-    print(f"drain_term_fc = {drain * 1e15:.2f}")
-    print(f"drain_share_pct = {100 * drain / qth:.1f}")
+    finally:
+        pool.shutdown(cancel_futures=True)
+    for name in FIGURES:
+        print(f"{name} = {figures[name]:.4g}")
     return 0
 
 
