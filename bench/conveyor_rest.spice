@@ -5,10 +5,11 @@ VDDA vdda 0 {vdd}
 VMON vmon 0 {vmon}
 VPD pd 0 0
 VHOLD hold 0 0
+VBIAS_OK bias_ok 0 {vdd}
 Iref iconv 0 2u
 
 * BLOCK AND WELL
-Xconveyor well iout iconv pd hold vdda 0 conveyor
+Xconveyor well iout iconv pd hold bias_ok vdda 0 conveyor
 Xwell well vmon well_load
 
 * COMPARATOR INPUT

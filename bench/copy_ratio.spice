@@ -3,11 +3,12 @@ conveyor copy ratio against well voltage
 VDDA vdda 0 {vdd}
 VPD pd 0 0
 VHOLD hold 0 0
+VBIAS_OK bias_ok 0 {vdd}
 Iref iconv 0 2u
 
 * REFERENCE, STANDING CURRENT AND REPLICA
 * I_S and its replica are parked on their own sources, so the currents below are the sink and copy alone.
-Xcontrol iconv pd hold standing replica vdda 0 conveyor_control
+Xcontrol iconv pd hold bias_ok standing replica vdda 0 conveyor_control
 Vstanding standing 0 0.1
 Vreplica replica 0 {vdd-0.4}
 
@@ -20,7 +21,7 @@ Vout iout 0 {vdd-0.2}
 * WHOLE BLOCK AT ITS OWN REST POINT
 * IOUT carries the copy less the replica, which is the rest error the comparator sees.
 Iref_block iconv_block 0 2u
-Xconveyor well_block iout_block iconv_block pd hold vdda 0 conveyor
+Xconveyor well_block iout_block iconv_block pd hold bias_ok vdda 0 conveyor
 Vout_block iout_block 0 {vdd-0.4}
 
 * GATE SERVO

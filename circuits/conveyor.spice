@@ -1,4 +1,4 @@
-.subckt conveyor_control ICONV PD HOLD WELL IOUT VDDA VSSA
+.subckt conveyor_control ICONV PD HOLD BIAS_OK WELL IOUT VDDA VSSA
 
 * POWER-DOWN LOGIC
 XPDI_P PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -7,8 +7,14 @@ XNOR_PA NORM PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2
 XNOR_PB OPEN HOLD NORM VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNOR_NA OPEN PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNOR_NB OPEN HOLD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SWITCH DRIVE
+* CLAMP is a NAND of OPEN and BIAS_OK, so the switch also closes while the bias is down. With no bias
+* there is no sink and no I_S, and leakage alone would take the well to forward bias.
 XCLI_P CLAMP OPEN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XCLI_N CLAMP OPEN VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBOK_P CLAMP BIAS_OK VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCLI_N CLAMP OPEN CLAMP_STACK VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XBOK_N CLAMP_STACK BIAS_OK VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * REFERENCE DIODE
 * I_S and its replica are this w=1 l=1 unit at 1 uA. Larger units matched better but left ICONV
@@ -39,7 +45,8 @@ XRP7 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 XRP8 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WELL SWITCH
-* Closed by PD or HOLD. It holds the well against I_S, which flows until the bias stops.
+* Closed by PD or HOLD, or while BIAS_OK is low. It holds the well against I_S, which flows until the
+* bias stops.
 XSWITCH WELL CLAMP VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 
@@ -148,9 +155,9 @@ XCASCODE IOUT CASC COPY VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 p
 
 .ends conveyor_mirror
 
-.subckt conveyor WELL IOUT ICONV PD HOLD VDDA VSSA
+.subckt conveyor WELL IOUT ICONV PD HOLD BIAS_OK VDDA VSSA
 
-Xcontrol ICONV PD HOLD WELL IOUT VDDA VSSA conveyor_control
+Xcontrol ICONV PD HOLD BIAS_OK WELL IOUT VDDA VSSA conveyor_control
 Xbooster WELL GATE ICONV PD VDDA VSSA conveyor_booster
 Xcascode WELL COPY CASC ICONV PD VDDA VSSA conveyor_cascode
 Xmirror WELL GATE CASC COPY IOUT VSSA conveyor_mirror

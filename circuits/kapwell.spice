@@ -2,7 +2,7 @@
 
 * BLOCKS
 Xbias       PD ICONV ICMP BIAS_OK VDDA VSSA bias
-Xconveyor   WELL IOUT ICONV PD HOLD VDDA VSSA conveyor
+Xconveyor   WELL IOUT ICONV PD HOLD BIAS_OK VDDA VSSA conveyor
 Xcomparator IOUT ICMP PD TRIP VDDA VSSA comparator
 Xlatch      TRIP CLR CLEAR PD FLAG VDDA VSSA flag_latch
 Xinjector   FIRE WELL VDDA VSSA injector

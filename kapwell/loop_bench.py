@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 CELL = "conveyor"
-PORTS = ("WELL", "IOUT", "ICONV", "PD", "HOLD", "VDDA", "VSSA")
+PORTS = ("WELL", "IOUT", "ICONV", "PD", "HOLD", "BIAS_OK", "VDDA", "VSSA")
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WELL_LOAD = ROOT / "bench" / "well_load.spice"
 
@@ -340,7 +340,7 @@ def write_deck(folder, header, netlist, text, ileak_ua):
 
     def nets(side):
         return {"WELL": f"well_{side}", "IOUT": f"iout_{side}", "ICONV": f"iconv_{side}", "PD": "pd",
-                "HOLD": "hold", "VDDA": "vdda", "VSSA": "0"}
+                "HOLD": "hold", "BIAS_OK": f"bias_ok_{side}", "VDDA": "vdda", "VSSA": "0"}
 
     replacements = {
         "@HEADER@": str(header),

@@ -45,14 +45,14 @@ SECTIONS = [
     ("nmos", "ptap", "VSSA", [
         row(group("XSINK XCOPY", split=4, array=True, dummies=True), group("XDIODE"),
             group("XCASCODE", fingers=2, anchor="right"), group("XOFF_CASC XNB XNA")),
-        row(group("XPDI_N XNOR_N? XCLI_N XSWITCH"), group("XOFF_GATE"),
+        row(group("XPDI_N XNOR_N? XCLI_N XBOK_N XSWITCH"), group("XOFF_GATE"),
             group("XMI*", centre="XMO*", array=True, dummies=True, anchor="centre")),
     ]),
     ("pair", "ntap", "TAILB", [
         row(group("XPW* XPR*", fingers=2, matched=True, dummies=True, anchor="centre")),
     ]),
     ("tail", "ntap", "VDDA", [
-        row(group("XOFF_REF XPDI_P XNOR_P? XCLI_P")),
+        row(group("XOFF_REF XPDI_P XNOR_P? XCLI_P XBOK_P")),
         row(group("XTB* XTC*", array=True, dummies=True, rows=2, anchor="centre")),
     ]),
 ]

@@ -1,14 +1,14 @@
 import pytest
 
 from kapwell.loop_bench import (CASCODE_LOOP, INPUT_LOOP, NetlistError, flatten, open_gate,
-                                read_subcircuits)
+                                read_subcircuits, write_deck)
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
 # Drawn as the extraction leaves it: fingers, some with drain and source swapped, and wire capacitors.
 FLAT = f"""* made-up extracted block
-.subckt conveyor WELL IOUT ICONV PD HOLD VDDA VSSA
+.subckt conveyor WELL IOUT ICONV PD HOLD BIAS_OK VDDA VSSA
 X0 WELL gate VSSA VSSA {NFET} w=1.5 l=0.25
 X1 VSSA gate WELL VSSA {NFET} w=1.5 l=0.25
 X2 copy gate VSSA VSSA {NFET} w=1.5 l=0.25
@@ -34,7 +34,7 @@ XSINK WELL GATE VSSA VSSA {NFET} w=6 l=0.25
 XCOPY COPY GATE VSSA VSSA {NFET} w=6 l=0.25
 XCASCODE IOUT CASC COPY VSSA {NFET} w=4 l=0.5
 .ends stage_mirror
-.subckt conveyor WELL IOUT ICONV PD HOLD VDDA VSSA
+.subckt conveyor WELL IOUT ICONV PD HOLD BIAS_OK VDDA VSSA
 Xbooster WELL GATE VSSA stage_booster
 Xmirror WELL GATE CASC COPY IOUT VSSA stage_mirror
 .ends conveyor
@@ -102,6 +102,19 @@ def test_hierarchical_loops_open_at_the_same_devices():
     _, cascode_fingers = open_gate(elements, *CASCODE_LOOP)
     assert input_fingers == {"sink": ["Xmirror_SINK"], "copy": ["Xmirror_COPY"]}
     assert cascode_fingers == {"cascode": ["Xmirror_CASCODE"]}
+
+
+# DECK
+
+def test_each_copy_takes_its_own_bias_ok(tmp_path):
+    deck = write_deck(tmp_path, "header.spice", "netlist.spice", FLAT, 0.0).read_text()
+    assert "Xconveyor_ref well_ref iout_ref iconv_ref pd hold bias_ok_ref vdda 0 conveyor" in deck
+    assert "Xbias_ref pd iconv_ref icmp_ref bias_ok_ref vdda 0 bias" in deck
+
+
+def test_port_list_without_bias_ok_fails(tmp_path):
+    with pytest.raises(NetlistError, match="expected .*BIAS_OK"):
+        write_deck(tmp_path, "header.spice", "netlist.spice", FLAT.replace(" BIAS_OK", ""), 0.0)
 
 
 # GARBLED INPUT
