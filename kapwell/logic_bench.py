@@ -301,6 +301,17 @@ def check_fail_by(wave, release, latest, what):
     return fail <= latest, f"FAIL at {ns(fail)}, latest {ns(latest)} ({what})"
 
 
+def check_high_through(wave, name, start, end):
+    """The net stays high over every sample from start to end."""
+    inside = (wave.time >= start) & (wave.time <= end)
+    if end - start < CLOCK or not inside.any():
+        return False, f"no window of a clock or more from {ns(start)} to {ns(end)}"
+    low = wave.time[inside & (wave[name] < 0.5 * wave.vdd)]
+    if low.size:
+        return False, f"{name.upper()} low at {ns(low[0])}, between {ns(start)} and {ns(end)}"
+    return True, f"{name.upper()} high from {ns(start)} to {ns(end)}"
+
+
 def check_reset_values(wave, start, end, names):
     """HOLD and CLR high, FIRE, READY and FAIL low over the window, on the named nets."""
     if end - start < CLOCK:
@@ -352,6 +363,7 @@ def judge_bias_missing(wave):
     release = release_of(wave)
     timeout = edge_after(wave.rises("clk"), release, SYNC_STAGES + BIAS_CYCLES)
     return [("FAIL at the bias timeout", *check_fail_at(wave, release, timeout, "bias wait")),
+            ("HOLD high through FAILED", *check_high_through(wave, "hold", release, wave.time[-1])),
             ("no READY", *check_never(wave, "ready")),
             ("no FIRE", *check_never(wave, "fire"))]
 

@@ -64,7 +64,7 @@ module kapwell(WELL, PD, HOLD, FIRE, CLR, CLEAR, FLAG, BIAS_OK, VDDA, VSSA);
 
     real vdd, vwell, vnode;
     real pd, hold, fire, clr, clear;
-    real bias, bias_target, bias_tau;
+    real bias, bias_target, bias_tau, bias_ok;
     real sink_lin, sink_soft, sink_target, i_sink, i_copy;
     real clamp_rest, trip_target, reset_drive, latch_arg;
 
@@ -105,8 +105,9 @@ module kapwell(WELL, PD, HOLD, FIRE, CLR, CLEAR, FLAG, BIAS_OK, VDDA, VSSA);
         I(bias_state) <+ V(bias_state) - V(bias_lag);
         I(bias_state) <+ bias_tau * ddt(V(bias_state));
         bias = min(max(V(bias_state), 0), 1);
+        bias_ok = 0.5 * (1 + tanh(20 * (bias - 0.5)));
 
-        I(BIAS_OK, VSSA) <+ (V(BIAS_OK, VSSA) - vdd * 0.5 * (1 + tanh(20 * (bias - 0.5)))) / r_out;
+        I(BIAS_OK, VSSA) <+ (V(BIAS_OK, VSSA) - vdd * bias_ok) / r_out;
         I(VDDA, VSSA) <+ idd_pd + bias * (idd_active - idd_pd - i_s);
 
         // CONVEYOR
@@ -128,7 +129,8 @@ module kapwell(WELL, PD, HOLD, FIRE, CLR, CLEAR, FLAG, BIAS_OK, VDDA, VSSA);
         I(VDDA, WELL) <+ bias * i_s;
         I(WELL, VSSA) <+ i_sink;
         I(WELL, VSSA) <+ c_in * ddt(vwell);
-        I(WELL, VSSA) <+ g_switch * (1 - (1 - pd) * (1 - hold)) * vwell;
+        // the switch also closes while BIAS_OK is low, as the conveyor's does
+        I(WELL, VSSA) <+ g_switch * (1 - (1 - pd) * (1 - hold) * bias_ok) * vwell;
 
         // INJECTOR
         I(plate, VSSA) <+ (V(plate, VSSA) - vdd * fire) / r_plate;

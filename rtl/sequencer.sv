@@ -142,7 +142,7 @@ module sequencer #(
             READY <= 1'b0;
             FAIL  <= 1'b0;
         end else begin
-            HOLD  <= state_next == WAIT_BIAS;
+            HOLD  <= state_next == WAIT_BIAS || state_next == FAILED;    // the bias may be missing in FAILED
             CLR   <= state_next == WAIT_BIAS || state_next == SETTLE || state_next == CLEAR_FLAG;
             FIRE  <= FIRE || state_next == FIRE_TEST;    // the plate stays up until power-down
             READY <= state_next == ARMED;

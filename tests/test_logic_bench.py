@@ -2,9 +2,9 @@ import numpy as np
 import pytest
 
 from kapwell.logic_bench import (CLOCK, SEQUENCER_COPY, BenchError, Wave, arming_schedule, check_defined,
-                                 check_fail_at, check_flag_low_at_ready, check_never, cosim_messages, crossings,
-                                 edge_after, first_after, ideal_edges, longest_between, read_reset_report,
-                                 self_test_fault)
+                                 check_fail_at, check_flag_low_at_ready, check_high_through, check_never,
+                                 cosim_messages, crossings, edge_after, first_after, ideal_edges, judge_bias_missing,
+                                 longest_between, read_reset_report, self_test_fault)
 
 VDD = 1.8
 TIME = np.linspace(0, 1e-6, 10001)
@@ -131,6 +131,31 @@ def test_fail_timing_window():
     assert check_fail_at(failing, 100e-9, 285.1e-9, "bias wait")[0]
     assert not check_fail_at(failing, 100e-9, 265.1e-9, "bias wait")[0]
     assert not check_fail_at(wave(fail=logic([])), 100e-9, 285.1e-9, "bias wait")[0]
+
+
+def test_high_through_catches_a_fall_inside_the_window():
+    held = wave(hold=logic([], starts_high=True))
+    assert check_high_through(held, "hold", 100e-9, TIME[-1])[0]
+    dropped = wave(hold=logic([305.2e-9], starts_high=True))
+    passed, detail = check_high_through(dropped, "hold", 100e-9, TIME[-1])
+    assert not passed and "HOLD low at 305.3 ns" in detail
+    assert check_high_through(dropped, "hold", 100e-9, 300e-9)[0]
+    assert not check_high_through(held, "hold", 100e-9, 110e-9)[0]
+
+
+def bias_missing_wave(hold_edges):
+    """Release at 100 ns, no BIAS_OK, FAIL at the bias timeout at 285 ns."""
+    clock = logic(list(np.arange(5e-9, TIME[-1], CLOCK / 2)))
+    return wave(clk=clock, pd=logic([100e-9], starts_high=True), rst_n=logic([20e-9]),
+                hold=logic(hold_edges, starts_high=True), fail=logic([285.3e-9]), ready=logic([]), fire=logic([]))
+
+
+def test_bias_missing_wants_hold_high_in_failed():
+    checks = {name: passed for name, passed, _ in judge_bias_missing(bias_missing_wave([]))}
+    assert all(checks.values()) and "HOLD high through FAILED" in checks
+    opened = {name: passed for name, passed, _ in judge_bias_missing(bias_missing_wave([285.3e-9]))}
+    assert not opened["HOLD high through FAILED"]
+    assert opened["FAIL at the bias timeout"]
 
 
 def test_never_sees_a_level_held_from_the_start():
