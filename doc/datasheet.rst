@@ -25,14 +25,14 @@ Pins
      - Function
    * - WELL
      - analog
-     - The monitored p-well. Held near ground by the conveyor, grounded by a switch in power-down or while HOLD is
-       high.
+     - The monitored p-well. Held near ground by the conveyor, grounded by a switch in power-down, while HOLD is
+       high, and while BIAS_OK is low.
    * - PD
      - input
      - Power-down, active high. Cuts every bias path, clears the latch and grounds the well.
    * - HOLD
      - input
-     - Closes the well switch while the bias settles after wake-up.
+     - Closes the well switch while the bias settles after wake-up. The sequencer keeps it high in FAIL.
    * - FIRE
      - input
      - Raises the injector plate, which steps about 200 fC into the well. Held high while armed.
@@ -241,6 +241,10 @@ One clock is 20 ns. The sequencer leaves reset two clocks after PD or RST_N is r
    * - armed
      -
      - FIRE, READY
+     - PD or RST_N
+   * - failed
+     -
+     - HOLD, FAIL, and FIRE if it was raised
      - PD or RST_N
 
 A sequence that has not reached READY 24 clocks after release ends in FAIL. A FLAG sample needs two clocks to reach

@@ -44,12 +44,16 @@ Comparator, latch and injector
 
 - With IOUT resting near VDDA the threshold and replica units sat in triode, and their channel charge (about 60 fF)
   put Q_th at 126 fC. Smaller units fixed Q_th but gave 12.7% sigma. A rest clamp, a PMOS gated from ICMP with its
-  source on IOUT, takes the spare I_TH and holds IOUT about 0.4 V below VDDA, so W=1 L=2 units stay saturated.
+  source on IOUT, takes the spare I_TH and holds IOUT 0.30 to 0.60 V below VDDA over the corners (``make terms``),
+  so W=1 L=2 units stay saturated.
 - A short-channel PMOS as the gain stage tripped at its own gate-source voltage, 0.34 V at ff_hot to 0.92 V at
-  ss_cold, which spread Q_th from 36 to 75 fC. A CMOS inverter that trips near half the supply replaced it.
+  ss_cold, which spread Q_th from 36 to 75 fC. A CMOS inverter replaced it.
 - The gain inverter's PMOS at L=0.15 drew 11 uA of shoot-through at the clamped rest level at ff_hot. It is
-  W=2 L=0.25.
-- A minimum NMOS in the gain inverter gave 36 mV sigma on the trip point. W=0.6 L=0.5 gives 7 mV.
+  L=0.25.
+- Once the comparator was drawn, its layout added 8 fF to GAIN and the flag came 0.85 ns later at tt (Layout,
+  below). The inverter is now a strong PMOS (W=4 L=0.25) against a weak NMOS (W=0.42 L=0.5), so it trips 0.79 to
+  1.08 V below VDDA (``make terms``) and GAIN rises fast once IOUT passes the trip. The next inverter has a wide
+  NMOS, so it switches early on that rise.
 
 Benches
 -------
@@ -204,6 +208,185 @@ mismatch samples at ss_cold flags later than 5 ns. These stay in ``signoff/pendi
 Two trade-offs set the limit here. The loop's crossover follows the well's capacitance, which spans 1.4 to 2.8 pF
 over the crossings, so the margin at the smallest well bounds the speed at the largest. And the sink pair that
 makes the loop fast is the one whose matching sets the copy's error. We measured no way to buy both within 70 uA.
+
+Threshold as a charge
+---------------------
+
+The drawn core met every locked row, but its threshold charge spread from 39.6 fC (ff_hot) to 72.4 fC (ss_cold),
+so 30 fC flagged in one mismatch sample at ff_hot and 120 fC came late in one sample at ss_cold. A standing 2 uA
+leak or a step on the deep n-well moved the threshold further. We first split Q_th into its two terms at every
+corner, then chose the change from that split.
+
+Q_th has a drain term D and a node term N. The node term is the charge that takes IOUT from its rest level down
+to the gain stage's trip point, N = C_node * (V_rest - V_trip). The drain term is the charge that the spare current
+I_sp (the threshold current less the copy's rest error) returns to the node while the conveyor drains the strike,
+about c * I_sp * tau * (1 + ln(Q_th / (I_sp * tau))) with tau the well's decay time after a 30 fC strike and c
+between 0.85 and 0.98 (fitted at each corner). ``make terms`` measures every term on the extracted core: I_sp and
+V_trip from a sweep of IOUT, C_node from its admittance between 10 MHz and 1 GHz, V_rest from the operating
+point, tau from the well, and Q_th by bisection to 1 fC on the strike harness. On the drawn core of commit
+``3fdb7a6``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I_sp (uA)
+     - tau (ns)
+     - C_node (fF)
+     - V_rest (V)
+     - V_trip (V)
+     - N (fC)
+     - D (fC)
+     - Q_th (fC)
+   * - tt
+     - 6.91
+     - 3.06
+     - 37.2
+     - 1.368
+     - 0.853
+     - 19.2
+     - 35.7
+     - 54.8
+   * - ss_cold
+     - 4.91
+     - 4.62
+     - 39.1
+     - 1.323
+     - 0.695
+     - 24.5
+     - 47.9
+     - 72.4
+   * - ss_hot
+     - 6.75
+     - 4.85
+     - 38.6
+     - 1.218
+     - 0.828
+     - 15.1
+     - 51.5
+     - 66.5
+   * - ff_cold
+     - 7.20
+     - 1.84
+     - 36.5
+     - 1.492
+     - 0.903
+     - 21.5
+     - 23.4
+     - 44.9
+   * - ff_hot
+     - 9.74
+     - 2.03
+     - 37.9
+     - 1.376
+     - 1.083
+     - 11.1
+     - 28.5
+     - 39.6
+
+Three things follow from it.
+
+- D is 52 to 77% of Q_th, and it leans on process, about 2 to 1 from slow to fast. I_sp and the sink's gm both
+  follow the bias current, so I_sp * tau follows the well's capacitance and the loop, not the bias. C_W is
+  2.44 to 2.61 pF at ss and 1.53 to 1.62 pF at ff.
+- N leans on temperature, 24.5 fC at ss_cold against 11.1 fC at ff_hot. The rest level is a long PMOS's
+  gate-source drop less a short clamp's, and it sat 0.30 V (ss_cold) to 0.60 V (ff_hot) below VDDA. The trip
+  point of the PMOS-heavy inverter sat 0.79 to 1.08 V below VDDA.
+- C_node is 36 to 39 fF at every corner, mostly drains and gates that the node needs anyway.
+
+A flat N on top of this D still spans the drain term's 2 to 1. The threshold window closes only if N is larger at
+fast process than at slow, by about the difference in D, while its sum with D stays near 55 fC.
+
+Choice
+~~~~~~
+
+The plan's own answer was a baseline restorer that removes I_sp from D, a kit MIM as the node, and currents
+flatter than the beta multiplier's. We tried a cheaper principle first, for three reasons.
+
+- The active current is 67.6 uA at tt against 70 uA, with about 7% sigma from the bias core. A servo with its
+  hold, clip and own bias, a flat reference and a replica of the gain stage cost current that the macro does not
+  have, short of retuning the conveyor's loops.
+- A MIM follows the kit's cap corner, which is high exactly where D is large (ss), so it would widen the window.
+- D leans on process through C_W, which no current in the macro can sense.
+
+We tried a comparator whose node term leans the other way.
+
+- The rest level is one resistor drop below VDDA. A res_high_po of about 150 kOhm carries the comparator's bias
+  current below the reference diode, and the rest clamp runs at the diode's current per square, so the two
+  gate-source drops cancel and V_rest = VDDA - I_ref * R_off. I_ref * R_off is a multiple of the beta
+  multiplier's own I*R (66 to 110 mV over the corners), so the rest sits 0.21 to 0.41 V below VDDA.
+- The trip point is an NMOS's gate voltage at one mirror unit of current (the NMOS against a w=1 l=2 unit on the
+  reference diode). It follows the NMOS threshold, which is high at slow process and low at fast.
+- N is then C_node * (VDDA - I_ref * R_off - V_GS,n), which grows with VDDA and falls with the NMOS threshold.
+  Both are on the slow side at ss and the fast side at ff.
+- Five threshold units instead of seven take D down by about a quarter.
+
+Its price is a node term that follows the supply at a given process, about C_node per volt, so a slow die at 1.98 V
+or a fast die at 1.62 V sits nearer the window's ends than the five corners do.
+
+Budget on paper
+~~~~~~~~~~~~~~~
+
+With tau and c taken from the table above, the budget was closed on paper from N alone. We measured each
+candidate's rest level, trip point, C_node and I_sp at the five corners (a rest-point run, about 40 s each) and
+solved Q = N + c * x * (1 + ln(Q / x)), x = I_sp * tau, for Q. The candidate of attempt 4 below predicted 57.0
+(tt), 60.3 (ss_cold), 61.1 (ss_hot), 54.1 (ff_cold) and 55.0 fC (ff_hot), and the bisection on the transistors gave
+53.2, 60.4, 58.6, 49.0 and 47.8 fC (``make terms`` in a scratch copy, comparator schematic with 10 fF on IOUT and
+7 fF on GAIN for its layout, conveyor extracted). The prediction is high at ff because the drain term's log factor
+was fitted at the old, smaller Q_th there. On paper the window closed at the five corners.
+
+Attempts
+~~~~~~~~
+
+The design targets were Q_th within 45 to 65 fC at the five corners and the ten crossings, 3-sigma mismatch of
+Q_th within 26% at its worst corner, 120 fC within 4.25 ns nominal at every corner, and both conveyor loops at 50
+degrees or more. The conveyor was left as it is, so the loops keep their margins. Each attempt was judged by the
+rest-point run at the corners named, with Q predicted as above, and the last ones by the rows named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Attempt
+     - Figures
+     - Result
+   * - 1. Five threshold units, gain inverter turned NMOS-heavy (three sizings), clamp unchanged
+     - predicted Q_th 40.0 to 67.7 over tt, ss_cold, ss_hot and ff_cold
+     - the trip moved down, but the clamp's rest level still wandered by 0.3 V over the corners
+   * - 2. Rest offset resistor and a clamp matched to the reference (w=5 l=2)
+     - predicted 88.8 at tt
+     - the clamp's gate put 20 fF more on IOUT, and N doubled
+   * - 3. As 2 with a short matched clamp (w=1.25 l=0.5), gain inverter NMOS-heavy (two sizings)
+     - predicted 55.3 to 70.1
+     - the rest level tracked VDDA within 0.1 V, but the inverter's trip still fell at ss_cold
+   * - 4. As 3 with the gain NMOS against a mirror unit, and a small PMOS on IOUT for speed
+     - Q_th 47.8 to 60.4 by bisection at the five corners; ``quiet_leak_mc`` run at ss_cold: 3 of 20 samples flag
+     - the window closed, but the leakage rejection at ss_cold did not
+   * - 5. As 4 with six threshold units and a 240 um offset resistor, for headroom and spare current at ss_cold
+     - ``quiet_leak_mc`` at ss_cold: 2 of 20 flag (six units, 165 um); 120 fC at ss_cold flags in 5.55 ns
+     - the gain stage pulls GAIN up with one mirror unit and a weak PMOS, so the flag came late
+   * - 6. The landed comparator with a longer rest clamp (w=3 l=0.25, and w=4 l=0.35), for a rest level nearer
+       VDDA at ff_hot
+     - rest 0.26 V below VDDA at ff_hot but 0.14 V at ss_cold; C_node 47 to 68 fF; predicted Q_th near 90 fC at
+       ss_cold
+     - the longer clamp raised the rest level at every corner in the same ratio and added its gate to IOUT
+
+We kept the landed comparator. Three faults stopped the new one, each measured or worked out by the reviewer who
+read the change (the design review's table, "Review of the comparator change").
+
+- The rest level one offset below VDDA leaves the replica of I_S, which sources into IOUT from VDDA, only 0.21 V
+  at ss_cold. It then cancels less, the copy's error (about 0.6 uA sigma with 2 uA flowing) eats the spare
+  current, and 2 uA of leakage runs the node down in some samples. The landed design keeps 0.30 V there.
+- A trip point set by an NMOS against a mirror unit needs that unit's current to move GAIN, 0.6 uA at ss_cold.
+  Two or three units would have made it fast, but the macro is 67.6 uA at tt against 70 uA.
+- N follows the supply at a given process. By hand, a fast die at 1.62 V falls to about 37 fC and a slow die at
+  1.98 V rises to about 72 fC, which is the landed design's span moved to the crossings.
+
+What the attempts leave for the next step is a current budget. The drain term's lean on process can only be
+taken out by removing the spare current from it (the plan's baseline restorer), and the node term can only be
+made flat with a reference for the rest level that costs current (a replica of the trip and a swing, or a
+differential gain stage). Both need several microamps that the conveyor has to give up first, with its loops
+retuned. The targets stay missed and are listed in ``signoff/pending``.
 
 Layout
 ------

@@ -196,6 +196,153 @@ them, before the blocks were drawn, by reading and hand calculation.
      - Comment reworded.
      - ``circuits/conveyor.spice``.
 
+Review of the drawn core
+------------------------
+
+The drawn core (conveyor and comparator extracted) was read block by block and run in scratch copies with one extra
+deck that steps VMON, adds standing leakage and places a strike. Each case now has a row or a recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - D1
+     - The well is 2 pF to the deep n-well, so a 30 mV rise of VMON with a 1 ns edge reads as 60 fC and sets FLAG
+       at tt and ff_hot. A 30 mV dip of 10 ns flags on its return edge, and a 30 mV fall 3 ns before a 120 fC
+       strike delays or blinds it.
+     - No filter (E3). The deep n-well is tied to a quiet supply, and the datasheet states the largest quiet step
+       at each corner and the latency after a fall.
+     - Rows ``vmon_step`` (+15 and -15 mV) and ``vmon_dip`` (-15 mV for 10 ns) at every corner, with 20 samples at
+       ff_hot (``vmon_step_mc_ff_hot``, ``vmon_dip_mc_ff_hot``), and ``make vmon`` in the run records.
+   * - D2
+     - With 2 uA of standing leakage the spare current at the node falls by 2 uA, and 30 fC flags in 5 of 20
+       samples at ff_hot.
+     - Not fixed. The threshold's drain term holds the spare current, so leakage lowers Q_th (design notes,
+       "Threshold as a charge"). A baseline restorer would remove it.
+     - Rows ``quiet_30_leak`` (met at every corner) and ``quiet_30_leak_mc_ff_hot`` (listed in
+       ``signoff/pending``), and ``latency_120_leak``.
+   * - D3
+     - 120 fC at 100/400 ps flags 0.26 ns later than at 50/200 ps at ss_cold, and one of 20 samples there flags
+       at 5.32 ns.
+     - Not fixed. The slow shape spreads the same charge over a longer drain, so more of it is returned by the
+       spare current.
+     - Rows ``latency_120_slow`` (met at every corner) and ``latency_120_slow_mc_ss_cold`` (listed in
+       ``signoff/pending``).
+   * - D4
+     - The sequencer drove HOLD only in WAIT_BIAS, so when the bias never came it opened the well switch in FAILED
+       with no sink and no I_S, and 2 uA of hot leakage took the well to 0.41 to 0.73 V within 1 us.
+     - The conveyor's switch drive is a NAND of its PD/HOLD term and BIAS_OK, so the switch closes whenever the
+       bias is down, and the sequencer keeps HOLD high in FAILED. The model closes its switch while its BIAS_OK
+       is low.
+     - Row ``well_held_bias_down`` (bench ``bias_down``: the well stays within 1.3 mV with the bias off, PD and
+       HOLD low and 2 uA flowing, at every corner), and the logic bench's ``bias_never_comes`` scenario, which
+       checks HOLD high through FAIL.
+   * - D5
+     - Active current is 67.6 uA at tt nominal, and every current mirrors the bias core, so a third of the parts
+       exceed 70 uA.
+     - Not fixed. It needs the conveyor's currents cut with its loops retuned (design notes).
+     - Row ``idd_active_mc`` (20 samples at tt), listed in ``signoff/pending`` with its figure.
+   * - Minor
+     - The comparator's trip-current figure comes from a bench with an ideal current into ICMP.
+     - The datasheet says so, and gives the circuit's own spare current over the corners from ``make terms``.
+     - Datasheet, "Threshold charge".
+   * - Minor
+     - The design notes' description of the gain stage no longer matched the netlist.
+     - The notes now describe the PMOS-heavy inverter that the netlist holds.
+     - Design notes, "Comparator, latch and injector".
+   * - Minor
+     - A flag raised before the strike would pass a latency row as a negative latency.
+     - The strike bench prints the latency from the strike's onset, and signoff fails a figure that meets a lone
+       maximum only by being negative. A VMON step that flags before the strike was run to show it.
+     - The latency rows of ``signoff/kapwell.toml``.
+   * - Minor
+     - The self-test's 156 to 251 fC test charge cannot prove that Q_th lies below 120 fC.
+     - Stated in the datasheet. The self-test proves the chain from well to FLAG, not the threshold.
+     - Datasheet, "Arming sequence".
+
+Review of Revision 2
+--------------------
+
+The plan's Revision 2 was read by one reviewer by reading and hand calculation, before any of it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - E1
+     - A servo held on the latched FLAG locks a hot wake with 2 uA of new leakage into FAIL.
+     - No servo was built, so the case is moot in this design. A die that wakes with 2 uA flowing still has to
+       arm.
+     - Row ``arm_leak``: READY within 500 ns with 2 uA of standing leakage from power-down release, at ss_cold and
+       ff_hot.
+   * - E3
+     - A filter on the deep n-well drains only C_D/(C_D + C_W) of a strike promptly.
+     - No filter. The deep n-well is tied to a quiet supply and the tolerated step is stated.
+     - D1's rows and ``make vmon``.
+   * - E4
+     - Two independent 10% terms in the node term put the low end of the window at 39 fC.
+     - Not answered. The measured node term is 11 to 25 fC and leans on temperature (design notes, "Threshold as a
+       charge"), and the window is still missed.
+     - ``make terms`` and the pending rows ``target_qth_window`` and ``target_qth_mismatch``.
+   * - E5
+     - A flat I_TH raises the drain term at ss_cold, where tau stays 4.7 to 6.1 ns.
+     - Confirmed by measurement: tau is 4.62 ns at ss_cold and 4.85 ns at ss_hot, and I_sp * tau follows the
+       well, not the bias. The attempts cut the drain term instead of flattening I_TH, and failed on leakage
+       margin at ss_cold.
+     - ``make terms`` and the design notes' attempts 4 and 5.
+
+Review of the comparator change
+-------------------------------
+
+The comparator of attempts 4 and 5 in the design notes (rest level one resistor drop below VDDA, trip at an NMOS
+threshold, five units) was read by a reviewer who had no part in it, by reading and hand calculation, before it
+was drawn. The change was not taken, and each finding is one of the reasons.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 10 28 28
+
+   * - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - GAIN is pulled up by one mirror unit (0.6 uA at ss_cold) and a weak PMOS, so 13 fF needs about 3.7 ns
+       after IOUT crosses the trip, and 120 fC flags near 7 ns at ss_cold.
+     - serious
+     - Measured at 5.55 ns. More units at the gain stage cost current the macro does not have.
+     - Design notes, attempt 5 (``strike`` at ss_cold on the candidate).
+   * - 3-sigma copy and replica errors exceed the 1.2 uA left over 2 uA of leakage at ss_cold.
+     - serious
+     - Measured: 3 of 20 samples (five units) and 2 of 20 (six units) flag. The rest level also starved the
+       replica of I_S of headroom.
+     - Design notes, attempts 4 and 5 (``leak`` under mismatch at ss_cold on the candidate).
+   * - N follows VDDA at a given process, so a fast die at 1.62 V falls to about 37 fC and a slow die at 1.98 V
+       rises to about 72 fC.
+     - serious
+     - The reason the principle is not pursued. A rest level referenced to a replica of the trip removes VDDA from
+       N, but then nothing leans N against D.
+     - Design notes, "Threshold as a charge".
+   * - The new comparator could not be drawn by the existing script, and the threshold fault no longer applied.
+     - serious
+     - The change was not taken, so the drawn comparator and its faults stand.
+     - ``signoff/comparator.toml`` and the ``[[fault]]`` entries.
+   * - The bias block's ICMP sinks lose saturation at 1.62 V under the extra resistor drop.
+     - minor
+     - Not taken with the change.
+     -
+   * - 66 uA nominal with 7% sigma leaves about a fifth of parts above 70 uA.
+     - minor
+     - As D5.
+     - ``idd_active_mc``.
+
 Layout
 ------
 
