@@ -139,6 +139,24 @@ charge to 1 fC.
      - 56.2 to 63.3 degrees
      - 45 degrees
 
+Threshold charge
+----------------
+
+The threshold is the sum of two charges. The node term is the charge that takes the comparator's integrating node
+(IOUT) from its rest level down to the gain stage's trip point. The drain term is the charge that the spare
+threshold current returns to that node while the conveyor drains the strike. ``make terms`` measures both at the
+five corners on the extracted core (design notes, "Threshold as a charge"):
+
+.. include:: threshold_terms.rst
+
+The spare current in this table is the circuit's own, with ICMP from the bias block. The comparator's trip-current
+row (``comparator_trip`` in ``signoff/comparator.toml``, 7.2 to 7.4 uA) comes from a bench of the comparator alone
+with an ideal 2 uA sunk from ICMP, so it checks the mirror ratio and not the bias.
+
+Standing leakage takes its current from the spare current, so it lowers the threshold. With 2 uA flowing, 30 fC
+stays quiet at every corner nominally (``quiet_30_leak``), and 120 fC still flags within 5 ns
+(``latency_120_leak``).
+
 Model
 -----
 
@@ -250,6 +268,10 @@ One clock is 20 ns. The sequencer leaves reset two clocks after PD or RST_N is r
 A sequence that has not reached READY 24 clocks after release ends in FAIL. A FLAG sample needs two clocks to reach
 the state machine, so FLAG rising in the last two clocks before READY reaches baseband as FLAG high with READY, as
 after any strike once armed.
+
+The self-test proves the chain from the well to FLAG, not the threshold. Its test charge is C_INJ times VDDA, 156 to
+251 fC over the MIM corners and the supply, so a die whose threshold had drifted above 120 fC but stayed below the
+test charge would still reach READY.
 
 Sequencer verification
 ----------------------

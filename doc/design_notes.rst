@@ -223,66 +223,11 @@ I_sp (the threshold current less the copy's rest error) returns to the node whil
 about c * I_sp * tau * (1 + ln(Q_th / (I_sp * tau))) with tau the well's decay time after a 30 fC strike and c
 between 0.85 and 0.98 (fitted at each corner). ``make terms`` measures every term on the extracted core: I_sp and
 V_trip from a sweep of IOUT, C_node from its admittance between 10 MHz and 1 GHz, V_rest from the operating
-point, tau from the well, and Q_th by bisection to 1 fC on the strike harness. On the drawn core of commit
-``3fdb7a6``:
+point, tau from the well, and Q_th by bisection to 1 fC on the strike harness, its search started from a window
+around the model's own Q_th as in the model bench. Every attempt below was judged against this table, which
+``make terms`` writes for the design as it stands:
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - I_sp (uA)
-     - tau (ns)
-     - C_node (fF)
-     - V_rest (V)
-     - V_trip (V)
-     - N (fC)
-     - D (fC)
-     - Q_th (fC)
-   * - tt
-     - 6.91
-     - 3.06
-     - 37.2
-     - 1.368
-     - 0.853
-     - 19.2
-     - 35.7
-     - 54.8
-   * - ss_cold
-     - 4.91
-     - 4.62
-     - 39.1
-     - 1.323
-     - 0.695
-     - 24.5
-     - 47.9
-     - 72.4
-   * - ss_hot
-     - 6.75
-     - 4.85
-     - 38.6
-     - 1.218
-     - 0.828
-     - 15.1
-     - 51.5
-     - 66.5
-   * - ff_cold
-     - 7.20
-     - 1.84
-     - 36.5
-     - 1.492
-     - 0.903
-     - 21.5
-     - 23.4
-     - 44.9
-   * - ff_hot
-     - 9.74
-     - 2.03
-     - 37.9
-     - 1.376
-     - 1.083
-     - 11.1
-     - 28.5
-     - 39.6
+.. include:: threshold_terms.rst
 
 Three things follow from it.
 
@@ -363,7 +308,8 @@ rest-point run at the corners named, with Q predicted as above, and the last one
      - Q_th 47.8 to 60.4 by bisection at the five corners; ``quiet_leak_mc`` run at ss_cold: 3 of 20 samples flag
      - the window closed, but the leakage rejection at ss_cold did not
    * - 5. As 4 with six threshold units and a 240 um offset resistor, for headroom and spare current at ss_cold
-     - ``quiet_leak_mc`` at ss_cold: 2 of 20 flag (six units, 165 um); 120 fC at ss_cold flags in 5.55 ns
+     - ``quiet_leak_mc`` at ss_cold: 2 of 20 flag (six units, 165 um); 120 fC at ss_cold flags in 5.55 ns, and
+       in 5.63 ns with the candidate drawn and extracted (five units, DRC and LVS clean, 856 um2)
      - the gain stage pulls GAIN up with one mirror unit and a weak PMOS, so the flag came late
    * - 6. The landed comparator with a longer rest clamp (w=3 l=0.25, and w=4 l=0.35), for a rest level nearer
        VDDA at ff_hot

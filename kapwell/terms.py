@@ -134,7 +134,7 @@ def table(results, revision):
     lines += [f"     - {title}" for _, title in COLUMNS]
     for corner in CORNERS:
         lines.append(f"   * - {corner}")
-        lines += [f"     - {results[corner][name]:.3g}" if name.startswith("v_") else
+        lines += [f"     - {results[corner][name]:.3f}" if name.startswith("v_") else
                   f"     - {results[corner][name]:.1f}" for name, _ in COLUMNS]
     lines += ["", f"Run: ``make terms`` at {revision}, conveyor and comparator extracted.", ""]
     return "\n".join(lines)
