@@ -3,6 +3,13 @@ arming after power-down with the sequencer co-simulated
 
 .param t_release=100n
 .param q_late=120f tr_late=50p tf_late=200p
+.param ileak_ua=0
+
+VMON vmon 0 {vmon}
+
+* STANDING LEAKAGE
+* from time zero, while the switch holds the well in power-down
+Ileak vmon well {ileak_ua*1u}
 
 * CLOCK AND RESETS
 * 50 MHz with 100 ps edges, buffered by kit cells like the chip's clock tree

@@ -2,10 +2,10 @@
 .include $ROOT/circuits/kapwell.spice
 
 * SUPPLIES
-* logic drivers sit on their own supply so VDDA carries the macro alone
+* Logic drivers sit on their own supply so VDDA carries the macro alone. VMON is left to each bench,
+* because the strike bench steps it.
 VDDA vdda 0 {vdd}
 VDIG vdig 0 {vdd}
-VMON vmon 0 {vmon}
 
 * SEQUENCER OUTPUT DRIVERS
 Xpd_drv    pd_src    0 0 vdig vdig pd    sky130_fd_sc_hd__buf_2

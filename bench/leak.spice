@@ -1,6 +1,8 @@
 well leakage on the armed macro
 .include $ROOT/bench/armed.spice
 
+VMON vmon 0 {vmon}
+
 * LEAKAGE
 * 2 uA step from the deep n-well, 1 ns edge, held 2 us
 Ileak vmon well pwl(0 0 100n 0 101n 2u 2101n 2u)

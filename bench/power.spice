@@ -1,6 +1,8 @@
 supply current in power-down and armed
 .include $ROOT/bench/harness.spice
 
+VMON vmon 0 {vmon}
+
 * SEQUENCER OUTPUTS
 * power-down until 1 us, then the arming order with the plate raised at 1.3 us
 VPD_SRC    pd_src    0 pwl(0 {vdd} 1u {vdd} 1.0002u 0)

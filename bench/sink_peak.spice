@@ -1,6 +1,8 @@
 peak sink current during a 120 fC strike
 .include $ROOT/bench/armed.spice
 
+VMON vmon 0 {vmon}
+
 Istrike vmon well exp(0 {120e-15/150e-12} 100n 50p 100n 200p)
 
 .tran 20p 130n

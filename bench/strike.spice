@@ -2,26 +2,45 @@ strike on the armed macro
 .include $ROOT/bench/armed.spice
 
 .param q_fc=120 tr_ps=50 tf_ps=200
+.param ileak_ua=0 vstep_mv=0 vdip_ns=0 vlead_ns=3
 .param t_strike=100n
+
+* DEEP N-WELL
+* VMON steps by vstep_mv vlead_ns before the strike, 1 ns edges. With vdip_ns above 0 it returns that
+* long after the step began. The run ends 30 ns after the last edge, plus 0.5 ns per millivolt of fall,
+* because I_S alone refills the well after a fall, at 2 mV/ns or more.
+.param t_step={t_strike-vlead_ns*1n}
+.param t_back={vdip_ns > 0 ? t_step+vdip_ns*1n : 1}
+.param t_quiet={abs(vstep_mv) > 0 ? min(t_strike, t_step) : t_strike}
+.param t_stop={max(130n, (vdip_ns > 0 ? t_back : t_step) + 31n + max(0, -vstep_mv)*0.5n)}
+VMON vmon 0 pwl(0 {vmon} {t_step} {vmon} {t_step+1n} {vmon+vstep_mv*1m}
++ {t_back} {vmon+vstep_mv*1m} {t_back+1n} {vmon})
+
+* STANDING LEAKAGE
+* from time zero, so it is in the operating point
+Ileak vmon well {ileak_ua*1u}
 
 * STRIKE
 * double exponential from the deep n-well into the well
 Istrike vmon well exp(0 {q_fc*1e-15/((tf_ps-tr_ps)*1e-12)} {t_strike} {tr_ps*1e-12} {t_strike} {tf_ps*1e-12})
 
-.tran 20p 130n
+.csparam t_strike={t_strike} t_quiet={t_quiet} t_stop={t_stop}
+.tran 20p {t_stop}
 .save v(well) v(flag) v(xdut.iout) i(VMON) v(vdda)
 
 .control
 set num_threads=1
 run
 
+* Rest figures are taken in the 20 ns before the first VMON edge or the strike, whichever is earlier.
 let vhalf = v(vdda)[0]/2
-let t0 = 100e-9
-meas tran well_rest avg v(well) from=80n to=100n
-meas tran well_peak max v(well) from=100n to=130n
-meas tran flag_peak max v(flag) from=30n to=130n
-meas tran node_min min v(xdut.iout) from=100n to=130n
-meas tran node_rest avg v(xdut.iout) from=80n to=100n
+let t_rest = t_quiet - 20e-9
+meas tran well_rest avg v(well) from=$&t_rest to=$&t_quiet
+meas tran well_peak max v(well) from=$&t_quiet to=$&t_stop
+meas tran flag_start find v(flag) at=30n
+meas tran flag_peak max v(flag) from=30n to=$&t_stop
+meas tran node_min min v(xdut.iout) from=$&t_quiet to=$&t_stop
+meas tran node_rest avg v(xdut.iout) from=$&t_rest to=$&t_quiet
 
 let well_rest_mv = well_rest*1000
 let well_rise_mv = (well_peak - well_rest)*1000
@@ -30,14 +49,18 @@ echo "well_rest_mv = $&well_rest_mv"
 echo "well_rise_mv = $&well_rise_mv"
 echo "node_drop_mv = $&node_drop_mv"
 
-* flag and its latency
-* The window opens after the clear, so a flag raised before the strike counts too and gives a negative
-* latency. With no flag there is no latency to print.
+* FLAG AND LATENCY
+* Latency counts from the strike onset. A flag raised by VMON or leakage before the strike gives a
+* negative latency, which the latency rows fail, and a flag already high at 30 ns counts from 30 ns.
 let flagged = 0
 if flag_peak > vhalf
   let flagged = 1
-  meas tran t_flag when v(flag)=$&vhalf rise=1 from=30n
-  let latency_ns = (t_flag - t0)*1e9
+  let t_flag = 30e-9
+  if flag_start < vhalf
+    meas tran t_rise when v(flag)=$&vhalf rise=1 from=30n
+    let t_flag = t_rise
+  end
+  let latency_ns = (t_flag - t_strike)*1e9
   echo "latency_ns = $&latency_ns"
 end
 echo "flag = $&flagged"

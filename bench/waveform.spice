@@ -1,6 +1,8 @@
 strike waveforms on the armed macro
 .include $ROOT/bench/armed.spice
 
+VMON vmon 0 {vmon}
+
 .param q_fc=120
 
 Istrike vmon well exp(0 {q_fc*1e-15/150e-12} 100n 50p 100n 200p)

@@ -136,7 +136,7 @@ PORT_NETS = {"WELL": "well", "PD": "pd", "HOLD": "hold", "FIRE": "fire", "CLR": 
 
 
 def harness_text(dut_line):
-    """The strike bench's harness and armed state, with the macro instance replaced by dut_line."""
+    """The strike bench's harness and armed state on a steady VMON, with the macro replaced by dut_line."""
     text = expanded(ARMED)
     pattern = re.compile(r"^Xdut\s.*\skapwell\s*$", re.IGNORECASE | re.MULTILINE)
     if len(pattern.findall(text)) != 1:
@@ -146,7 +146,7 @@ def harness_text(dut_line):
         # the model replaces the whole macro, so its transistor netlist is left out
         text = re.sub(r"^\.include\s+\S*circuits/kapwell\.spice\s*$", "", text,
                       flags=re.IGNORECASE | re.MULTILINE)
-    return text
+    return text + "\nVMON vmon 0 {vmon}\n"
 
 
 # BLOCK RUNS
