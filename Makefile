@@ -4,7 +4,7 @@ CONFIG   := signoff/kapwell.toml
 RECORDS  := bench/records.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout flow sim qth qth-samples crossed test check signoff well-cap copy-ratio loop-peak plots clean
+.PHONY: all rtl model layout flow sim qth qth-samples crossed vmon test check signoff well-cap copy-ratio loop-peak plots clean
 
 LAYOUTS  := conveyor comparator
 
@@ -50,6 +50,9 @@ qth-samples: rtl layout
 
 crossed: rtl layout
 	$(PYTHON) -m kapwell.crossed --config $(CONFIG)
+
+vmon: rtl layout
+	$(PYTHON) -m kapwell.vmon --config $(CONFIG)
 
 # TESTS AND SIGN-OFF
 test:

@@ -101,6 +101,7 @@ machine image, and `.ci/run` checks them and installs the Python packages.
 | `make qth CORNER=tt` | threshold charge at a corner by bisection over strike charge |
 | `make qth-samples CORNER=tt` | threshold charge of each of the 20 mismatch samples |
 | `make crossed` | the benches at ten crossings of process, supply, temperature and passives, outside CI |
+| `make vmon` | largest quiet VMON step up and down, and 120 fC latency after a 15 mV fall, at the five corners |
 | `make well-cap` | well capacitance at the five corners |
 | `make copy-ratio` | copy ratio against well voltage at ss_cold and ff_hot |
 | `make loop-peak` | loop margins at a standing current equal to the 120 fC peak sink current |
@@ -125,6 +126,7 @@ Files
 | `layout/` | klayout.db scripts of the conveyor and comparator, their device library and a GDS renderer |
 | `kapwell/measure.py` | latency and threshold charge by bisection |
 | `kapwell/crossed.py` | runs the benches at the crossed corners in scratch copies of the project |
+| `kapwell/vmon.py` | VMON step tolerance by bisection and strike latency after a fall, at every corner |
 | `kapwell/loop_bench.py` | loop bench, which opens the conveyor's two loops in the netlist that signoff supplies |
 | `kapwell/model_bench.py` | model bench: parameters from block runs, Q_th on transistors and model, long records |
 | `kapwell/logic_bench.py` | sequencer bench around the model with d_cosim, and the Icarus reset test |
