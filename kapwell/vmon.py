@@ -126,15 +126,25 @@ def latency_text(latency):
     return "no flag" if latency is None else f"{latency:.2f}"
 
 
+def worst_text(records, margin, text):
+    """The worst value as text, with every corner that shares it."""
+    least = margin(worst(records, margin))
+    corners = [record.corner for record in records if margin(record) == least]
+    where = "every corner" if len(corners) == len(records) > 1 else ", ".join(corners)
+    return f"{text(worst(records, margin))} ({where})"
+
+
 def table(records):
     heading = ("corner", "quiet rise (mV)", "quiet fall (mV)", "120 fC (ns)", f"120 fC after {FALL_MV} mV fall (ns)")
     rows = [(record.corner, step_text(record.up), step_text(record.down), latency_text(record.latency_ns),
              latency_text(record.latency_fall_ns)) for record in records]
-    up = worst(records, lambda record: step_margin(record.up))
-    down = worst(records, lambda record: step_margin(record.down))
-    late = worst(records, lambda record: latency_margin(record.latency_fall_ns))
-    rows.append(("worst", f"{step_text(up.up)} ({up.corner})", f"{step_text(down.down)} ({down.corner})", "",
-                 f"{latency_text(late.latency_fall_ns)} ({late.corner})"))
+    rows.append(("worst",
+                 worst_text(records, lambda record: step_margin(record.up), lambda record: step_text(record.up)),
+                 worst_text(records, lambda record: step_margin(record.down), lambda record: step_text(record.down)),
+                 worst_text(records, lambda record: latency_margin(record.latency_ns),
+                            lambda record: latency_text(record.latency_ns)),
+                 worst_text(records, lambda record: latency_margin(record.latency_fall_ns),
+                            lambda record: latency_text(record.latency_fall_ns))))
     widths = [max(len(row[column]) for row in [heading, *rows]) for column in range(len(heading))]
     return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
                      for row in [heading, *rows])

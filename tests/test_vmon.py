@@ -96,10 +96,19 @@ def test_step_quiet_to_the_bound_is_never_worst():
 
 
 def test_table_names_the_worst_corners():
-    text = table([record("tt", 27, 3.1), record("ss_cold", 40, None), record("ff_hot", 12, 2.4)])
-    last = text.splitlines()[-1].split()
-    assert last[:5] == ["worst", "12", "(ff_hot)", ">=", "100"]
-    assert "no flag (ss_cold)" in text.splitlines()[-1]
+    last = table([record("tt", 27, 3.1), record("ss_cold", 40, None), record("ff_hot", 12, 2.4)]).splitlines()[-1]
+    assert last.split()[:3] == ["worst", "12", "(ff_hot)"]
+    assert ">= 100 (every corner)" in last
+    assert "no flag (ss_cold)" in last
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_table_names_every_corner_of_a_tie(order):
+    records = [record("ss_hot", 25, 5.47), record("tt", 27, 3.55), record("ff_hot", 25, 2.33)][::order]
+    last = table(records).splitlines()[-1]
+    corners = ("ss_hot, ff_hot" if order == 1 else "ff_hot, ss_hot")
+    assert f"25 ({corners})" in last
+    assert "5.47 (ss_hot)" in last
 
 
 def test_empty_table_fails():
