@@ -4,7 +4,7 @@ CONFIG   := signoff/kapwell.toml
 RECORDS  := bench/records.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout flow sim qth qth-samples crossed terms test check signoff well-cap copy-ratio loop-peak plots clean
+.PHONY: all rtl model layout flow sim qth qth-samples crossed terms vmon test check signoff well-cap copy-ratio loop-peak plots clean
 
 LAYOUTS  := conveyor comparator
 
@@ -54,6 +54,9 @@ crossed: rtl layout
 # threshold charge split into its drain and node terms at the five corners, for the design notes
 terms: rtl model layout
 	$(PYTHON) -m kapwell.terms --table doc/threshold_terms.rst
+
+vmon: rtl layout
+	$(PYTHON) -m kapwell.vmon --config $(CONFIG)
 
 # TESTS AND SIGN-OFF
 test:
