@@ -55,6 +55,20 @@ Comparator, latch and injector
   1.08 V below VDDA (``make terms``) and GAIN rises fast once IOUT passes the trip. The next inverter has a wide
   NMOS, so it switches early on that rise.
 
+Safe states
+-----------
+
+- When the bias never started, the sequencer dropped HOLD in FAILED. That opened the well switch with no sink and
+  no I_S, and the ``bias_down`` bench shows 2 uA of leakage then taking the well to 0.41 to 0.73 V within 1 us.
+  The conveyor's switch drive is now a NAND of its PD/HOLD term and BIAS_OK, so the macro closes the switch on its
+  own whenever the bias is down, and the sequencer keeps HOLD high in FAILED. With the switch closed the same
+  leakage leaves the well within 1.3 mV at every corner. The two added devices sit in the existing logic rows, and
+  both stacked NMOS are off in power-down, so the power-down current did not move (0.954 uA at ff_hot).
+- The model's switch closes while its internal BIAS_OK level is low, through the same smooth function as its
+  BIAS_OK output.
+- The conveyor's new port moved the replica fault's context by six lines, so its hunk no longer applied. It was
+  written again against the new netlist and still fails ``model_sleep_wake``.
+
 Benches
 -------
 

@@ -23,7 +23,7 @@ Block diagram
    |                | regulated       |  IOUT   +----------------+  TRIP  +------------+
    |                | cascode, switch |-------->|   comparator   |------->| flag_latch |--> FLAG
    |                +-----------------+         | I_TH, clamp,   |        | set-domin. |
-   |                   ^ PD, HOLD               | gain stage     |        +------------+
+   |                   ^ PD, HOLD, BIAS_OK      | gain stage     |        +------------+
    |                                            +----------------+          ^ CLR, CLEAR, PD
 
  sequencer (SystemVerilog, CLK 50 MHz): RST_N, PD, BIAS_OK, FLAG -> HOLD, FIRE, CLR, READY, FAIL
@@ -101,6 +101,7 @@ machine image, and `.ci/run` checks them and installs the Python packages.
 | `make qth CORNER=tt` | threshold charge at a corner by bisection over strike charge |
 | `make qth-samples CORNER=tt` | threshold charge of each of the 20 mismatch samples |
 | `make crossed` | the benches at ten crossings of process, supply, temperature and passives, outside CI |
+| `make terms` | threshold charge split into its drain and node terms at the five corners, written to `doc/threshold_terms.rst` |
 | `make vmon` | largest quiet VMON step up and down, and 120 fC latency after a 15 mV fall, at the five corners |
 | `make well-cap` | well capacitance at the five corners |
 | `make copy-ratio` | copy ratio against well voltage at ss_cold and ff_hot |
@@ -126,6 +127,7 @@ Files
 | `layout/` | klayout.db scripts of the conveyor and comparator, their device library and a GDS renderer |
 | `kapwell/measure.py` | latency and threshold charge by bisection |
 | `kapwell/crossed.py` | runs the benches at the crossed corners in scratch copies of the project |
+| `kapwell/terms.py` | the threshold's terms at one corner (spare current, drain time, node capacitance, rest and trip levels) and their table |
 | `kapwell/vmon.py` | VMON step tolerance by bisection and strike latency after a fall, at every corner |
 | `kapwell/loop_bench.py` | loop bench, which opens the conveyor's two loops in the netlist that signoff supplies |
 | `kapwell/model_bench.py` | model bench: parameters from block runs, Q_th on transistors and model, long records |
