@@ -285,3 +285,54 @@ Extracted core, at commit ``a90392b`` unless the row names another.
 
 The strike and leakage rows under mismatch at their worst corners are project rows of ``signoff/kapwell.toml``
 and run in CI.
+
+Deep n-well steps
+-----------------
+
+``make vmon`` (``kapwell/vmon.py``) steps VMON with a 1 ns edge on the armed macro, with no strike, and bisects the
+step to 1 mV for the largest rise and the largest fall that leave the flag clear. Both searches stop at 100 mV. It
+then runs a 120 fC strike (50/200 ps) on a steady VMON, and 3 ns after a 15 mV fall. Every figure is one run of the
+strike bench through ``signoff sim`` without mismatch. Commit ``fdd8127``, extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest quiet rise (mV)
+     - Largest quiet fall (mV)
+     - 120 fC latency (ns)
+     - 120 fC latency, 3 ns after a 15 mV fall (ns)
+   * - tt
+     - 27
+     - 100 or more
+     - 2.88
+     - 3.55
+   * - ss_cold
+     - 30
+     - 100 or more
+     - 4.16
+     - 5.58
+   * - ss_hot
+     - 25
+     - 100 or more
+     - 4.06
+     - 5.47
+   * - ff_cold
+     - 30
+     - 100 or more
+     - 2.00
+     - 2.32
+   * - ff_hot
+     - 25
+     - 100 or more
+     - 1.98
+     - 2.33
+
+A rise of 25 mV puts about 50 fC on the well and is quiet at every corner. One more millivolt flags at ss_hot and
+ff_hot. No fall up to 100 mV flags. The bench runs on for 0.5 ns per millivolt of fall after the usual 30 ns, so
+the well has been refilled by I_S and the overshoot that follows is inside the run.
+
+A fall just before a strike delays the flag, because part of the strike's charge first refills the well before the
+sink conducts again. At ss_cold and ss_hot the 120 fC strike then flags after 5.58 and 5.47 ns, past the 5 ns of
+the specification. No row runs this case. The ``vmon_step`` and ``vmon_dip`` rows (15 mV either way, and a 15 mV
+dip of 10 ns) hold the tolerance that is signed off.
