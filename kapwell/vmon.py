@@ -105,8 +105,8 @@ def step_margin(step):
 
 
 def latency_margin(latency):
-    # a strike that is not flagged is the worst case of all
-    return -math.inf if latency is None else -latency
+    # a strike that is not flagged, or a flag that came before it, is the worst case of all
+    return -math.inf if latency is None or latency < 0 else -latency
 
 
 def worst(records, margin):
@@ -123,7 +123,9 @@ def step_text(step):
 
 
 def latency_text(latency):
-    return "no flag" if latency is None else f"{latency:.2f}"
+    if latency is None:
+        return "no flag"
+    return f"{latency:.2f} (before the strike)" if latency < 0 else f"{latency:.2f}"
 
 
 def worst_text(records, margin, text):

@@ -90,6 +90,12 @@ def test_missed_strike_is_worse_than_any_latency(order):
     assert worst(records, lambda item: latency_margin(item.latency_fall_ns)).corner == "ss_cold"
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_flag_before_strike_is_worse_than_any_latency(order):
+    records = [record("ss_cold", 40, 5.58), record("tt", 27, -16.1)][::order]
+    assert worst(records, lambda item: latency_margin(item.latency_fall_ns)).corner == "tt"
+
+
 def test_step_quiet_to_the_bound_is_never_worst():
     records = [Record("tt", Step(100, None), Step(100, None), 2.9, 3.0), record("ff_hot", 80, 2.4)]
     assert worst(records, lambda item: step_margin(item.up)).corner == "ff_hot"
