@@ -226,10 +226,10 @@ makes the loop fast is the one whose matching sets the copy's error. We measured
 Threshold as a charge
 ---------------------
 
-The drawn core met every locked row, but its threshold charge spread from 39.6 fC (ff_hot) to 72.4 fC (ss_cold),
+The drawn core met every locked row, but its threshold charge spread from 39.2 fC (ff_hot) to 72.2 fC (ss_cold),
 so 30 fC flagged in one mismatch sample at ff_hot and 120 fC came late in one sample at ss_cold. A standing 2 uA
 leak or a step on the deep n-well moved the threshold further. We first split Q_th into its two terms at every
-corner, then chose the change from that split.
+corner, then looked for a change from that split.
 
 Q_th has a drain term D and a node term N. The node term is the charge that takes IOUT from its rest level down
 to the gain stage's trip point, N = C_node * (V_rest - V_trip). The drain term is the charge that the spare current
@@ -245,10 +245,10 @@ around the model's own Q_th as in the model bench. Every attempt below was judge
 
 Three things follow from it.
 
-- D is 52 to 77% of Q_th, and it leans on process, about 2 to 1 from slow to fast. I_sp and the sink's gm both
+- D is 51 to 77% of Q_th, and it leans on process, about 2 to 1 from slow to fast. I_sp and the sink's gm both
   follow the bias current, so I_sp * tau follows the well's capacitance and the loop, not the bias. C_W is
   2.44 to 2.61 pF at ss and 1.53 to 1.62 pF at ff.
-- N leans on temperature, 24.5 fC at ss_cold against 11.1 fC at ff_hot. The rest level is a long PMOS's
+- N leans on temperature, 24.6 fC at ss_cold against 11.2 fC at ff_hot. The rest level is a long PMOS's
   gate-source drop less a short clamp's, and it sat 0.30 V (ss_cold) to 0.60 V (ff_hot) below VDDA. The trip
   point of the PMOS-heavy inverter sat 0.79 to 1.08 V below VDDA.
 - C_node is 36 to 39 fF at every corner, mostly drains and gates that the node needs anyway.
