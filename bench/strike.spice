@@ -3,7 +3,10 @@ strike on the armed macro
 
 .param q_fc=120 tr_ps=50 tf_ps=200
 .param ileak_ua=0 vstep_mv=0 vdip_ns=0 vlead_ns=3
-.param t_strike=100n
+* The operating point starts the macro at rest, and CLR ends at 20 ns, so 60 ns before the strike is enough.
+* Every step is at most 20 ps (the print step), which the strike's edges need, so a shorter wait saves
+* about a third of each run.
+.param t_strike=60n
 
 * DEEP N-WELL
 * VMON steps by vstep_mv vlead_ns before the strike, 1 ns edges. With vdip_ns above 0 it returns that
@@ -12,7 +15,7 @@ strike on the armed macro
 .param t_step={t_strike-vlead_ns*1n}
 .param t_back={vdip_ns > 0 ? t_step+vdip_ns*1n : 1}
 .param t_quiet={abs(vstep_mv) > 0 ? min(t_strike, t_step) : t_strike}
-.param t_stop={max(130n, (vdip_ns > 0 ? t_back : t_step) + 31n + max(0, -vstep_mv)*0.5n)}
+.param t_stop={max(t_strike+30n, (vdip_ns > 0 ? t_back : t_step) + 31n + max(0, -vstep_mv)*0.5n)}
 VMON vmon 0 pwl(0 {vmon} {t_step} {vmon} {t_step+1n} {vmon+vstep_mv*1m}
 + {t_back} {vmon+vstep_mv*1m} {t_back+1n} {vmon})
 

@@ -64,11 +64,49 @@ Operating conditions
    * - Junction temperature
      - -40 to 105 C
    * - Deep n-well (VMON)
-     - at the monitored circuit's supply
+     - at the monitored circuit's supply, tied to a quiet supply (see below)
    * - Well capacitance
      - 1.53 to 2.61 pF over the corners (``make well-cap``, schematic)
    * - Strike shape
      - double exponential, 50/200 ps or 100/400 ps
+
+The well is 2 pF to the deep n-well, so every millivolt on VMON puts about 2 fC on the well and a fast VMON step
+reads as a strike. No filter between VMON and the deep n-well helps, because the conveyor can then drain only the
+deep n-well's share of a strike promptly. The deep n-well must therefore be tied to a quiet supply at the chip
+level. Steps of 15 mV either way with a 1 ns edge, and a 15 mV dip of 10 ns, are signed off at every corner and
+under mismatch at ff_hot (``vmon_step``, ``vmon_dip``). ``make vmon`` records the margin (run records, "Deep n-well
+steps"):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Largest quiet rise, 1 ns edge (mV)
+     - 27
+     - 30
+     - 25
+     - 30
+     - 25
+   * - Largest quiet fall, 1 ns edge (mV)
+     - 100 or more
+     - 100 or more
+     - 100 or more
+     - 100 or more
+     - 100 or more
+   * - 120 fC flag, 3 ns after a 15 mV fall (ns)
+     - 3.55
+     - 5.58
+     - 5.47
+     - 2.32
+     - 2.33
+
+A fall just before a strike delays the flag, because the sink cannot source and part of the strike first refills
+the well. At the slow corners the flag then comes later than 5 ns.
 
 Characteristics
 ---------------
@@ -293,13 +331,15 @@ corner (ff, -40 C, 1.95 V).
 Rows not met
 ------------
 
-- At ss_cold, 1 of 20 mismatch samples flags a 120 fC strike after 5.03 ns. The nominal latency there is 4.16 ns.
-- At ff_hot, 1 of 20 mismatch samples flags a 30 fC strike. The gain stage trips nearest to the rest level there.
-- The design targets for the threshold charge are missed: it spans 39.6 to 72.4 fC over the five corners against 45 to
-  80 fC, and its 3-sigma mismatch at tt is about 30% against 15% (schematic runs in the design notes). The four
-  attempts are in the design notes.
+- At ss_cold, 1 of 20 mismatch samples flags a 120 fC strike after 5 ns, and 1 of 20 flags the 100/400 ps shape
+  after 5 ns.
+- At ff_hot, 1 of 20 mismatch samples flags a 30 fC strike, and 5 of 20 flag it on top of 2 uA of standing leakage.
+- At tt, 8 of 20 mismatch samples draw more than 70 uA armed. The nominal figure is met.
+- The design targets for the threshold charge are missed: it spans 39.2 to 72.2 fC over the five corners against
+  45 to 65 fC, and its 3-sigma mismatch is about 30%. The attempts are in the design notes.
+- 120 fC 3 ns after a 15 mV fall of VMON flags after 5.58 ns at ss_cold and 5.47 ns at ss_hot.
 
-Both rows stand in ``signoff/pending``. The stretch rows (a flag within 2 ns, 60 fC at every corner) are missed.
+Each stands in ``signoff/pending``. The stretch rows (a flag within 2 ns, 60 fC at every corner) are missed.
 
 Budgets as built
 ----------------
@@ -307,9 +347,12 @@ Budgets as built
 - The well's refill after the switch opens is C_W times V_rest, about 170 fC at tt and 250 fC at ss_hot. I_S
   refills it before the fire step at every corner (the ``arm`` rows, ``fire_step`` 69 to 103 mV).
 - I_TH is seven units of the ICMP mirror, and its DC rejection of 2 uA with mismatch is met at ss_cold, where the
-  bias current is lowest (``quiet_leak_mc_ss_cold``).
-- The supply current is 67.6 uA at tt in all (``idd_active``). The cascode amplifier's tail was raised to 13 uA to
-  keep CASC from slewing during a strike.
+  bias current is lowest (``quiet_leak_mc_ss_cold``). Five units left 3 of 20 samples flagging there (design
+  notes).
+- The supply current is 67.6 uA at tt in all (``idd_active``), with a sigma of 3.4 uA over 20 mismatch samples
+  (``idd_active_mc``). The cascode amplifier's tail was raised to 13 uA to keep CASC from slewing during a strike.
+- The well switch closes whenever BIAS_OK is low, so a bias that never starts leaves the well within 1.3 mV of
+  ground with 2 uA of leakage (``well_held_bias_down``).
 
 Curves
 ------
@@ -350,7 +393,7 @@ Layout
      - Size
      - Sign-off
    * - Conveyor
-     - 2850 um2 (``signoff run signoff/conveyor.toml``)
+     - 2925 um2 (``signoff run signoff/conveyor.toml``)
      - DRC clean (KLayout and Magic), LVS matched, rest error and rest voltage met at five corners, extracted
    * - Comparator
      - 523 um2 (``signoff run signoff/comparator.toml``)

@@ -31,7 +31,8 @@ QTH_LOW_FC = 10.0
 QTH_HIGH_FC = 160.0
 QTH_STEP_FC = 1.0
 QTH_WINDOW_FC = 7.5  # each side of the model's threshold
-STRIKE_ONSET = 100e-9
+STRIKE_ONSET = 60e-9   # the latch is cleared by 20 ns, and every step before the strike costs 20 ps
+STRIKE_WINDOW = 30e-9
 STEP_CURRENT = 30e-6
 
 
@@ -545,7 +546,7 @@ def strike_deck(corner, dut_line, charge_fc, rise_ps, fall_ps, with_netlist, pro
 
 Istrike vmon well exp(0 {{q_fc*1e-15/((tf_ps-tr_ps)*1e-12)}} {STRIKE_ONSET:g} {{tr_ps*1e-12}} {STRIKE_ONSET:g} {{tf_ps*1e-12}})
 
-.tran 20p 130n
+.tran 20p {STRIKE_ONSET + STRIKE_WINDOW:g}
 .control
 set num_threads=1
 set wr_singlescale
