@@ -111,10 +111,10 @@ the well. At the slow corners the flag then comes later than 5 ns.
 Characteristics
 ---------------
 
-Figures come from ``signoff run signoff/kapwell.toml`` at commit ``7f52767`` over the five corners (tt, ss_cold,
-ss_hot, ff_cold, ff_hot), extracted core, with 20 fixed-seed mismatch samples at tt and at the corner named. The
-threshold charge on the transistors comes from the model bench of the same run, which bisects the strike bench's
-charge to 1 fC.
+Figures come from ``signoff run signoff/kapwell.toml`` in a clean-clone run of ``.ci/run`` at commit ``c22705f``
+over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), extracted core, with 20 fixed-seed mismatch samples
+at tt and at the corner named. The threshold charge on the transistors comes from the model bench of the same
+run, which bisects the strike harness's charge to 1 fC.
 
 .. list-table::
    :header-rows: 1
@@ -125,28 +125,44 @@ charge to 1 fC.
      - Over corners
      - Limit
    * - Flag latency, 120 fC, 50/200 ps
-     - 2.88 ns
-     - 1.98 to 4.16 ns (ss_cold)
+     - 2.87 ns
+     - 1.97 to 4.14 ns (ss_cold)
      - 5 ns
    * - Flag latency, 120 fC, 20 mismatch samples
-     - 3.18 ns worst
-     - 4.63 ns worst at ss_hot, 5.03 ns worst at ss_cold (1 of 20 over)
+     - 3.25 ns worst
+     - 4.82 ns worst at ss_hot, 5.35 ns worst at ss_cold (2 of 20 over)
+     - 5 ns
+   * - Flag latency, 120 fC, 100/400 ps
+     - 3.11 ns
+     - 2.19 to 4.41 ns (ss_cold); 5.68 ns worst of 20 samples at ss_cold (2 of 20 over)
+     - 5 ns
+   * - Flag latency, 120 fC on 2 uA of standing leakage
+     - 2.68 ns
+     - 1.88 to 3.74 ns (ss_cold)
      - 5 ns
    * - Flag latency, published pulses, 300 to 1200 fC
      -
-     - 1.13 to 2.66 ns
+     - 1.12 to 2.64 ns
      - 5 ns
    * - Threshold charge, 50/200 ps
-     - 54.8 fC
-     - 39.6 fC (ff_hot) to 72.4 fC (ss_cold)
+     - 54.4 fC
+     - 38.9 fC (ff_hot) to 72.3 fC (ss_cold)
      - flags 120 fC, not 30 fC
    * - 30 fC strike, 20 mismatch samples
      - no flag
      - no flag at ff_cold, 1 of 20 flags at ff_hot
      - no flag
+   * - 30 fC strike on 2 uA of standing leakage
+     - no flag
+     - no flag at every corner, 4 of 20 mismatch samples flag at ff_hot
+     - no flag
    * - 2 uA well leakage for 2 us, 20 mismatch samples
      - no flag
      - no flag at ss_cold
+     - no flag
+   * - VMON step of 15 mV, 1 ns edge, up or down, and a 15 mV dip of 10 ns
+     - no flag
+     - no flag at every corner and in 20 samples at ff_hot
      - no flag
    * - Well at rest
      - 82 mV
@@ -156,13 +172,17 @@ charge to 1 fC.
      - 49 mV
      - 40 to 62 mV
      - 300 mV
+   * - Well with the bias down, switch closed, 2 uA flowing
+     -
+     - 0.52 to 1.21 mV
+     -
    * - READY after PD release, sequencer in Icarus
      - 385 ns
-     - 365 to 425 ns (ss_hot)
+     - 365 to 425 ns (ss_hot); 385 ns with 2 uA of standing leakage at ss_cold and ff_hot
      - 500 ns
    * - Supply current, armed
      - 67.6 uA
-     -
+     - 58.9 to 76.4 uA over 20 mismatch samples at tt (8 over 70 uA)
      - 70 uA at tt
    * - Supply current, power-down
      -
@@ -170,11 +190,11 @@ charge to 1 fC.
      - 2 uA at ff_hot
    * - Conveyor input loop phase margin, 0 and 2 uA
      -
-     - 51.1 to 70.8 degrees
+     - 50.9 to 70.5 degrees
      - 45 degrees
    * - Conveyor cascode loop phase margin, 0 and 2 uA
      -
-     - 56.2 to 63.3 degrees
+     - 55.1 to 62.1 degrees
      - 45 degrees
 
 Threshold charge
@@ -188,7 +208,7 @@ five corners on the extracted core (design notes, "Threshold as a charge"):
 .. include:: threshold_terms.rst
 
 The spare current in this table is the circuit's own, with ICMP from the bias block. The comparator's trip-current
-row (``comparator_trip`` in ``signoff/comparator.toml``, 7.2 to 7.4 uA) comes from a bench of the comparator alone
+row (``comparator_trip`` in ``signoff/comparator.toml``, 7.06 to 7.39 uA) comes from a bench of the comparator alone
 with an ideal 2 uA sunk from ICMP, so it checks the mirror ratio and not the bias.
 
 Standing leakage takes its current from the spare current, so it lowers the threshold. With 2 uA flowing, 30 fC
@@ -209,8 +229,9 @@ event function.
 
 At each corner ``kapwell/model_bench.py`` runs the blocks of the extracted core at rest (operating point, input
 and node admittance, sink and node currents swept at DC) and in transient (bias start, injector charge, a node
-step near a 120 fC strike's overdrive), and fits the model's 22 parameters to those runs. Each row below comes
-from the model bench in the run named above.
+step near a 120 fC strike's overdrive), and fits the model's parameters to those runs. It then bisects Q_th on the
+model and, from a window around the model's figure, on the transistors. Each row below comes from the model bench
+in the run named above.
 
 .. list-table::
    :header-rows: 1
@@ -222,39 +243,40 @@ from the model bench in the run named above.
      - Published pulses missed by the model
      - Sleep-wake record errors
    * - tt
-     - 54.8
+     - 54.4
      - 55.4
-     - 1.1%
+     - 1.8%
      - 0 of 6
      - 0
    * - ss_cold
-     - 72.4
+     - 72.3
      - 68.3
-     - 5.7%
+     - 5.5%
      - 0 of 6
      - 0
    * - ss_hot
-     - 66.5
-     - 67.1
-     - 0.9%
+     - 65.7
+     - 67.7
+     - 3.0%
      - 0 of 6
      - 0
    * - ff_cold
-     - 44.9
+     - 44.5
      - 45.5
-     - 1.3%
+     - 2.2%
      - 0 of 6
      - 0
    * - ff_hot
-     - 39.6
-     - 40.2
-     - 1.5%
+     - 38.9
+     - 39.9
+     - 2.6%
      - 0 of 6
      - 0
 
-The limit on the difference is 20%. The input admittance fits with 5.5 to 12.6% rms error over the corners, and the
-copy and node fits within 7%. The model's latency at 120 fC is 4.34 ns at ss_cold against 4.16 ns on the extracted
-core (the latency curve of ``make plots`` below).
+The limit on the difference is 20%. The input admittance fits with 5.6 to 12.6% rms error over the corners, and the
+copy and node fits within 7.1%. The model's latency at 120 fC was 4.34 ns at ss_cold against 4.16 ns on the
+extracted core in the latency curve below, which ``make plots`` made at commit ``7f52767``, before the well
+switch took BIAS_OK and before the strike benches moved their strike to 60 ns. The curves were not made again.
 
 The sleep-wake record is 201 us long at each corner: ten wakes, each armed by the sequencer's outputs with the bias
 wait at its full length, 166 strikes at times drawn from a fixed seed, and 2 uA leakage steps of 2 us. Strikes of
@@ -357,7 +379,8 @@ Budgets as built
 Curves
 ------
 
-Every curve is generated by ``make plots`` (``doc/plots.py`` and ``layout/render.py``) at commit ``7f52767``.
+Every curve is generated by ``make plots`` (``doc/plots.py`` and ``layout/render.py``) at commit ``7f52767``. The
+design they show differs from the present one only in the well switch's BIAS_OK gate.
 
 .. figure:: strike_tt.png
 
@@ -394,10 +417,11 @@ Layout
      - Sign-off
    * - Conveyor
      - 2925 um2 (``signoff run signoff/conveyor.toml``)
-     - DRC clean (KLayout and Magic), LVS matched, rest error and rest voltage met at five corners, extracted
+     - DRC clean (KLayout and Magic), LVS matched, rest error 0.23 to 0.32 uA and rest voltage 68 to 96 mV at five
+       corners, extracted
    * - Comparator
      - 523 um2 (``signoff run signoff/comparator.toml``)
-     - DRC clean, LVS matched, trip current 7.2 to 7.4 uA at five corners, extracted
+     - DRC clean, LVS matched, trip current 7.06 to 7.39 uA at five corners (ideal ICMP), extracted
    * - Sequencer
      - 4287 um2 die, 1479 um2 of cells (``make flow``)
      - routed with no violation; the kit's DRC and LVS decks are not run on it

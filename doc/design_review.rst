@@ -113,7 +113,8 @@ Second review
        A leak run at ss_cold on a copy of the comparator with four threshold units, as the plan had, stayed quiet
        at nominal but flagged in 3 of 20 mismatch samples. With seven units none of the 20 flags.
      - ``quiet_leak_mc_ss_cold``, a row of the project's own configuration: 20 mismatch samples of the leak bench
-       at ss_cold. The planted fault ``tests/faults/threshold_four_units.patch`` must fail it.
+       at ss_cold. The planted fault ``tests/faults/threshold_four_units.patch`` fails ``quiet_30`` instead (design
+       notes, "Planted faults").
 
 Review of the first cut
 -----------------------

@@ -334,5 +334,5 @@ the well has been refilled by I_S and the overshoot that follows is inside the r
 
 A fall just before a strike delays the flag. The sink cannot source, so part of the strike's charge first refills
 the well before the sink conducts again. At ss_cold and ss_hot the 120 fC strike then flags after 5.58 and 5.47 ns,
-past the 5 ns of the specification. No row runs this case, and it stands in ``signoff/pending``. The ``vmon_step`` and ``vmon_dip`` rows (15 mV either way, and a 15 mV
-dip of 10 ns) hold the tolerance that is signed off.
+past the 5 ns of the specification. No row runs this case, and it stands in ``signoff/pending``. The ``vmon_step``
+and ``vmon_dip`` rows (15 mV either way, and a 15 mV dip of 10 ns) hold the tolerance that is signed off.

@@ -40,44 +40,54 @@ holds FLAG.
 Results
 -------
 
-Figures printed by `signoff run signoff/kapwell.toml` at commit `7f52767`, with the conveyor and comparator
-simulated from their extracted layouts and the bias, latch and injector from their schematics. Model rows use the
-Verilog-A model with the parameters read from those blocks at the same corner. Corners are tt
-(1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot (1.98 V,
-105 C). Mismatch is 20 fixed-seed samples, at tt unless the row names another corner.
+Figures printed by `signoff run signoff/kapwell.toml` in a clean-clone run of `.ci/run` at commit `c22705f`, with
+the conveyor and comparator simulated from their extracted layouts and the bias, latch and injector from their
+schematics. Model rows use the Verilog-A model with the parameters read from those blocks at the same corner.
+Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot
+(1.98 V, 105 C). Mismatch is 20 fixed-seed samples, at tt unless the row names another corner.
 
 | Row | Limit | Worst (where) | Range | Status |
 |---|---|---|---|---|
 | 120 fC strike sets the flag (tt, every corner, 20 mismatch samples) | flag 1 | 1 | 1 at every run | met |
-| Flag latency, 120 fC 50/200 ps | at most 5 ns | 4.16 ns (ss_cold) | 1.98 to 4.16 ns | met |
-| Flag latency, 120 fC, mismatch at tt | at most 5 ns | 3.18 ns | 2.61 to 3.18 ns | met |
-| Flag latency, 120 fC, mismatch at ss_hot | at most 5 ns | 4.63 ns | 3.61 to 4.63 ns | met |
-| Flag latency, 120 fC, mismatch at ss_cold | at most 5 ns | 5.03 ns (sample 10) | 3.60 to 5.03 ns, 1 of 20 over | missed, pending |
-| Flag latency, published 50/200 ps pulses (300, 525 fC) | at most 5 ns | 2.66 ns (ss_cold, 300 fC) | 1.22 to 2.66 ns | met |
-| Flag latency, published 100/400 ps pulses (501 to 1200 fC) | at most 5 ns | 2.41 ns (ss_cold, 501 fC) | 1.13 to 2.41 ns | met |
+| Flag latency, 120 fC 50/200 ps | at most 5 ns | 4.14 ns (ss_cold) | 1.97 to 4.14 ns | met |
+| Flag latency, 120 fC, mismatch at tt | at most 5 ns | 3.25 ns | 2.59 to 3.25 ns | met |
+| Flag latency, 120 fC, mismatch at ss_hot | at most 5 ns | 4.82 ns | 3.61 to 4.82 ns | met |
+| Flag latency, 120 fC, mismatch at ss_cold | at most 5 ns | 5.35 ns (sample 11) | 3.58 to 5.35 ns, 2 of 20 over | missed, pending |
+| Flag latency, 120 fC 100/400 ps | at most 5 ns | 4.41 ns (ss_cold) | 2.19 to 4.41 ns | met |
+| Flag latency, 120 fC 100/400 ps, mismatch at ss_cold | at most 5 ns | 5.68 ns (sample 11) | 3.83 to 5.68 ns, 2 of 20 over | missed, pending |
+| Flag latency, 120 fC on 2 uA of standing leakage | at most 5 ns | 3.74 ns (ss_cold) | 1.88 to 3.74 ns | met |
+| Flag latency, published 50/200 ps pulses (300, 525 fC) | at most 5 ns | 2.64 ns (ss_hot, 300 fC) | 1.21 to 2.64 ns | met |
+| Flag latency, published 100/400 ps pulses (501 to 1200 fC) | at most 5 ns | 2.39 ns (ss_hot, 501 fC) | 1.12 to 2.39 ns | met |
 | No flag from 30 fC (every corner, mismatch at tt and ff_cold) | flag 0 | 0 | 0 at every run | met |
-| No flag from 30 fC, mismatch at ff_hot | flag 0 | 1 (sample 13) | 1 of 20 flags | missed, pending |
+| No flag from 30 fC, mismatch at ff_hot | flag 0 | 1 (sample 4) | 1 of 20 flags | missed, pending |
+| No flag from 30 fC on 2 uA of standing leakage (every corner) | flag 0 | 0 | 0 at every corner | met |
+| No flag from 30 fC on 2 uA of standing leakage, mismatch at ff_hot | flag 0 | 1 | 4 of 20 flag | missed, pending |
 | No flag from 2 uA over 2 us (every corner, mismatch at tt and ss_cold) | flag 0 | 0 | 0 at every run | met |
+| No flag from VMON steps of +15 and -15 mV and a 15 mV dip of 10 ns (every corner, mismatch at ff_hot) | flag 0 | 0 | 0 at every run | met |
 | Well at rest (every corner, mismatch at tt) | within 150 mV | 98.8 mV (ff_hot) | 67.3 to 98.8 mV | met |
 | Well rise, 120 fC | at most 300 mV | 61.5 mV (ff_cold) | 40.0 to 61.5 mV | met |
+| Well held by the switch with the bias down and 2 uA flowing | at most 50 mV | 1.21 mV (ss_hot) | 0.52 to 1.21 mV | met |
 | READY after power-down release, sequencer co-simulated | at most 500 ns | 425 ns (ss_hot) | 365 to 425 ns | met |
+| READY with 2 uA of standing leakage (ss_cold, ff_hot) | at most 500 ns | 385 ns | 385 ns at both | met |
 | Late 120 fC strike one clock after READY sets the flag | flag 1 | 1 | 1 at every corner | met |
 | Active supply current, tt, 1.8 V, 27 C | at most 70 uA | 67.6 uA | | met |
+| Active supply current, 20 mismatch samples at tt | at most 70 uA | 76.4 uA (sample 15) | 58.9 to 76.4 uA, 8 of 20 over | missed, pending |
 | Power-down current, ff_hot, 1.98 V, 105 C | at most 2 uA | 0.95 uA | | met |
-| Input loop phase margin, 0 and 2 uA leakage | at least 45 deg | 51.1 deg (ff_hot, 2 uA) | 51.1 to 70.8 deg | met |
-| Cascode loop phase margin, 0 and 2 uA leakage | at least 45 deg | 56.2 deg (ss_cold) | 56.2 to 63.3 deg | met |
+| Input loop phase margin, 0 and 2 uA leakage | at least 45 deg | 50.9 deg (ff_hot, 2 uA) | 50.9 to 70.5 deg | met |
+| Cascode loop phase margin, 0 and 2 uA leakage | at least 45 deg | 55.1 deg (ss_cold) | 55.1 to 62.1 deg | met |
 | Bias start on PD release and on a supply ramp | started 1 | 1 | 1 at every run | met |
-| Stretch: flag within 2 ns | at most 2 ns | 4.16 ns (ss_cold) | | missed, gates nothing |
-| Stretch: 60 fC detected at every corner | flag 1 | 0 (ss_cold) | flagged at three corners of five | missed, gates nothing |
-| Conveyor, drawn (`signoff run signoff/conveyor.toml`) | DRC, LVS | clean, matched | 2850 um2 | met |
+| Stretch: flag within 2 ns | at most 2 ns | 4.14 ns (ss_cold) | | missed, gates nothing |
+| Stretch: 60 fC detected at every corner | flag 1 | 0 | | missed, gates nothing |
+| Conveyor, drawn (`signoff run signoff/conveyor.toml`) | DRC, LVS | clean, matched | 2925 um2 | met |
 | Comparator, drawn (`signoff run signoff/comparator.toml`) | DRC, LVS | clean, matched | 523 um2 | met |
-| Threshold charge, model against extracted core | within 20% | 5.7% (ss_cold) | 0.9 to 5.7% | met |
+| Threshold charge, model against extracted core | within 20% | 5.5% (ss_cold) | 1.8 to 5.5% | met |
 | Published pulses the model misses | 0 | 0 | 0 at every corner | met |
 | Errors in the 201 us sleep-wake record, model | 0 | 0 | 0 at every corner | met |
 | Sequencer bench around the model, failed checks | 0 | 0 | 11 of 11 scenarios pass | met |
 | Unknown outputs after reset, Icarus | 0 | 0 | four reset cases | met |
 | Sequencer flow, sky130hd at 50 MHz: route violations | 0 | 0 | | met |
-| Sequencer flow: setup and hold slack, slow and fast, 5% derate | at least 0 | 0.24 ns (hold, fast) | 0.24 to 15.03 ns | met |
+| Sequencer flow: setup and hold slack, slow and fast, 5% derate | at least 0 | 0.23 ns (hold, fast) | 0.23 to 15.01 ns | met |
+| Planted faults caught | every one | 4 of 4 | three in `kapwell.toml`, one in `comparator.toml` | met |
 
 The threshold charge, the crossings of process, supply and temperature, and the design targets that are missed
 are in `doc/datasheet.rst` and `doc/records.rst`. Rows that are not met, and parts not built yet, are listed with
