@@ -256,8 +256,8 @@ Three things follow from it.
 A flat N on top of this D still spans the drain term's 2 to 1. The threshold window closes only if N is larger at
 fast process than at slow, by about the difference in D, while its sum with D stays near 55 fC.
 
-Choice
-~~~~~~
+Principle tried
+~~~~~~~~~~~~~~~
 
 The plan's own answer was a baseline restorer that removes I_sp from D, a kit MIM as the node, and currents
 flatter than the beta multiplier's. We tried a cheaper principle first, for three reasons.
@@ -268,7 +268,7 @@ flatter than the beta multiplier's. We tried a cheaper principle first, for thre
 - A MIM follows the kit's cap corner, which is high exactly where D is large (ss), so it would widen the window.
 - D leans on process through C_W, which no current in the macro can sense.
 
-We tried a comparator whose node term leans the other way.
+The principle was a comparator whose node term leans the other way.
 
 - The rest level is one resistor drop below VDDA. A res_high_po of about 150 kOhm carries the comparator's bias
   current below the reference diode, and the rest clamp runs at the diode's current per square, so the two

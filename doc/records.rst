@@ -139,7 +139,7 @@ Crossed corners
 ``make crossed`` (``kapwell/crossed.py``) runs the startup, loop, strike, leak, arm and power benches once at each
 crossing of process, supply and temperature that the locked corners do not pair, and at ss and ff with the
 opposite resistor and capacitor corners. Each crossing runs in its own scratch copy of the project whose limits
-file carries that one extra corner; the locked file is never touched. Commit ``22dc926``, extracted core, no
+file carries that one extra corner; the locked file is never touched. Commit ``ef2028f``, extracted core, no
 mismatch. The table was read from the command's output line by line.
 
 .. list-table::
@@ -158,111 +158,111 @@ mismatch. The table was read from the command's output line by line.
      - supply armed (uA)
    * - ss, 1.98 V, -40 C
      - yes
-     - 69.1 / 56.2
+     - 68.7 / 55.1
      - 67
-     - 3.68
+     - 3.67
      - quiet
-     - 2.15
+     - 2.13
      - quiet
-     - 345, yes
+     - 365, yes
      - 49.2
    * - ff, 1.62 V, 105 C
      - yes
-     - 53.1 / 61.9
+     - 52.9 / 60.7
      - 98
      - 2.14
      - quiet
      - 1.51
      - quiet
-     - 385, yes
-     - 97.1
+     - 405, yes
+     - 97.2
    * - sf, 1.62 V, 105 C
      - yes
-     - 50.4 / 62.7
+     - 50.2 / 61.5
      - 95
-     - 2.91
+     - 2.90
      - quiet
-     - 1.92
+     - 1.91
      - quiet
-     - 405, yes
+     - 425, yes
      - 69.3
    * - sf, 1.98 V, -40 C
      - yes
-     - 54.6 / 58.6
+     - 54.3 / 57.6
      - 67
-     - 2.77
+     - 2.75
      - quiet
-     - 1.82
+     - 1.79
      - quiet
-     - 345, yes
+     - 365, yes
      - 52.9
    * - fs, 1.62 V, 105 C
      - yes
-     - 74.4 / 60.3
+     - 74.2 / 59.2
      - 99
      - 3.23
      - quiet
-     - 1.98
+     - 1.97
      - quiet
-     - 365, yes
+     - 405, yes
      - 83.4
    * - fs, 1.98 V, -40 C
      - yes
-     - 69.4 / 53.6
+     - 69.1 / 52.3
      - 69
-     - 2.65
+     - 2.64
      - quiet
-     - 1.68
+     - 1.67
      - quiet
-     - 325, yes
+     - 345, yes
      - 66.9
    * - ss, low res and cap, 1.62 V, -40 C
      - yes
-     - 67.4 / 59.0
+     - 67.1 / 57.9
      - 70
-     - 3.36
+     - 3.35
      - quiet
-     - 2.08
+     - 2.06
      - quiet
-     - 365, yes
+     - 385, yes
      - 67.7
    * - ss, low res and cap, 1.62 V, 105 C
      - yes
-     - 63.4 / 64.0
+     - 63.2 / 62.9
      - 101
-     - 3.31
+     - 3.30
      - quiet
-     - 2.07
+     - 2.06
      - quiet
-     - 405, yes
+     - 425, yes
      - 95.1
    * - ff, high res and cap, 1.98 V, -40 C
      - yes
-     - 59.6 / 53.4
+     - 59.3 / 52.2
      - 65
+     - 2.36
+     - quiet
+     - 1.57
+     - quiet
+     - 365, yes
+     - 53.1
+   * - ff, high res and cap, 1.98 V, 105 C
+     - yes
+     - 54.4 / 57.0
+     - 94
      - 2.37
      - quiet
      - 1.59
      - quiet
-     - 345, yes
-     - 53.1
-   * - ff, high res and cap, 1.98 V, 105 C
-     - yes
-     - 54.7 / 58.3
-     - 94
-     - 2.38
-     - quiet
-     - 1.60
-     - quiet
-     - 365, yes
-     - 70.4
-
+     - 385, yes
+     - 70.5
 
 Every crossing arms, flags 120 fC and the published pulse, ignores 30 fC and 2 uA, and keeps both loops above 50
-degrees. The first cut's two failures at the crossings are gone: a 120 fC strike at fs, 1.62 V, 105 C now flags in
-3.23 ns, and the input loop at sf, 1.98 V, -40 C has 54.6 degrees. The armed supply current exceeds 70 uA at the
-hot crossings with fast devices or low resistors (up to 97 uA at ff, 1.62 V, 105 C), where the bias runs high.
-The specification sets that limit at tt only.
+degrees (50.2 degrees at sf, 1.62 V, 105 C at the least). The first cut's two failures at the crossings are gone: a
+120 fC strike at fs, 1.62 V, 105 C flags in 3.23 ns, and the input loop at sf, 1.98 V, -40 C has 54.3 degrees. The
+armed supply current exceeds 70 uA at the hot crossings with fast devices or low resistors (up to 97 uA at ff,
+1.62 V, 105 C), where the bias runs high. The specification sets that limit at tt only. The run does not bisect
+the threshold charge at the crossings.
 
 Mismatch at the worst corners of the other rows
 -----------------------------------------------
