@@ -110,6 +110,8 @@ commit ``22dc926`` with the extracted core.
 
 The spread is 1.82 to 1, against 1.66 to 1 in the first cut, and ff_hot falls below the design target of 45 fC.
 There the rest level is nearest the gain stage's trip point, and 1 of 20 mismatch samples flags 30 fC.
+``make terms`` now bisects the same threshold together with its two terms, at commit ``ef2028f``: 39.2 fC (ff_hot)
+to 72.2 fC (ss_cold), in the table the datasheet and the design notes include.
 
 Threshold charge, first cut
 ---------------------------
