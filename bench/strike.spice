@@ -3,10 +3,10 @@ strike on the armed macro
 
 .param q_fc=120 tr_ps=50 tf_ps=200
 .param ileak_ua=0 vstep_mv=0 vdip_ns=0 vlead_ns=3
-* The operating point starts the macro at rest, and CLR ends at 20 ns, so 60 ns before the strike is enough.
-* Every step is at most 20 ps (the print step), which the strike's edges need, so a shorter wait saves
-* about a third of each run.
-.param t_strike=60n
+* The operating point starts the macro at rest, and CLR ends at 10 ns, so 35 ns before the strike is enough.
+* Every step is at most 20 ps (the print step), which the strike's edges need, so a short wait saves most
+* of each run.
+.param t_strike=35n
 
 * DEEP N-WELL
 * VMON steps by vstep_mv vlead_ns before the strike, 1 ns edges. With vdip_ns above 0 it returns that

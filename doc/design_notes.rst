@@ -82,6 +82,14 @@ Benches
 - The late strike of the arm bench was first placed by a second run after ``reset``, but d_cosim does not restart
   Icarus on a reset and the second run lost the sequencer. The strike is now generated in the one run from READY
   delayed by a clock period through an XSPICE buffer, with two poles that give the double exponential's shape.
+- With the rows for VMON steps, standing leakage, the slow pulse and active current under mismatch, a clean-clone
+  ``.ci/run`` took 32.4 minutes on 8 cores. The spec phase kept about 7.8 runs busy for its whole length, so it
+  was bound by the simulations themselves, and 53% of it was the 295 strike runs. Each strike run held every step
+  to 20 ps (its print step) through 100 ns of rest before the strike. A larger maximum step moved the 120 fC latency
+  at ss_cold by up to 0.25 ns, so the step stays. The rest is now 35 ns, with CLR ending at 10 ns instead of 20 ns,
+  in the strike bench and in the model bench's strike decks. The macro starts at rest from its operating point, and
+  the figures compared (120 fC at ss_cold, 30 fC at tt, 120 fC on 2 uA, a VMON dip at ff_hot, and all 57 figures of
+  a whole run at the intermediate 60 ns) were the same to every printed digit. The run took 29.8 minutes at 60 ns.
 
 Latency at ss_hot
 -----------------

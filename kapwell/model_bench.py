@@ -31,7 +31,7 @@ QTH_LOW_FC = 10.0
 QTH_HIGH_FC = 160.0
 QTH_STEP_FC = 1.0
 QTH_WINDOW_FC = 7.5  # each side of the model's threshold
-STRIKE_ONSET = 60e-9   # the latch is cleared by 20 ns, and every step before the strike costs 20 ps
+STRIKE_ONSET = 35e-9   # the latch is cleared by 10 ns, and every step before the strike costs 20 ps
 STRIKE_WINDOW = 30e-9
 STEP_CURRENT = 30e-6
 
