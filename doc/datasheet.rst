@@ -371,8 +371,8 @@ Budgets as built
 - I_TH is seven units of the ICMP mirror, and its DC rejection of 2 uA with mismatch is met at ss_cold, where the
   bias current is lowest (``quiet_leak_mc_ss_cold``). Five units left 3 of 20 samples flagging there (design
   notes).
-- The supply current is 67.6 uA at tt in all (``idd_active``), with a sigma of 3.4 uA over 20 mismatch samples
-  (``idd_active_mc``). The cascode amplifier's tail was raised to 13 uA to keep CASC from slewing during a strike.
+- The supply current is 67.6 uA at tt in all (``idd_active``), with a sigma of 3.9 uA over 20 mismatch samples
+  (``idd_active_mc``, in the run named under Characteristics). The cascode amplifier's tail was raised to 13 uA to keep CASC from slewing during a strike.
 - The well switch closes whenever BIAS_OK is low, so a bias that never starts leaves the well within 1.3 mV of
   ground with 2 uA of leakage (``well_held_bias_down``).
 

@@ -82,6 +82,9 @@ Benches
 - The late strike of the arm bench was first placed by a second run after ``reset``, but d_cosim does not restart
   Icarus on a reset and the second run lost the sequencer. The strike is now generated in the one run from READY
   delayed by a clock period through an XSPICE buffer, with two poles that give the double exponential's shape.
+- The strike bench could not step VMON while the shared harness defined VMON as a fixed source, because a deck
+  cannot replace a source that an included file defines. Each bench now writes its own VMON line, and the model
+  bench appends one to the harness it reads.
 - With the rows for VMON steps, standing leakage, the slow pulse and active current under mismatch, a clean-clone
   ``.ci/run`` took 32.4 minutes on 8 cores. The spec phase kept about 7.8 runs busy for its whole length, so it
   was bound by the simulations themselves, and 53% of it was the 295 strike runs. Each strike run held every step

@@ -10,7 +10,7 @@ import numpy as np
 
 from kapwell.crossed import scratch_copy
 from kapwell.loop_bench import NetlistError
-from kapwell.measure import MeasureError, crossing_time
+from kapwell.measure import MeasureError, crossing_time, parse_figures
 from kapwell.model_bench import (BENCH_PULSE, NODE_PIECES, NODE_STEP, QTH_HIGH_FC, QTH_LOW_FC, QTH_WINDOW_FC, RUNS,
                                  STRIKE_ONSET, BenchError, block_parameters, corner_from_environment, joined,
                                  read_table, run_spice, strike_deck, threshold)
@@ -106,15 +106,10 @@ def parse_result(output, corner):
     lines = [line for line in output.splitlines() if line.startswith(f"terms {corner}:")]
     if len(lines) != 1:
         raise BenchError(f"{corner}: expected one result line, found {len(lines)}")
-    figures = {}
-    for item in lines[0].split(": ", 1)[1].split(", "):
-        name, separator, value = item.partition("=")
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise BenchError(f"{corner}: garbled figure {item!r}") from None
-        if not separator:
-            raise BenchError(f"{corner}: garbled figure {item!r}")
+    try:
+        figures = parse_figures(lines[0], "terms")
+    except MeasureError as error:
+        raise BenchError(f"{corner}: {error}") from None
     missing = [name for name, _ in COLUMNS if name not in figures]
     if missing:
         raise BenchError(f"{corner}: no {', '.join(missing)}")
