@@ -284,6 +284,15 @@ Extracted core, at commit ``a90392b`` unless the row names another.
    * - Bias start on power-down release (``startup_pd_mc``)
      - ss_cold
      - started in all 20 samples
+   * - 120 fC on 2 uA of standing leakage (``latency_120_leak``), commit ``7fe5a3b``
+     - ss_cold
+     - 3.26 to 4.61 ns, limit 5 ns
+   * - READY with 2 uA of standing leakage (``arm_leak``), commit ``7fe5a3b``
+     - ss_cold, ff_hot
+     - 385 to 405 ns at ss_cold, 385 ns at ff_hot, limit 500 ns
+   * - Well held with the bias down and 2 uA flowing (``well_held_bias_down``), commit ``7fe5a3b``
+     - ss_hot
+     - 1.19 to 1.23 mV, limit 50 mV
 
 The strike and leakage rows under mismatch at their worst corners are project rows of ``signoff/kapwell.toml``
 and run in CI.
