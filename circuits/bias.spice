@@ -13,7 +13,14 @@ XM2a pgate ngate degen VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2
 XM2b pgate ngate degen VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2c pgate ngate degen VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2d pgate ngate degen VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR1 degen VSSA VSSA sky130_fd_pr__res_high_po w=0.69 l=177 ; 2.0 uA per output at tt
+XR1a degen r1_1 VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46
+XR1b r1_1 r1_2 VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46
+XR1c r1_2 r1_3 VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46
+XR1d r1_3 r1_4 VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46
+XR1e r1_4 r1_5 VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46
+XR1f r1_5 r1_6 VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46
+XR1g r1_6 r1_7 VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46
+XR1h r1_7 VSSA VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46
 * The pfet mirror sets most of the core's mismatch. 3/6 is the largest that still leaves
 * XM2 saturated at ss_cold 1.62 V, where the diode needs about 1.3 V.
 XM3 pgate pgate VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
