@@ -4,7 +4,7 @@ CONFIG   := signoff/kapwell.toml
 RECORDS  := bench/records.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout flow sim qth qth-samples crossed terms vmon test check signoff well-cap copy-ratio loop-peak plots clean
+.PHONY: all rtl model layout flow sim qth qth-samples crossed terms vmon test check signoff well-cap copy-ratio loop-peak budget bias-out plots clean
 
 LAYOUTS  := conveyor comparator
 
@@ -87,6 +87,17 @@ loop-peak:
 	test -n "$$extra" || { echo "sink_peak printed no standing_extra_ua" >&2; exit 1; }; \
 	echo "sink rise above rest: $$extra uA"; \
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --at ileak_ua=$$extra
+
+# armed current block by block and stage by stage, conveyor stages from the schematic
+budget:
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	    $(SIGNOFF) sim $(RECORDS) budget --corner $$corner --schematic --samples 0 | grep '^budget ' || exit 1; \
+	done
+
+bias-out:
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+	    $(SIGNOFF) sim $(CONFIG) bias_out --corner $$corner --samples 0 | grep '^bias_out ' || exit 1; \
+	done
 
 SEQUENCER_GDS := build/flow/results/sky130hd/sequencer/base/6_final.gds
 

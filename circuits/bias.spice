@@ -13,6 +13,9 @@ XM2a pgate ngate degen VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2
 XM2b pgate ngate degen VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2c pgate ngate degen VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM2d pgate ngate degen VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* R1 is n+ diffusion, eight equal segments. Its temperature coefficient (about +1500 ppm/K) cancels the
+* multiplier's PTAT, and its corners follow the NMOS, so the outputs stay within 9% of tt at the five corners.
+* A high-resistance poly R1 gave 0.72x at ss_cold and 1.42x at ff_hot.
 XR1a degen r1_1 VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46
 XR1b r1_1 r1_2 VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46
 XR1c r1_2 r1_3 VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46
@@ -20,7 +23,7 @@ XR1d r1_3 r1_4 VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46
 XR1e r1_4 r1_5 VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46
 XR1f r1_5 r1_6 VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46
 XR1g r1_6 r1_7 VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46
-XR1h r1_7 VSSA VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46
+XR1h r1_7 VSSA VSSA sky130_fd_pr__res_generic_nd w=0.5 l=46 ; 0.98 uA per output unit at tt
 * The pfet mirror sets most of the core's mismatch. 3/6 is the largest that still leaves
 * XM2 saturated at ss_cold 1.62 V, where the diode needs about 1.3 V.
 XM3 pgate pgate VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=6 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -44,8 +47,10 @@ XMS7 VDDA kick ngate VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 * OUTPUT SINKS
 XMO1a ICONV ngate VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMO1b ICONV ngate VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMO2a ICMP ngate VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMO2b ICMP ngate VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The ICMP sinks are shorter at the same W/L, so they run 0.88x of the core's tilt at ss_cold and 1.11x at
+* ff_hot. The threshold current then keeps its leakage margin at ff_hot and its drain term shrinks at ss_cold.
+XMO2a ICMP ngate VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.77 l=3 ad=0.22 as=0.22 pd=2.12 ps=2.12
+XMO2b ICMP ngate VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.77 l=3 ad=0.22 as=0.22 pd=2.12 ps=2.12
 
 * CURRENT DETECTOR
 * A second, degenerated unit against a half-size pfet copy. It wins below about a third

@@ -359,6 +359,89 @@ made flat with a reference for the rest level that costs current (a replica of t
 differential gain stage). Both need several microamps that the conveyor has to give up first, with its loops
 retuned. The targets stay missed and are listed in ``signoff/pending``.
 
+Flat bias
+---------
+
+The beta multiplier with a res_high_po resistor gave its outputs 0.72 of their tt current at ss_cold and 1.42 at
+ff_hot. The drain term of Q_th is a current over a weak-inversion transconductance, so it hardly follows that
+scale, but the latency does. The slow corners were starved of the speed that the latency rows need there, and the
+fast corners spent current where nothing needed it. The aim was outputs within 15% of tt at the five corners,
+with the beta multiplier kept as the core, its start-up and power-down unchanged.
+
+Principle
+~~~~~~~~~
+
+The plan named the core's NMOS gate-source voltage forced across a second kit resistor by a small amplifier,
+summed with the multiplier's own current. We measured the two currents first, on the core alone at its operating
+point, with the gate voltage copied onto the resistor by an ideal source (scratch runs, not part of the design).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Current, relative to tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Multiplier, res_high_po (as landed)
+     - 0.717
+     - 0.975
+     - 1.053
+     - 1.421
+   * - V_GS of the core diode over res_high_po
+     - 0.945
+     - 0.848
+     - 1.199
+     - 1.090
+   * - Multiplier, n+ diffusion (res_generic_nd, w=0.5)
+     - 0.926
+     - 1.037
+     - 0.957
+     - 1.051
+   * - V_GS of the core diode over n+ diffusion
+     - 1.149
+     - 0.892
+     - 1.115
+     - 0.856
+
+The core diode (W=1 L=4 at 1 uA) sits near its zero temperature coefficient point, so its gate-source voltage
+moves only 3% over the corners and the second current is the resistor's own corner and temperature coefficient.
+The poly resistor is low at ff and high at ss, so both poly currents are high at ff. No sum of the two poly rows
+stays within 15% at the five corners, because ff_cold needs at least 34% of the multiplier's current and ff_hot
+at most 18%.
+
+The n+ diffusion changes that. Its temperature coefficient (about +1500 ppm/K) cancels most of the multiplier's
+PTAT, and its kit corners follow the NMOS's, so the multiplier alone stays within 7.4% of tt at the five corners.
+With the amplifier branch added at 30% the sum would stay within 1%, but that branch needs the same diffusion at
+sub-microamp currents, about 4 mm of it at w=0.5 for 0.8 uA, plus the amplifier's own current. The core therefore
+keeps its topology and only its resistor changes to eight equal n+ diffusion segments (w=0.5 l=46). This keeps the
+properties that the amplifier was meant to bring.
+
+- No second loop and no second zero-current state. The core's start-up is the one already shown at every corner.
+- No headroom lost at ss_cold 1.62 V. The resistor drops about 0.1 V, as before.
+- No extra current. The amplifier branch would have cost about 2 uA against a budget that has none.
+- BIAS_OK still watches a copy of the output current. The outputs are units on the core's n-gate, and the detector
+  is a degenerated unit on the same gate against a p-gate copy.
+
+The diffusion's width tilts the process corners. At w=0.25 the multiplier gives 1.04 at ss_cold and 0.83 at
+ff_cold, at w=1 it gives 0.87 and 1.03. The width 0.5 um balances the two. Its junction adds about 0.2 pF to the
+degenerated node, and the outputs still settle within 5% in 270 to 345 ns after power-down release at the five
+corners, against 310 ns (tt) and 400 ns (ss_cold) before (``bias_out`` bench).
+
+With both outputs on the same flat unit, ff_hot fell from 1.42 to 1.06 of tt, and ``quiet_30_leak`` flagged at
+ff_hot (30 fC on 2 uA of standing leakage, IOUT 314 mV below rest against a trip near 305 mV) in the first whole
+run of this design. The fast corners' surplus threshold current was what held the spare current against the
+leakage. The ICMP sinks are now W=0.77 L=3 at the core's W/L. The shorter channel gives them 0.87 of tt at
+ss_cold and 1.11 at ff_hot, inside the band, and the same 30 fC on 2 uA leaves IOUT 302 mV below rest at ff_hot.
+A smaller I_TH at ss_cold also shrinks the drain term there, where the latency binds. ICONV keeps the core's own
+units (0.92 at ss_cold, 1.06 at ff_hot), since the conveyor's speed is what the slow corners need.
+
+The ten crossings are recorded by ``make crossed``. At the opposite resistor corners (ss with low, ff with high)
+every resistor-referenced current moves by the resistor's own spread, and the outputs reach 1.27 to 1.44 (ss) and
+0.71 to 0.79 (ff) of tt in the scratch runs above. The landed multiplier reached 1.12 to 1.56 and 0.69 to 0.91
+there.
+
 Layout
 ------
 

@@ -344,6 +344,38 @@ was drawn. The change was not taken, and each finding is one of the reasons.
      - As D5.
      - ``idd_active_mc``.
 
+Review of Revision 3
+--------------------
+
+The plan's Revision 3 (a flat bias and a baseline restorer) was read by one reviewer by reading and hand
+calculation, before any of it was built. The rows below cover the flat bias. The restorer's findings (F2 to F4)
+come with the restorer, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - F1
+     - The current budget did not close. The blocks drew 67.5 uA at tt, and a restorer and a flat reference's two
+       branches would have taken the macro past 70 uA before any mismatch.
+     - The flat bias adds no branch and no amplifier, and the armed current at tt fell to 65.9 uA. The budget is
+       written line by line in the design notes ("Flat bias", "Current budget"). Nominal plus 2.5 sigma is still
+       76.6 uA, so the budget does not close with mismatch, and the cuts it needs are listed there.
+     - ``idd_active`` (met), ``idd_active_mc`` (pending), ``make budget``, the latency rows at ss_cold and ss_hot.
+   * - F5
+     - A gate-source-over-resistor reference stacks about 1.6 V against 1.62 V at ss_cold, has a zero-current state
+       of its own, and a detector on the core alone lets BIAS_OK rise on the core's share of the output current.
+     - Not built that way. The core keeps its topology and its resistor is n+ diffusion, whose temperature
+       coefficient and corners flatten the multiplier's current by themselves (design notes, "Flat bias"). There is
+       no second loop, no second zero-current state and no extra headroom. The outputs are the only branch, units on
+       the core's n-gate, and the detector is a degenerated unit on the same gate.
+     - ``startup_pd``, ``startup_pd_mc``, ``startup_ramp``, ``bias_flat_iconv``, ``bias_flat_icmp``, ``arm`` and
+       ``arm_leak`` at ss_cold.
+
 Layout
 ------
 

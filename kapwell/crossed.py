@@ -23,6 +23,7 @@ CROSSINGS = {
 
 # bench and the --at settings of each run
 RUNS = [
+    ("bias_out", []),
     ("startup", []),
     ("loop", ["ileak_ua=0"]),
     ("loop", ["ileak_ua=2"]),
