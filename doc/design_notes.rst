@@ -373,7 +373,8 @@ Principle
 
 The plan named the core's NMOS gate-source voltage forced across a second kit resistor by a small amplifier,
 summed with the multiplier's own current. We measured the two currents first, on the core alone at its operating
-point, with the gate voltage copied onto the resistor by an ideal source (scratch runs, not part of the design).
+point, with the gate voltage copied onto the resistor by an ideal source (scratch operating-point runs at commit
+``1e7d0a9`` and ``8ce44e8``, not kept).
 
 .. list-table::
    :header-rows: 1
@@ -430,17 +431,97 @@ degenerated node, and the outputs still settle within 5% in 270 to 345 ns after 
 corners, against 310 ns (tt) and 400 ns (ss_cold) before (``bias_out`` bench).
 
 With both outputs on the same flat unit, ff_hot fell from 1.42 to 1.06 of tt, and ``quiet_30_leak`` flagged at
-ff_hot (30 fC on 2 uA of standing leakage, IOUT 314 mV below rest against a trip near 305 mV) in the first whole
-run of this design. The fast corners' surplus threshold current was what held the spare current against the
+ff_hot (30 fC on 2 uA of standing leakage, IOUT 314 mV below rest against no flag at 305 mV in a scratch run) in the
+first whole run of this design. The fast corners' surplus threshold current was what held the spare current against the
 leakage. The ICMP sinks are now W=0.77 L=3 at the core's W/L. The shorter channel gives them 0.87 of tt at
 ss_cold and 1.11 at ff_hot, inside the band, and the same 30 fC on 2 uA leaves IOUT 302 mV below rest at ff_hot.
 A smaller I_TH at ss_cold also shrinks the drain term there, where the latency binds. ICONV keeps the core's own
 units (0.92 at ss_cold, 1.06 at ff_hot), since the conveyor's speed is what the slow corners need.
 
-The ten crossings are recorded by ``make crossed``. At the opposite resistor corners (ss with low, ff with high)
-every resistor-referenced current moves by the resistor's own spread, and the outputs reach 1.27 to 1.44 (ss) and
-0.71 to 0.79 (ff) of tt in the scratch runs above. The landed multiplier reached 1.12 to 1.56 and 0.69 to 0.91
-there.
+At the opposite resistor corners (ss with low, ff with high) every resistor-referenced current moves by the
+resistor's own spread, and the core's current reaches 1.27 to 1.44 (ss) and 0.71 to 0.79 (ff) of tt in the scratch
+runs above, against 1.12 to 1.56 and 0.69 to 0.91 for the former multiplier. ``make crossed`` now runs the
+``bias_out`` bench at every crossing as well, but it was not rerun with this design.
+
+Current budget
+~~~~~~~~~~~~~~
+
+``make budget`` runs the armed macro with one supply source per block, and per stage in the conveyor, on the
+schematic at each corner. At commit ``46a882c``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15
+
+   * - Line
+     - tt (uA)
+     - ss_cold (uA)
+   * - Bias (core, detector, logic)
+     - 2.50
+     - 2.31
+   * - Conveyor control (I_S 8 units, replica 8 units, reference diode)
+     - 17.62
+     - 16.08
+   * - Booster (14 tail units)
+     - 24.88
+     - 19.95
+   * - Cascode amplifier (7 tail units)
+     - 12.15
+     - 9.72
+   * - Comparator (reference diode, 7 threshold units, gain stage)
+     - 8.76
+     - 7.60
+   * - Latch and injector
+     - 0.00
+     - 0.00
+   * - Total
+     - 65.91
+     - 55.66
+   * - Kept for the baseline restorer
+     - 2
+     -
+
+The extracted core draws 65.94 uA at tt (``power`` bench), and 20 mismatch samples at tt spread from 59.3 to
+72.5 uA with a sigma of 4.3 uA. Nominal plus the restorer's 2 uA plus 2.5 sigma is 78.6 uA, so the budget does not
+close. The sigma is mostly the bias core's, since every current in the macro mirrors it. The bias outputs alone
+have 7.3% sigma (``bias_out`` bench, 20 samples at tt), and that scales the whole 66 uA. With the core's units four
+times larger the outputs' sigma fell to 3.9%, but they then took 530 to 790 ns to settle within 5% after
+power-down release, past the test charge. The tail units of the booster and cascode amplifier are short
+(W=0.5 L=0.5) against a W=1 L=1 reference diode, so those lines still fall to 0.80 of tt at ss_cold while ICONV
+falls to 0.92.
+
+Closing the budget needs about 8 uA out of the nominal as well as the bias core's sigma halved. The lines that
+can give it are the booster (a 20% cut costs about 5 uA), I_S and its replica (the restorer's accuracy may let them
+shrink), and the two reference diodes (ratioed units halve them). Each changes the drawn conveyor and its loops,
+and none was tried here.
+
+Attempts
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 30
+
+   * - Attempt
+     - Figures
+     - Result
+   * - 1. Core resistor n+ diffusion (w=0.5), both outputs on the core's units
+     - ``bias_out`` 0.918 to 1.064 of tt over the five corners; 120 fC at ss_cold 3.17 to 4.73 ns over 20 samples
+       (was 3.58 to 5.35), at 100/400 ps 3.42 to 5.03 ns (was 3.83 to 5.68); ``idd_active_mc`` 4 of 20 over 70 uA,
+       72.5 uA at worst (was 8 of 20, 76.4 uA)
+     - ``quiet_30_leak`` flagged at ff_hot in the nominal run, so the fast corners needed more threshold current
+   * - 2. As 1 with the core's units four times larger (W=2 L=8) and the p-mirror 2.25 times, kick device
+       shorter
+     - outputs' sigma 3.9% instead of 7.3% at tt; settling 530 to 790 ns; ss_cold 0.89 of tt
+     - not taken, the outputs settle past the test charge
+   * - 3. Core resistor w=0.4, for more current at ss_cold
+     - ``bias_out`` ICONV 0.946 at ss_cold, 0.913 at ff_cold and 1.027 at ff_hot
+     - not taken, it lowers the fast corners further, which attempt 1 showed to cost the leakage margin
+   * - 4. As 1 with the ICMP sinks W=0.77 L=3
+     - ICMP 0.872 at ss_cold and 1.113 at ff_hot; 30 fC on 2 uA at ff_hot leaves IOUT 302 mV below rest
+       (314 mV and a flag in attempt 1); 120 fC at 100/400 ps at ss_cold 3.40 to 4.98 ns over 20 samples; 30 fC at
+       tt quiet in 20 samples; 2 uA at ss_cold quiet in 20 samples
+     - the design
 
 Layout
 ------
