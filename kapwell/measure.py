@@ -1,7 +1,10 @@
 import argparse
 import csv
+import math
+import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -185,6 +188,80 @@ def scan_samples(flags_at, low, high, tolerance, points=6, max_rounds=30):
                 if a < charge < b:
                     bounds[sample] = [a, charge] if flagged else [charge, b]
     raise MeasureError("scan did not converge")
+
+
+# NGSPICE RUNS
+
+def signoff_spiceinit(run_folder):
+    """The .spiceinit that signoff wrote for the decks of the out folder holding this command bench's run folder."""
+    path = pathlib.Path(run_folder).resolve().parents[2] / "spice" / ".spiceinit"
+    if not path.is_file():
+        raise MeasureError(f"no {path}: a command bench's decks would not read as signoff's decks do")
+    return path
+
+
+def run_ngspice(folder, name, text, root, spiceinit):
+    """Run one deck in folder with $ROOT set for its includes and signoff's .spiceinit, and return what it printed."""
+    folder = pathlib.Path(folder)
+    shutil.copyfile(spiceinit, folder / ".spiceinit")
+    deck = folder / f"{name}.spice"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, ROOT=str(root)))
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    errors = [line.strip() for line in output.splitlines() if re.match(r"\s*error", line, re.IGNORECASE)]
+    if done.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed on {folder / deck.name} (exit {done.returncode}): {'; '.join(errors[:5])}")
+    return output
+
+
+PRINTED = re.compile(r"\s*([A-Za-z_]\w*) = (\S+)\s*")
+
+
+def printed_values(output, names, optional=()):
+    """Values a deck echoed as 'name = number': each of names exactly once, each of optional at most once."""
+    values = {}
+    for line in output.splitlines():
+        match = PRINTED.fullmatch(line)
+        if not match or match.group(1) not in (*names, *optional):
+            continue
+        name, text = match.groups()
+        if name in values:
+            raise MeasureError(f"{name} printed twice")
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{name} printed as {text}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is {text}")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasureError(f"nothing printed for {', '.join(missing)}")
+    return values
+
+
+def measured_value(output, name):
+    """Result of one ngspice meas, printed as 'name = value at= time' or 'name = value from= ... to= ...'."""
+    pattern = re.compile(rf"\s*{re.escape(name)}\s+=\s+(\S+)\s+(?:at|from)=.*", re.IGNORECASE)
+    found = [match.group(1) for match in map(pattern.fullmatch, output.splitlines()) if match]
+    if len(found) != 1:
+        raise MeasureError(f"expected one result of meas {name}, found {len(found)}")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"meas {name} gave {found[0]}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"meas {name} gave {found[0]}")
+    return value
+
+
+def run_signoff(command, folder):
+    """Run one signoff command in folder and return its output; the caller reads the results it needs."""
+    # signoff sim exits non-zero whenever a row misses, so the results decide and not the exit status
+    done = subprocess.run(["signoff", *command], cwd=folder, capture_output=True, text=True)
+    return done.stdout + done.stderr
 
 
 # THRESHOLD CHARGE

@@ -182,3 +182,30 @@ def test_out_of_order_flags_fail():
 
     with pytest.raises(MeasureError):
         scan_samples(flags_at, 10.0, 110.0, 1.0)
+
+
+# DECK OUTPUT
+
+def test_printed_values_read_once_each():
+    from kapwell.measure import printed_values
+    output = "flag_peak           =  1.8e+00 at=  4.7e-08\nflag = 1\nlatency_ns = 3.25\n"
+    assert printed_values(output, ("flag",), optional=("latency_ns",)) == {"flag": 1.0, "latency_ns": 3.25}
+    assert printed_values("flag = 0\n", ("flag",), optional=("latency_ns",)) == {"flag": 0.0}
+
+
+@pytest.mark.parametrize("output", ["", "flag = 1\nflag = 1\n", "flag = high\n", "flag = nan\n"])
+def test_printed_values_missing_or_garbled_fail(output):
+    from kapwell.measure import printed_values
+    with pytest.raises(MeasureError):
+        printed_values(output, ("flag",))
+
+
+def test_measured_value_read_from_meas_line():
+    from kapwell.measure import measured_value
+    output = "node_min            =  5.016719e-01 at=  4.071000e-08\nnode_rest           =  1.3e+00 from=  1.5e-08 to= 3.5e-08\n"
+    assert measured_value(output, "node_min") == pytest.approx(0.5016719)
+    assert measured_value(output, "node_rest") == pytest.approx(1.3)
+    with pytest.raises(MeasureError):
+        measured_value(output, "node_max")
+    with pytest.raises(MeasureError):
+        measured_value(output + output, "node_min")
