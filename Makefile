@@ -4,7 +4,8 @@ CONFIG   := signoff/kapwell.toml
 RECORDS  := bench/records.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout flow sim qth qth-samples crossed terms vmon test check signoff well-cap copy-ratio loop-peak plots clean
+.PHONY: all rtl model layout flow sim qth qth-samples crossed terms vmon test check signoff well-cap copy-ratio loop-peak \
+        mismatch plots clean
 
 LAYOUTS  := conveyor comparator
 
@@ -87,6 +88,10 @@ loop-peak:
 	test -n "$$extra" || { echo "sink_peak printed no standing_extra_ua" >&2; exit 1; }; \
 	echo "sink rise above rest: $$extra uA"; \
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --at ileak_ua=$$extra
+
+# mismatch by matched group on the extracted core at ss_cold and ff_hot, for the design notes
+mismatch: model layout
+	$(PYTHON) -m kapwell.mismatch --table doc/mismatch.rst
 
 SEQUENCER_GDS := build/flow/results/sky130hd/sequencer/base/6_final.gds
 
