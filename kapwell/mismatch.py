@@ -32,6 +32,7 @@ SILENT_MULT = 1e8
 NOMINAL_MATCH = 0.005
 JOBS = 3
 FF_HOT_EXTRA = 2    # groups run at ff_hot besides all devices, the largest at ss_cold
+NUMBERS = {1: "one", 2: "two", 3: "three", 4: "four"}
 DRAWN = ("conveyor", "comparator")
 STD_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2")
 SCHEMATIC_FILES = ("circuits/bias.spice", "circuits/flag_latch.spice", "circuits/injector.spice",
@@ -587,7 +588,7 @@ def latency_cells(latencies):
     flagged = [value for value in latencies if value is not None]
     missed = len(latencies) - len(flagged)
     if missed:
-        return f"{sigma(flagged):.2f}" if len(flagged) > 1 else "n/a", f"no flag in {missed}"
+        return f"{sigma(flagged):.2f}" if len(flagged) > 1 else "n/a", f"no flag in {missed} of {len(latencies)}"
     return f"{sigma(flagged):.2f}", f"{max(flagged):.2f}"
 
 
@@ -626,9 +627,11 @@ def table(results, starts, nominal_latency, power, ff_hot_groups, revision, minu
               + " and ".join(f"{nominal_latency[corner]:.2f} ns at {corner}" for corner in CORNERS) + ".",
               ""]
     if skipped:
-        lines += [f"To keep the run near 40 minutes we ran ff_hot only for all devices and the {FF_HOT_EXTRA} groups "
-                  f"with the largest sigma of Q_th at ss_cold. We did not run the {', '.join(skipped[:-1])} and the "
-                  f"{skipped[-1]} there.", ""]
+        named = [f"the {title}" for title in skipped]
+        left_out = f"{', '.join(named[:-1])} and {named[-1]}" if len(named) > 1 else named[0]
+        lines += [f"To keep the run near 40 minutes we ran ff_hot only for all devices and the "
+                  f"{NUMBERS.get(FF_HOT_EXTRA, FF_HOT_EXTRA)} groups with the largest sigma of Q_th at ss_cold. We did "
+                  f"not run {left_out} there.", ""]
     lines += [f"The active supply current at tt over {POWER_SAMPLES} samples has a sigma of {power_all:.2f} uA with "
               f"every device and {power_bias:.2f} uA with the bias core alone, so the bias core carries "
               f"{100 * share:.0f}% of the sigma and {100 * share ** 2:.0f}% of the variance. The means are "

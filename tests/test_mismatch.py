@@ -188,4 +188,4 @@ def test_sample_logs_need_every_sample(tmp_path):
 
 def test_a_missed_flag_is_the_worst_latency():
     assert latency_cells([3.1, 3.5, 3.3]) == ("0.20", "3.50")
-    assert latency_cells([3.1, None, 3.5])[1] == "no flag in 1"
+    assert latency_cells([3.1, None, 3.5])[1] == "no flag in 1 of 3"
