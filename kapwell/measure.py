@@ -257,11 +257,48 @@ def measured_value(output, name):
     return value
 
 
+# SIGNOFF RUNS
+
 def run_signoff(command, folder):
     """Run one signoff command in folder and return its output; the caller reads the results it needs."""
     # signoff sim exits non-zero whenever a row misses, so the results decide and not the exit status
     done = subprocess.run(["signoff", *command], cwd=folder, capture_output=True, text=True)
     return done.stdout + done.stderr
+
+
+def result_figures(output, bench, corner):
+    """Figures of the one result line that signoff sim printed for bench at corner."""
+    lines = [line for line in output.splitlines() if re.match(rf"{bench} {corner}[ :]", line)]
+    if len(lines) != 1:
+        raise MeasureError(f"{bench} at {corner}: expected one result line, found {len(lines)}\n{output[-3000:]}")
+    return parse_figures(lines[0], bench)
+
+
+def sample_logs(out, bench, corner, count, log_name):
+    """{sample: text of log_name} of every mismatch sample that signoff sim ran in out, which must be 1 to count."""
+    found = {}
+    for run in (out / "spec" / bench).glob(f"{corner}*_sample_*"):
+        try:
+            number = int(run.name.rpartition("_sample_")[2])
+        except ValueError:
+            raise MeasureError(f"unnumbered sample folder {run}") from None
+        path = run / log_name
+        if not path.is_file():
+            raise MeasureError(f"no {path}")
+        found[number] = path.read_text()
+    if sorted(found) != list(range(1, count + 1)):
+        raise MeasureError(f"{bench} at {corner}: samples {sorted(found)} in {out}, not 1 to {count}")
+    return found
+
+
+def revision(root):
+    """The commit checked out in root, as a table names it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True,
+                           text=True)
+    if head.returncode != 0:
+        raise MeasureError("not a git work tree")
+    return f"commit ``{head.stdout.strip()}``" + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 # THRESHOLD CHARGE

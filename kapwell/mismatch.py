@@ -9,15 +9,14 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 import time
 
 import numpy as np
 
 from kapwell.crossed import scratch_copy
-from kapwell.measure import (MeasureError, measured_value, parse_figures, printed_values, run_ngspice, run_signoff,
-                             signoff_spiceinit)
+from kapwell.measure import (MeasureError, measured_value, printed_values, result_figures, revision, run_ngspice,
+                             run_signoff, sample_logs, signoff_spiceinit)
 
 CORNERS = ("ss_cold", "ff_hot")
 SAMPLES = 12
@@ -492,20 +491,13 @@ def log(started, text):
     print(f"[{(time.monotonic() - started) / 60:5.1f} min] {text}", file=sys.stderr, flush=True)
 
 
-def result_line(output, bench, corner):
-    lines = [line for line in output.splitlines() if re.match(rf"{bench} {corner}[ :]", line)]
-    if len(lines) != 1:
-        raise MeasureError(f"{bench} at {corner}: expected one result line, found {len(lines)}\n{output[-3000:]}")
-    return parse_figures(lines[0], bench)
-
-
 def nominal(folder, bench, corner, settings):
     out = folder / "out" / f"{bench}_{corner}"
     command = ["sim", "-j", "1", "--out", str(out), "signoff/kapwell.toml", bench, "--corner", corner,
                "--samples", "0"]
     for setting in settings:
         command += ["--at", setting]
-    return result_line(run_signoff(command, folder), bench, corner)
+    return result_figures(run_signoff(command, folder), bench, corner)
 
 
 STRIKE_SETTINGS = (f"q_fc={LATENCY_CHARGE_FC:g}", f"tr_ps={PULSE_PS[0]}", f"tf_ps={PULSE_PS[1]}")
@@ -519,19 +511,6 @@ def same_nominal(reference, figures, where):
             raise MeasureError(f"{where}: no {name}")
         if not math.isclose(figures[name], value, rel_tol=NOMINAL_MATCH, abs_tol=1e-12):
             raise MeasureError(f"{where}: {name} is {figures[name]:g} against {value:g} with every mismatch")
-
-
-def sample_logs(out, bench, corner, count, log_name):
-    found = {}
-    for run in (out / "spec" / bench).glob(f"{corner}*_sample_*"):
-        number = int(run.name.rpartition("_sample_")[2])
-        path = run / log_name
-        if not path.is_file():
-            raise MeasureError(f"no {path}")
-        found[number] = path.read_text()
-    if sorted(found) != list(range(1, count + 1)):
-        raise MeasureError(f"{bench} at {corner}: samples {sorted(found)} in {out}, not 1 to {count}")
-    return found
 
 
 @dataclasses.dataclass
@@ -639,15 +618,6 @@ def table(results, starts, nominal_latency, power, ff_hot_groups, revision, minu
               "",
               f"Run: ``make mismatch`` at {revision}, conveyor and comparator extracted, {minutes:.0f} minutes.", ""]
     return "\n".join(lines)
-
-
-def revision(root):
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True,
-                           text=True)
-    if head.returncode != 0:
-        raise MeasureError("not a git work tree")
-    return f"commit ``{head.stdout.strip()}``" + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def extract(root, work):

@@ -209,3 +209,31 @@ def test_measured_value_read_from_meas_line():
         measured_value(output, "node_max")
     with pytest.raises(MeasureError):
         measured_value(output + output, "node_min")
+
+
+# SIGNOFF RUNS
+
+def test_sample_logs_need_every_sample(tmp_path):
+    from kapwell.measure import sample_logs
+    for number in (1, 2, 3):
+        run = tmp_path / "spec" / "bench" / f"ss_cold_sample_{number}"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(f"qth_fc = {70 + number}\n")
+    assert sorted(sample_logs(tmp_path, "bench", "ss_cold", 3, "command.log")) == [1, 2, 3]
+    with pytest.raises(MeasureError):
+        sample_logs(tmp_path, "bench", "ss_cold", 4, "command.log")
+    with pytest.raises(MeasureError):
+        sample_logs(tmp_path, "bench", "ff_hot", 3, "command.log")
+    (tmp_path / "spec" / "bench" / "ss_cold_sample_x").mkdir()
+    with pytest.raises(MeasureError):
+        sample_logs(tmp_path, "bench", "ss_cold", 3, "command.log")
+
+
+def test_result_figures_of_one_corner():
+    from kapwell.measure import result_figures
+    output = "net_current tt: i_dc_ua=-0.25, q_gain=0.98\nnet_current ss_cold: i_dc_ua=-0.31, q_gain=0.97\n"
+    assert result_figures(output, "net_current", "ss_cold") == {"i_dc_ua": -0.31, "q_gain": 0.97}
+    with pytest.raises(MeasureError):
+        result_figures(output, "net_current", "ff_hot")
+    with pytest.raises(MeasureError):
+        result_figures(output + output, "net_current", "tt")

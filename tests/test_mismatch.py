@@ -4,7 +4,7 @@ import pytest
 
 from kapwell.measure import MeasureError
 from kapwell.mismatch import (LIMITS_FC, WINDOW_FC, Device, Start, Strike, assign, latency_cells, read_strike,
-                              sample_logs, schematic_devices, silence, strike_deck, subcircuits, threshold_search)
+                              schematic_devices, silence, strike_deck, subcircuits, threshold_search)
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -173,18 +173,6 @@ def test_silencing_twice_fails():
 
 
 # RESULTS
-
-def test_sample_logs_need_every_sample(tmp_path):
-    for number in (1, 2, 3):
-        run = tmp_path / "spec" / "bench" / f"ss_cold_sample_{number}"
-        run.mkdir(parents=True)
-        (run / "command.log").write_text(f"qth_fc = {70 + number}\n")
-    assert sorted(sample_logs(tmp_path, "bench", "ss_cold", 3, "command.log")) == [1, 2, 3]
-    with pytest.raises(MeasureError):
-        sample_logs(tmp_path, "bench", "ss_cold", 4, "command.log")
-    with pytest.raises(MeasureError):
-        sample_logs(tmp_path, "bench", "ff_hot", 3, "command.log")
-
 
 def test_a_missed_flag_is_the_worst_latency():
     assert latency_cells([3.1, 3.5, 3.3]) == ("0.20", "3.50")
