@@ -4,7 +4,8 @@ CONFIG   := signoff/kapwell.toml
 RECORDS  := bench/records.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout flow sim qth qth-samples crossed terms vmon test check signoff well-cap copy-ratio loop-peak budget bias-out plots clean
+.PHONY: all rtl model layout flow sim qth qth-samples crossed terms vmon test check signoff well-cap copy-ratio loop-peak \
+        budget bias-out mismatch plots clean
 
 LAYOUTS  := conveyor comparator
 
@@ -98,6 +99,10 @@ bias-out:
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 	    $(SIGNOFF) sim $(CONFIG) bias_out --corner $$corner --samples 0 | grep '^bias_out ' || exit 1; \
 	done
+
+# mismatch by matched group on the extracted core at ss_cold and ff_hot, for the design notes
+mismatch: model layout
+	$(PYTHON) -m kapwell.mismatch --table doc/mismatch.rst
 
 SEQUENCER_GDS := build/flow/results/sky130hd/sequencer/base/6_final.gds
 
