@@ -5,7 +5,7 @@ RECORDS  := bench/records.toml
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all rtl model layout flow sim qth qth-samples crossed terms vmon test check signoff well-cap copy-ratio loop-peak \
-        mismatch plots clean
+        mismatch net-current plots clean
 
 LAYOUTS  := conveyor comparator
 
@@ -92,6 +92,10 @@ loop-peak:
 # mismatch by matched group on the extracted core at ss_cold and ff_hot, for the design notes
 mismatch: model layout
 	$(PYTHON) -m kapwell.mismatch --table doc/mismatch.rst
+
+# conveyor current into a held IOUT, nominal at the five corners and under mismatch at ss_cold and ff_hot
+net-current:
+	$(PYTHON) -m kapwell.net_current --table doc/net_current.rst
 
 SEQUENCER_GDS := build/flow/results/sky130hd/sequencer/base/6_final.gds
 
