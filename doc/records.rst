@@ -347,3 +347,41 @@ A fall just before a strike delays the flag. The sink cannot source, so part of 
 the well before the sink conducts again. At ss_cold and ss_hot the 120 fC strike then flags after 5.58 and 5.47 ns,
 past the 5 ns of the specification. No row runs this case, and it stands in ``signoff/pending``. The ``vmon_step``
 and ``vmon_dip`` rows (15 mV either way, and a 15 mV dip of 10 ns) hold the tolerance that is signed off.
+
+Mismatch by matched group
+-------------------------
+
+``make mismatch`` (``kapwell/mismatch.py``) measures how much each matched group adds to the spread of the
+threshold charge and of the 120 fC latency at ss_cold and ff_hot, on the extracted core. Each group runs in a
+scratch copy of the project in which every device outside the group carries ``mult=1e8``. The kit divides its
+mismatch term by the square root of ``mult`` and uses ``mult`` nowhere else, so the current stays as it was. The
+drawn conveyor and comparator reach signoff as copies of their extracted netlists with those entries, given by
+``[[cell]] netlist``, and the extracted devices are matched to the schematic's groups by their nets and sizes.
+Before the samples, every copy repeated the project's nominal 120 fC strike at ss_cold and, where the supply
+current is sampled, its nominal supply current at tt. A command bench then finds each sample's threshold on the
+strike bench's deck, placing each strike where the comparator node's lowest level predicts the threshold, and only
+the flags decide the 1 fC bracket.
+
+.. include:: mismatch.rst
+
+The sink and copy carry nearly all of the spread, 10.3 of 11.9 fC at ss_cold and 5.3 of 6.1 fC at ff_hot, and no
+other group reaches 2 fC. With every device's mismatch the mean threshold lies 5.2 fC above the nominal one at
+ss_cold and 2.6 fC above it at ff_hot. The slowest 120 fC flag among the 12 samples at ss_cold came after 4.73 ns.
+The bias core sets most of the spread of the supply current but only 0.73 fC of the threshold's at ss_cold. The
+run took 57 minutes while other jobs loaded the machine.
+
+Conveyor current into a held IOUT
+---------------------------------
+
+``make net-current`` (``kapwell/net_current.py``) runs ``bench/net_current.spice`` through ``bench/records.toml``.
+The deck is the strike bench with the conveyor's IOUT taken off the comparator and held by a source. An operating
+point of the armed macro first finds the comparator's rest level in the same run, and the transient then holds the
+conveyor's IOUT there and leaves the comparator's node free. At ss_cold that level, 1.315 V, is the rest level that
+the strike bench reads on the schematic.
+
+.. include:: net_current.rst
+
+Without mismatch the conveyor draws 0.24 to 0.28 uA net from the node at rest, the sign of the rest error that
+``make copy-ratio`` reads, and a 60 fC strike moves 1.01 to 1.03 times its charge through the node. Under mismatch
+the rest current has a sigma of 0.66 uA at ss_cold and 0.56 uA at ff_hot, and the charge gain a sigma of 6% and
+4%. The run took 4.4 minutes.
