@@ -111,7 +111,7 @@ the well. At the slow corners the flag then comes later than 5 ns.
 Characteristics
 ---------------
 
-Figures come from ``signoff run signoff/kapwell.toml`` in a clean-clone run of ``.ci/run`` at commit ``c22705f``
+Figures come from ``signoff run signoff/kapwell.toml`` in a clean-clone run of ``.ci/run`` at commit ``91a4aac``
 over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), extracted core, with 20 fixed-seed mismatch samples
 at tt and at the corner named. The threshold charge on the transistors comes from the model bench of the same
 run, which bisects the strike harness's charge to 1 fC.
@@ -125,36 +125,36 @@ run, which bisects the strike harness's charge to 1 fC.
      - Over corners
      - Limit
    * - Flag latency, 120 fC, 50/200 ps
-     - 2.87 ns
-     - 1.97 to 4.14 ns (ss_cold)
+     - 2.90 ns
+     - 2.08 to 3.99 ns (ss_hot), 3.68 ns at ss_cold
      - 5 ns
    * - Flag latency, 120 fC, 20 mismatch samples
-     - 3.25 ns worst
-     - 4.82 ns worst at ss_hot, 5.35 ns worst at ss_cold (2 of 20 over)
+     - 3.41 ns worst
+     - 4.81 ns worst at ss_hot, 4.68 ns worst at ss_cold
      - 5 ns
    * - Flag latency, 120 fC, 100/400 ps
-     - 3.11 ns
-     - 2.19 to 4.41 ns (ss_cold); 5.68 ns worst of 20 samples at ss_cold (2 of 20 over)
+     - 3.15 ns
+     - 2.30 to 4.25 ns (ss_hot); 4.98 ns worst of 20 samples at ss_cold
      - 5 ns
    * - Flag latency, 120 fC on 2 uA of standing leakage
-     - 2.68 ns
-     - 1.88 to 3.74 ns (ss_cold)
+     - 2.71 ns
+     - 1.97 to 3.63 ns (ss_hot)
      - 5 ns
    * - Flag latency, published pulses, 300 to 1200 fC
      -
-     - 1.12 to 2.64 ns
+     - 1.17 to 2.61 ns
      - 5 ns
    * - Threshold charge, 50/200 ps
      - 54.4 fC
-     - 38.9 fC (ff_hot) to 72.3 fC (ss_cold)
+     - 39.2 fC (ff_hot) to 70.5 fC (ss_cold)
      - flags 120 fC, not 30 fC
    * - 30 fC strike, 20 mismatch samples
      - no flag
-     - no flag at ff_cold, 1 of 20 flags at ff_hot
+     - no flag at ff_cold, 2 of 20 flag at ff_hot
      - no flag
    * - 30 fC strike on 2 uA of standing leakage
      - no flag
-     - no flag at every corner, 4 of 20 mismatch samples flag at ff_hot
+     - no flag at every corner, 9 of 20 mismatch samples flag at ff_hot
      - no flag
    * - 2 uA well leakage for 2 us, 20 mismatch samples
      - no flag
@@ -166,7 +166,7 @@ run, which bisects the strike harness's charge to 1 fC.
      - no flag
    * - Well at rest
      - 82 mV
-     - 67 to 99 mV, 89 mV worst of 20 samples at tt
+     - 68 to 96 mV, 92 mV worst of 20 samples at tt
      - within 150 mV
    * - Well rise, 120 fC
      - 49 mV
@@ -181,8 +181,8 @@ run, which bisects the strike harness's charge to 1 fC.
      - 365 to 425 ns (ss_hot); 385 ns with 2 uA of standing leakage at ss_cold and ff_hot
      - 500 ns
    * - Supply current, armed
-     - 67.6 uA
-     - 58.9 to 76.4 uA over 20 mismatch samples at tt (8 over 70 uA)
+     - 66.0 uA
+     - 59.4 to 72.5 uA over 20 mismatch samples at tt (4 over 70 uA), 78.4 uA at ff_hot
      - 70 uA at tt
    * - Supply current, power-down
      -
@@ -190,11 +190,11 @@ run, which bisects the strike harness's charge to 1 fC.
      - 2 uA at ff_hot
    * - Conveyor input loop phase margin, 0 and 2 uA
      -
-     - 50.9 to 70.5 degrees
+     - 53.5 to 68.8 degrees
      - 45 degrees
    * - Conveyor cascode loop phase margin, 0 and 2 uA
      -
-     - 55.1 to 62.1 degrees
+     - 54.3 to 62.2 degrees
      - 45 degrees
 
 Threshold charge
@@ -249,32 +249,31 @@ in the run named above.
      - 0 of 6
      - 0
    * - ss_cold
-     - 72.3
-     - 68.3
-     - 5.5%
+     - 70.5
+     - 66.5
+     - 5.7%
      - 0 of 6
      - 0
    * - ss_hot
-     - 65.7
+     - 66.7
      - 67.7
-     - 3.0%
+     - 1.5%
      - 0 of 6
      - 0
    * - ff_cold
-     - 44.5
-     - 45.5
-     - 2.2%
+     - 43.9
+     - 44.9
+     - 2.3%
      - 0 of 6
      - 0
    * - ff_hot
-     - 38.9
-     - 39.9
-     - 2.6%
+     - 39.2
+     - 41.2
+     - 5.1%
      - 0 of 6
      - 0
 
-The limit on the difference is 20%. The input admittance fits with 5.6 to 12.6% rms error over the corners, and the
-copy and node fits within 7.1%. The model's latency at 120 fC was 4.34 ns at ss_cold against 4.16 ns on the
+The limit on the difference is 20%. The model's latency at 120 fC was 4.34 ns at ss_cold against 4.16 ns on the
 extracted core in the latency curve below, which ``make plots`` made at commit ``7f52767``, before the well
 switch took BIAS_OK and before the strike benches moved their strike to 60 ns. The curves were not made again.
 
@@ -353,11 +352,9 @@ corner (ff, -40 C, 1.95 V).
 Rows not met
 ------------
 
-- At ss_cold, 1 of 20 mismatch samples flags a 120 fC strike after 5 ns, and 1 of 20 flags the 100/400 ps shape
-  after 5 ns.
-- At ff_hot, 1 of 20 mismatch samples flags a 30 fC strike, and 5 of 20 flag it on top of 2 uA of standing leakage.
-- At tt, 8 of 20 mismatch samples draw more than 70 uA armed. The nominal figure is met.
-- The design targets for the threshold charge are missed: it spans 39.2 to 72.2 fC over the five corners against
+- At ff_hot, 2 of 20 mismatch samples flag a 30 fC strike, and 9 of 20 flag it on top of 2 uA of standing leakage.
+- At tt, 4 of 20 mismatch samples draw more than 70 uA armed. The nominal figure is met.
+- The design targets for the threshold charge are missed: it spans 39.2 to 70.5 fC over the five corners against
   45 to 65 fC, and its 3-sigma mismatch is about 30%. The attempts are in the design notes.
 - 120 fC 3 ns after a 15 mV fall of VMON flags after 5.58 ns at ss_cold and 5.47 ns at ss_hot.
 
@@ -371,8 +368,13 @@ Budgets as built
 - I_TH is seven units of the ICMP mirror, and its DC rejection of 2 uA with mismatch is met at ss_cold, where the
   bias current is lowest (``quiet_leak_mc_ss_cold``). Five units left 3 of 20 samples flagging there (design
   notes).
-- The supply current is 67.6 uA at tt in all (``idd_active``), with a sigma of 3.9 uA over 20 mismatch samples
-  (``idd_active_mc``, in the run named under Characteristics). The cascode amplifier's tail was raised to 13 uA to keep CASC from slewing during a strike.
+- The supply current is 66.0 uA at tt in all (``idd_active``), with a sigma of 4.3 uA over 20 mismatch samples
+  (``idd_active_mc``, in the run named under Characteristics). The bias core carries 3.6 uA of that sigma
+  (``make mismatch``). The line-by-line budget is in the design notes ("Current budget"). The cascode amplifier's
+  tail was raised to 13 uA to keep CASC from slewing during a strike.
+- The bias outputs stay within 15% of their typical 1.97 uA at the five corners: ICONV 0.92 (ss_cold) to 1.06
+  (ff_hot) of it, ICMP 0.87 (ss_cold) to 1.11 (ff_hot) (``bias_flat_iconv``, ``bias_flat_icmp``). BIAS_OK rises
+  46 to 107 ns after PD release (``startup`` bench, ff_cold to ss_hot).
 - The well switch closes whenever BIAS_OK is low, so a bias that never starts leaves the well within 1.3 mV of
   ground with 2 uA of leakage (``well_held_bias_down``).
 

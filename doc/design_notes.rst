@@ -522,6 +522,17 @@ Attempts
        (314 mV and a flag in attempt 1); 120 fC at 100/400 ps at ss_cold 3.40 to 4.98 ns over 20 samples; 30 fC at
        tt quiet in 20 samples; 2 uA at ss_cold quiet in 20 samples
      - the design
+   * - 5. As 4 with the core resistor 6.5% longer, every current about 8% lower
+     - ``idd_active`` 60.7 uA, ``idd_active_mc`` 54.5 to 67.0 uA over 20 samples; ICONV 0.83 of the design's tt
+       value at ss_cold; 120 fC at 100/400 ps at ss_cold 3.53 to 5.25 ns over 20 samples
+     - not taken, the supply current row is met but the latency row at ss_cold is not
+
+Attempts 2 and 5 are the two recorded attempts on ``idd_active_mc`` beyond the design itself. With attempt 4, the
+clean-clone run at commit ``91a4aac`` gives 120 fC at ss_cold in 3.68 ns nominal and 4.68 ns in the worst of 20
+samples, and at ss_hot 3.99 ns and 4.81 ns. The design targets of 3.8 ns nominal and 4.6 ns worst there are met
+only for the nominal at ss_cold. Q_th is 43.9 fC at ff_cold and 39.2 fC at ff_hot (model bench of the same run),
+within 3 fC of its former 44.4 and 39.2 fC, both loops keep 53.5 degrees or more, and the armed current at ff_hot
+is 78.4 uA against the target of 80 uA.
 
 Layout
 ------

@@ -37,10 +37,14 @@ itself, feeds that node back, so only the drained current is left. The threshold
 falls through the gain stage's trip point only when the drained charge exceeds the threshold charge, and the latch
 holds FLAG.
 
+The bias is a beta multiplier whose resistor is n+ diffusion. Its temperature coefficient cancels the
+multiplier's own, so the currents it gives the conveyor and the comparator stay within 15% of their typical value
+at every corner, and the slow corners keep the speed that the latency needs.
+
 Results
 -------
 
-Figures printed by `signoff run signoff/kapwell.toml` in a clean-clone run of `.ci/run` at commit `c22705f`, with
+Figures printed by `signoff run signoff/kapwell.toml` in a clean-clone run of `.ci/run` at commit `91a4aac`, with
 the conveyor and comparator simulated from their extracted layouts and the bias, latch and injector from their
 schematics. Model rows use the Verilog-A model with the parameters read from those blocks at the same corner.
 Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot
@@ -49,38 +53,39 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), f
 | Row | Limit | Worst (where) | Range | Status |
 |---|---|---|---|---|
 | 120 fC strike sets the flag (tt, every corner, 20 mismatch samples) | flag 1 | 1 | 1 at every run | met |
-| Flag latency, 120 fC 50/200 ps | at most 5 ns | 4.14 ns (ss_cold) | 1.97 to 4.14 ns | met |
-| Flag latency, 120 fC, mismatch at tt | at most 5 ns | 3.25 ns | 2.59 to 3.25 ns | met |
-| Flag latency, 120 fC, mismatch at ss_hot | at most 5 ns | 4.82 ns | 3.61 to 4.82 ns | met |
-| Flag latency, 120 fC, mismatch at ss_cold | at most 5 ns | 5.35 ns (sample 11) | 3.58 to 5.35 ns, 2 of 20 over | missed, pending |
-| Flag latency, 120 fC 100/400 ps | at most 5 ns | 4.41 ns (ss_cold) | 2.19 to 4.41 ns | met |
-| Flag latency, 120 fC 100/400 ps, mismatch at ss_cold | at most 5 ns | 5.68 ns (sample 11) | 3.83 to 5.68 ns, 2 of 20 over | missed, pending |
-| Flag latency, 120 fC on 2 uA of standing leakage | at most 5 ns | 3.74 ns (ss_cold) | 1.88 to 3.74 ns | met |
-| Flag latency, published 50/200 ps pulses (300, 525 fC) | at most 5 ns | 2.64 ns (ss_hot, 300 fC) | 1.21 to 2.64 ns | met |
-| Flag latency, published 100/400 ps pulses (501 to 1200 fC) | at most 5 ns | 2.39 ns (ss_hot, 501 fC) | 1.12 to 2.39 ns | met |
+| Flag latency, 120 fC 50/200 ps | at most 5 ns | 3.99 ns (ss_hot) | 2.08 to 3.99 ns | met |
+| Flag latency, 120 fC, mismatch at tt | at most 5 ns | 3.41 ns | 2.57 to 3.41 ns | met |
+| Flag latency, 120 fC, mismatch at ss_hot | at most 5 ns | 4.81 ns | 3.48 to 4.81 ns | met |
+| Flag latency, 120 fC, mismatch at ss_cold | at most 5 ns | 4.68 ns (sample 6) | 3.16 to 4.68 ns | met |
+| Flag latency, 120 fC 100/400 ps | at most 5 ns | 4.25 ns (ss_hot) | 2.30 to 4.25 ns | met |
+| Flag latency, 120 fC 100/400 ps, mismatch at ss_cold | at most 5 ns | 4.98 ns (sample 6) | 3.40 to 4.98 ns | met |
+| Flag latency, 120 fC on 2 uA of standing leakage | at most 5 ns | 3.63 ns (ss_hot) | 1.97 to 3.63 ns | met |
+| Flag latency, published 50/200 ps pulses (300, 525 fC) | at most 5 ns | 2.61 ns (ss_hot, 300 fC) | 1.27 to 2.61 ns | met |
+| Flag latency, published 100/400 ps pulses (501 to 1200 fC) | at most 5 ns | 2.37 ns (ss_hot, 501 fC) | 1.17 to 2.37 ns | met |
 | No flag from 30 fC (every corner, mismatch at tt and ff_cold) | flag 0 | 0 | 0 at every run | met |
-| No flag from 30 fC, mismatch at ff_hot | flag 0 | 1 (sample 4) | 1 of 20 flags | missed, pending |
+| No flag from 30 fC, mismatch at ff_hot | flag 0 | 1 (sample 13) | 2 of 20 flag | missed, pending |
 | No flag from 30 fC on 2 uA of standing leakage (every corner) | flag 0 | 0 | 0 at every corner | met |
-| No flag from 30 fC on 2 uA of standing leakage, mismatch at ff_hot | flag 0 | 1 | 4 of 20 flag | missed, pending |
+| No flag from 30 fC on 2 uA of standing leakage, mismatch at ff_hot | flag 0 | 1 | 9 of 20 flag | missed, pending |
 | No flag from 2 uA over 2 us (every corner, mismatch at tt and ss_cold) | flag 0 | 0 | 0 at every run | met |
 | No flag from VMON steps of +15 and -15 mV and a 15 mV dip of 10 ns (every corner, mismatch at ff_hot) | flag 0 | 0 | 0 at every run | met |
-| Well at rest (every corner, mismatch at tt) | within 150 mV | 98.8 mV (ff_hot) | 67.3 to 98.8 mV | met |
-| Well rise, 120 fC | at most 300 mV | 61.5 mV (ff_cold) | 40.0 to 61.5 mV | met |
+| Well at rest (every corner, mismatch at tt) | within 150 mV | 96.3 mV (ss_hot) | 67.7 to 96.3 mV | met |
+| Well rise, 120 fC | at most 300 mV | 62.0 mV (ff_cold) | 40.0 to 62.0 mV | met |
 | Well held by the switch with the bias down and 2 uA flowing | at most 50 mV | 1.21 mV (ss_hot) | 0.52 to 1.21 mV | met |
 | READY after power-down release, sequencer co-simulated | at most 500 ns | 425 ns (ss_hot) | 365 to 425 ns | met |
 | READY with 2 uA of standing leakage (ss_cold, ff_hot) | at most 500 ns | 385 ns | 385 ns at both | met |
 | Late 120 fC strike one clock after READY sets the flag | flag 1 | 1 | 1 at every corner | met |
-| Active supply current, tt, 1.8 V, 27 C | at most 70 uA | 67.6 uA | | met |
-| Active supply current, 20 mismatch samples at tt | at most 70 uA | 76.4 uA (sample 15) | 58.9 to 76.4 uA, 8 of 20 over | missed, pending |
+| Active supply current, tt, 1.8 V, 27 C | at most 70 uA | 66.0 uA | | met |
+| Active supply current, 20 mismatch samples at tt | at most 70 uA | 72.5 uA (sample 14) | 59.4 to 72.5 uA, 4 of 20 over | missed, pending |
 | Power-down current, ff_hot, 1.98 V, 105 C | at most 2 uA | 0.95 uA | | met |
-| Input loop phase margin, 0 and 2 uA leakage | at least 45 deg | 50.9 deg (ff_hot, 2 uA) | 50.9 to 70.5 deg | met |
-| Cascode loop phase margin, 0 and 2 uA leakage | at least 45 deg | 55.1 deg (ss_cold) | 55.1 to 62.1 deg | met |
+| Input loop phase margin, 0 and 2 uA leakage | at least 45 deg | 53.5 deg (ff_hot, 2 uA) | 53.5 to 68.8 deg | met |
+| Cascode loop phase margin, 0 and 2 uA leakage | at least 45 deg | 54.3 deg (ff_cold) | 54.3 to 62.2 deg | met |
 | Bias start on PD release and on a supply ramp | started 1 | 1 | 1 at every run | met |
-| Stretch: flag within 2 ns | at most 2 ns | 4.14 ns (ss_cold) | | missed, gates nothing |
+| Bias outputs within 15% of their tt 1.97 uA (ICONV, ICMP) | 1.67 to 2.26 uA | 1.71 uA (ICMP, ss_cold) | 1.81 to 2.09 uA ICONV, 1.71 to 2.19 uA ICMP | met |
+| Stretch: flag within 2 ns | at most 2 ns | 3.99 ns (ss_hot) | | missed, gates nothing |
 | Stretch: 60 fC detected at every corner | flag 1 | 0 | | missed, gates nothing |
 | Conveyor, drawn (`signoff run signoff/conveyor.toml`) | DRC, LVS | clean, matched | 2925 um2 | met |
 | Comparator, drawn (`signoff run signoff/comparator.toml`) | DRC, LVS | clean, matched | 523 um2 | met |
-| Threshold charge, model against extracted core | within 20% | 5.5% (ss_cold) | 1.8 to 5.5% | met |
+| Threshold charge, model against extracted core | within 20% | 5.68% (ss_cold) | 1.5 to 5.68% | met |
 | Published pulses the model misses | 0 | 0 | 0 at every corner | met |
 | Errors in the 201 us sleep-wake record, model | 0 | 0 | 0 at every corner | met |
 | Sequencer bench around the model, failed checks | 0 | 0 | 11 of 11 scenarios pass | met |
@@ -116,6 +121,10 @@ machine image, and `.ci/run` checks them and installs the Python packages.
 | `make well-cap` | well capacitance at the five corners |
 | `make copy-ratio` | copy ratio against well voltage at ss_cold and ff_hot |
 | `make loop-peak` | loop margins at a standing current equal to the 120 fC peak sink current |
+| `make budget` | armed current block by block and stage by stage at the five corners |
+| `make bias-out` | the bias outputs into their next stages' diodes at the five corners |
+| `make mismatch` | spread of Q_th and the 120 fC latency by matched group at ss_cold and ff_hot, written to `doc/mismatch.rst` |
+| `make net-current` | the conveyor's net current into a held IOUT and its charge gain, written to `doc/net_current.rst` |
 | `make plots` | datasheet curves in `doc/`, from the model bench at five corners and from the extracted core |
 
 On a fresh machine, `bash .ci/run` installs what the project uses and passes the tests, and `make sim` runs the
@@ -138,6 +147,8 @@ Files
 | `kapwell/measure.py` | latency and threshold charge by bisection |
 | `kapwell/crossed.py` | runs the benches at the crossed corners in scratch copies of the project |
 | `kapwell/terms.py` | the threshold's terms at one corner (spare current, drain time, node capacitance, rest and trip levels) and their table |
+| `kapwell/mismatch.py` | mismatch by matched group in scratch copies with the other devices silenced |
+| `kapwell/net_current.py` | runner and table of the held-IOUT bench |
 | `kapwell/vmon.py` | VMON step tolerance by bisection and strike latency after a fall, at every corner |
 | `kapwell/loop_bench.py` | loop bench, which opens the conveyor's two loops in the netlist that signoff supplies |
 | `kapwell/model_bench.py` | model bench: parameters from block runs, Q_th on transistors and model, long records |
