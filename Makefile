@@ -50,7 +50,7 @@ qth-samples: rtl layout
 	$(PYTHON) -m kapwell.measure --config $(CONFIG) --corner $(CORNER) --samples --low 20 --high 130
 
 crossed: rtl layout
-	$(PYTHON) -m kapwell.crossed --config $(CONFIG)
+	$(PYTHON) -m kapwell.crossed --config $(CONFIG) --table doc/crossed.rst
 
 # threshold charge split into its drain and node terms at the five corners, for the design notes
 terms: rtl model layout

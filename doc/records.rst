@@ -138,133 +138,22 @@ Threshold charge, first cut
 Crossed corners
 ---------------
 
-``make crossed`` (``kapwell/crossed.py``) runs the startup, loop, strike, leak, arm and power benches once at each
-crossing of process, supply and temperature that the locked corners do not pair, and at ss and ff with the
-opposite resistor and capacitor corners. Each crossing runs in its own scratch copy of the project whose limits
-file carries that one extra corner; the locked file is never touched. Commit ``ef2028f``, extracted core, no
-mismatch. The table was read from the command's output line by line.
+``make crossed`` (``kapwell/crossed.py``) runs the bias output, startup, loop, strike, leak, arm and power benches
+once at each crossing of process, supply and temperature that the locked corners do not pair, and at ss and ff
+with the opposite resistor and capacitor corners. Each crossing runs in its own scratch copy of the project whose
+limits file carries that one extra corner; the locked file is never touched. Commit ``2150d06``, extracted core,
+no mismatch. The table below is written by the command itself (``--table``), here from that run's output. The
+bias outputs are given relative to their tt values of the ``bias_out`` bench (1.966 uA and 1.964 uA).
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 7 11 7 9 7 8 7 10 10
+.. include:: crossed.rst
 
-   * - Crossing
-     - bias starts
-     - input / cascode margin (deg)
-     - rest (mV)
-     - 120 fC latency (ns)
-     - 30 fC
-     - 501 fC, 100/400 ps (ns)
-     - 2 uA leak
-     - READY (ns), late strike
-     - supply armed (uA)
-   * - ss, 1.98 V, -40 C
-     - yes
-     - 68.7 / 55.1
-     - 67
-     - 3.67
-     - quiet
-     - 2.13
-     - quiet
-     - 365, yes
-     - 49.2
-   * - ff, 1.62 V, 105 C
-     - yes
-     - 52.9 / 60.7
-     - 98
-     - 2.14
-     - quiet
-     - 1.51
-     - quiet
-     - 405, yes
-     - 97.2
-   * - sf, 1.62 V, 105 C
-     - yes
-     - 50.2 / 61.5
-     - 95
-     - 2.90
-     - quiet
-     - 1.91
-     - quiet
-     - 425, yes
-     - 69.3
-   * - sf, 1.98 V, -40 C
-     - yes
-     - 54.3 / 57.6
-     - 67
-     - 2.75
-     - quiet
-     - 1.79
-     - quiet
-     - 365, yes
-     - 52.9
-   * - fs, 1.62 V, 105 C
-     - yes
-     - 74.2 / 59.2
-     - 99
-     - 3.23
-     - quiet
-     - 1.97
-     - quiet
-     - 405, yes
-     - 83.4
-   * - fs, 1.98 V, -40 C
-     - yes
-     - 69.1 / 52.3
-     - 69
-     - 2.64
-     - quiet
-     - 1.67
-     - quiet
-     - 345, yes
-     - 66.9
-   * - ss, low res and cap, 1.62 V, -40 C
-     - yes
-     - 67.1 / 57.9
-     - 70
-     - 3.35
-     - quiet
-     - 2.06
-     - quiet
-     - 385, yes
-     - 67.7
-   * - ss, low res and cap, 1.62 V, 105 C
-     - yes
-     - 63.2 / 62.9
-     - 101
-     - 3.30
-     - quiet
-     - 2.06
-     - quiet
-     - 425, yes
-     - 95.1
-   * - ff, high res and cap, 1.98 V, -40 C
-     - yes
-     - 59.3 / 52.2
-     - 65
-     - 2.36
-     - quiet
-     - 1.57
-     - quiet
-     - 365, yes
-     - 53.1
-   * - ff, high res and cap, 1.98 V, 105 C
-     - yes
-     - 54.4 / 57.0
-     - 94
-     - 2.37
-     - quiet
-     - 1.59
-     - quiet
-     - 385, yes
-     - 70.5
-
-Every crossing arms, flags 120 fC and the published pulse, ignores 30 fC and 2 uA, and keeps both loops above 50
-degrees (50.2 degrees at sf, 1.62 V, 105 C at the least). The first cut's two failures at the crossings are gone: a
-120 fC strike at fs, 1.62 V, 105 C flags in 3.23 ns, and the input loop at sf, 1.98 V, -40 C has 54.3 degrees. The
-armed supply current exceeds 70 uA at the hot crossings with fast devices or low resistors (up to 97 uA at ff,
-1.62 V, 105 C), where the bias runs high. The specification sets that limit at tt only. The run does not bisect
-the threshold charge at the crossings.
+Every crossing arms, flags 120 fC (3.45 ns at the latest) and the published pulse, ignores 30 fC and 2 uA, and keeps
+both loops above 50 degrees (51.3 degrees at sf, 1.62 V, 105 C at the least). The bias outputs stay within 0.90 to
+1.07 of tt at the six crossings of process, supply and temperature. At ss with low resistors they rise to 1.21 to
+1.44 of tt, and at ff with high resistors they fall to 0.69 to 0.84, since the diffusion's own spread moves the
+current at a given process. There the armed current reaches 86.1 uA (ss, 1.62 V, 105 C, low R and C) and the
+latency is still 3.45 ns at most. The specification sets the current limit at tt only. The run does not bisect the
+threshold charge at the crossings.
 
 Mismatch at the worst corners of the other rows
 -----------------------------------------------
