@@ -368,6 +368,22 @@ scale, but the latency does. The slow corners were starved of the speed that the
 fast corners spent current where nothing needed it. The aim was outputs within 15% of tt at the five corners,
 with the beta multiplier kept as the core, its start-up and power-down unchanged.
 
+Measured first
+~~~~~~~~~~~~~~
+
+``make mismatch`` splits the spread of Q_th and of the 120 fC latency by matched group on the extracted core, with
+the other devices' mismatch silenced, at ss_cold and ff_hot. It ran at commit ``3ec7824``, with the diffusion core
+resistor already in and the ICMP sinks still on the core's units:
+
+.. include:: mismatch.rst
+
+The sink and copy carry nearly all of the threshold's spread, and the bias core almost none of it (0.73 fC at
+ss_cold), but the core carries 3.6 of the 4.3 uA sigma of the supply current. ``make net-current`` holds the
+conveyor's IOUT at the comparator's rest level and reads its DC current and the charge a 60 fC strike moves through
+it (schematic, commit ``2ada929``):
+
+.. include:: net_current.rst
+
 Principle
 ~~~~~~~~~
 
@@ -532,7 +548,9 @@ clean-clone run at commit ``91a4aac`` gives 120 fC at ss_cold in 3.68 ns nominal
 samples, and at ss_hot 3.99 ns and 4.81 ns. The design targets of 3.8 ns nominal and 4.6 ns worst there are met
 only for the nominal at ss_cold. Q_th is 43.9 fC at ff_cold and 39.2 fC at ff_hot (model bench of the same run),
 within 3 fC of its former 44.4 and 39.2 fC, both loops keep 53.5 degrees or more, and the armed current at ff_hot
-is 78.4 uA against the target of 80 uA.
+is 78.4 uA against the target of 80 uA. ``make terms`` at commit ``2150d06`` gives the well's decay time as
+3.8 ns at ss_cold and 4.7 ns at ss_hot, against 4.62 and 4.85 ns with the former bias, so the flat bias speeds the
+drain mostly at ss_cold.
 
 Layout
 ------

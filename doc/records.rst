@@ -182,6 +182,20 @@ Extracted core, at commit ``a90392b`` unless the row names another.
    * - Well held with the bias down and 2 uA flowing (``well_held_bias_down``), commit ``7fe5a3b``
      - ss_hot
      - 1.19 to 1.23 mV, limit 50 mV
+   * - Bias start on power-down release and on a supply ramp (``startup_pd_mc``), commit ``2150d06``
+     - ss_cold, ss_hot
+     - started in all 20 samples at both, BIAS_OK 78 to 87 ns (ss_cold) and 99 to 115 ns (ss_hot) after PD release
+   * - READY after power-down release (``arm_mc``), commit ``2150d06``
+     - ss_hot
+     - 405 to 425 ns, limit 500 ns
+   * - 120 fC on 2 uA of standing leakage (``latency_120_leak``), commit ``2150d06``
+     - ss_cold
+     - 2.93 to 4.21 ns over 20 samples (3.40 ns nominal), limit 5 ns
+   * - Bias outputs (``bias_out`` bench, no row under mismatch), commit ``2150d06``
+     - ss_cold
+     - ICONV 1.59 to 2.16 uA, ICMP 1.44 to 2.02 uA (0.81 to 1.10 and 0.73 to 1.03 of tt), settled within 5% in 299
+       to 392 ns. The rows ``bias_flat_iconv`` and ``bias_flat_icmp`` hold the nominal outputs only; the core's own
+       mismatch (7.3% sigma at tt) takes single samples past 15%.
 
 The strike and leakage rows under mismatch at their worst corners are project rows of ``signoff/kapwell.toml``
 and run in CI.

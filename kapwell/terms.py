@@ -10,7 +10,7 @@ import numpy as np
 
 from kapwell.crossed import scratch_copy
 from kapwell.loop_bench import NetlistError
-from kapwell.measure import MeasureError, crossing_time, parse_figures
+from kapwell.measure import MeasureError, crossing_time, parse_figures, revision
 from kapwell.model_bench import (BENCH_PULSE, NODE_PIECES, NODE_STEP, QTH_HIGH_FC, QTH_LOW_FC, QTH_WINDOW_FC, RUNS,
                                  STRIKE_ONSET, BenchError, block_parameters, corner_from_environment, joined,
                                  read_table, run_spice, strike_deck, threshold)
@@ -135,15 +135,6 @@ def table(results, revision):
     return "\n".join(lines)
 
 
-def revision(root):
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root, capture_output=True,
-                           text=True)
-    if head.returncode != 0:
-        raise BenchError("not a git work tree")
-    return f"commit ``{head.stdout.strip()}``" + (" with uncommitted changes" if dirty.stdout.strip() else "")
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", metavar="RST", help="run the five corners and write the table here")
@@ -158,7 +149,7 @@ def main(argv=None):
             futures = {corner: pool.submit(run_corner, root, root / args.work, corner) for corner in CORNERS}
             results = {corner: future.result() for corner, future in futures.items()}
         text = table(results, revision(root))
-    except (OSError, BenchError) as error:
+    except (OSError, BenchError, MeasureError) as error:
         print(f"terms: {error}", file=sys.stderr)
         return 1
     pathlib.Path(args.table).write_text(text)
