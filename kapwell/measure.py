@@ -291,6 +291,18 @@ def sample_logs(out, bench, corner, count, log_name):
     return found
 
 
+def write_table(command, path, make_text):
+    """Write the table that make_text returns to path and print it, or report why it could not be made."""
+    try:
+        text = make_text()
+    except (OSError, ValueError, RuntimeError) as error:
+        print(f"{command}: {error}", file=sys.stderr)
+        return 1
+    pathlib.Path(path).write_text(text)
+    print(text)
+    return 0
+
+
 def revision(root):
     """The commit checked out in root, as a table names it."""
     head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)

@@ -16,7 +16,7 @@ import numpy as np
 
 from kapwell.crossed import scratch_copy
 from kapwell.measure import (MeasureError, measured_value, printed_values, result_figures, revision, run_ngspice,
-                             run_signoff, sample_logs, signoff_spiceinit)
+                             run_signoff, sample_logs, signoff_spiceinit, write_table)
 
 CORNERS = ("ss_cold", "ff_hot")
 SAMPLES = 12
@@ -715,17 +715,13 @@ def main(argv=None):
 
     root = pathlib.Path.cwd()
     started = time.monotonic()
-    try:
+
+    def make_text():
         this_revision = revision(root)
         results = measure_all(root, root / args.work, started)
-        text = table(*results, this_revision, (time.monotonic() - started) / 60)
-    except (OSError, MeasureError) as error:
-        print(f"mismatch: {error}", file=sys.stderr)
-        return 1
-    pathlib.Path(args.table).write_text(text)
-    print(text)
-    return 0
+        return table(*results, this_revision, (time.monotonic() - started) / 60)
 
+    return write_table("mismatch", args.table, make_text)
 
 if __name__ == "__main__":
     sys.exit(main())

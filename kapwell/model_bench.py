@@ -12,6 +12,7 @@ import numpy as np
 
 from kapwell.loop_bench import NetlistError, environment, parse_element, read_subcircuits
 from kapwell.measure import MeasureError, bisect, crossing_time, latency
+from kapwell.measure import printed_values as shared_printed_values
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP = ROOT / "circuits" / "kapwell.spice"
@@ -61,25 +62,10 @@ def run_spice(folder, name, text):
 
 def printed_values(output, names):
     """Values echoed as 'name = number', each exactly once."""
-    values = {}
-    for line in output.splitlines():
-        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        if name in values:
-            raise BenchError(f"{name} printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"{name} printed as {text}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is {text}")
-        values[name] = value
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise BenchError(f"not printed: {', '.join(missing)}")
-    return values
+    try:
+        return shared_printed_values(output, names)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_table(path, complex_values=False):

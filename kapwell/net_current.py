@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from kapwell.measure import MeasureError, printed_values, result_figures, revision, run_signoff, sample_logs
+from kapwell.measure import (MeasureError, printed_values, result_figures, revision, run_signoff, sample_logs,
+                             write_table)
 
 CONFIG = "bench/records.toml"
 BENCH = "net_current"
@@ -81,16 +82,12 @@ def main(argv=None):
 
     root = pathlib.Path.cwd()
     work = root / args.work
-    try:
-        this_revision = revision(root)
-        text = table(nominal(root, work / "nominal"), sampled(root, work / "samples"), this_revision)
-    except (OSError, MeasureError) as error:
-        print(f"net-current: {error}", file=sys.stderr)
-        return 1
-    pathlib.Path(args.table).write_text(text)
-    print(text)
-    return 0
 
+    def make_text():
+        this_revision = revision(root)
+        return table(nominal(root, work / "nominal"), sampled(root, work / "samples"), this_revision)
+
+    return write_table("net-current", args.table, make_text)
 
 if __name__ == "__main__":
     sys.exit(main())

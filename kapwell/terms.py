@@ -10,7 +10,7 @@ import numpy as np
 
 from kapwell.crossed import scratch_copy
 from kapwell.loop_bench import NetlistError
-from kapwell.measure import MeasureError, crossing_time, parse_figures, revision
+from kapwell.measure import MeasureError, crossing_time, parse_figures, revision, write_table
 from kapwell.model_bench import (BENCH_PULSE, NODE_PIECES, NODE_STEP, QTH_HIGH_FC, QTH_LOW_FC, QTH_WINDOW_FC, RUNS,
                                  STRIKE_ONSET, BenchError, block_parameters, corner_from_environment, joined,
                                  read_table, run_spice, strike_deck, threshold)
@@ -144,18 +144,14 @@ def main(argv=None):
         return bench_main()
 
     root = pathlib.Path.cwd()
-    try:
+
+    def make_text():
         with concurrent.futures.ThreadPoolExecutor(len(CORNERS)) as pool:
             futures = {corner: pool.submit(run_corner, root, root / args.work, corner) for corner in CORNERS}
             results = {corner: future.result() for corner, future in futures.items()}
-        text = table(results, revision(root))
-    except (OSError, BenchError, MeasureError) as error:
-        print(f"terms: {error}", file=sys.stderr)
-        return 1
-    pathlib.Path(args.table).write_text(text)
-    print(text)
-    return 0
+        return table(results, revision(root))
 
+    return write_table("terms", args.table, make_text)
 
 if __name__ == "__main__":
     sys.exit(main())

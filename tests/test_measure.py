@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from kapwell.measure import (MeasureError, bisect, crossing_time, latency,
+from kapwell.measure import (MeasureError, write_table, bisect, crossing_time, latency,
                              parse_figures, strike_flag, threshold_charge)
 
 
@@ -237,3 +237,21 @@ def test_result_figures_of_one_corner():
         result_figures(output, "net_current", "ff_hot")
     with pytest.raises(MeasureError):
         result_figures(output + output, "net_current", "tt")
+
+
+def test_table_written_and_printed(tmp_path, capsys):
+    path = tmp_path / "table.rst"
+    assert write_table("terms", path, lambda: "a table\n") == 0
+    assert path.read_text() == "a table\n"
+    assert "a table" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("error", [MeasureError("no figure"), OSError("no file"), RuntimeError("bench failed")])
+def test_table_not_written_when_a_run_fails(tmp_path, capsys, error):
+    def failing():
+        raise error
+
+    path = tmp_path / "table.rst"
+    assert write_table("terms", path, failing) == 1
+    assert not path.exists()
+    assert str(error) in capsys.readouterr().err
