@@ -115,7 +115,7 @@ machine image, and `.ci/run` checks them and installs the Python packages.
 | `make flow` | places and routes the sequencer with the stock OpenROAD flow on sky130hd, in `build/flow/` |
 | `make qth CORNER=tt` | threshold charge at a corner by bisection over strike charge |
 | `make qth-samples CORNER=tt` | threshold charge of each of the 20 mismatch samples |
-| `make crossed` | the benches at ten crossings of process, supply, temperature and passives, outside CI |
+| `make crossed` | the benches at ten crossings of process, supply, temperature and passives, outside CI, written to `doc/crossed.rst` |
 | `make terms` | threshold charge split into its drain and node terms at the five corners, written to `doc/threshold_terms.rst` |
 | `make vmon` | largest quiet VMON step up and down, and 120 fC latency after a 15 mV fall, at the five corners |
 | `make well-cap` | well capacitance at the five corners |
@@ -145,7 +145,7 @@ Files
 | `bench/` | ngspice benches, the well fixture and the recorded runs |
 | `layout/` | klayout.db scripts of the conveyor and comparator, their device library and a GDS renderer |
 | `kapwell/measure.py` | latency and threshold charge by bisection |
-| `kapwell/crossed.py` | runs the benches at the crossed corners in scratch copies of the project |
+| `kapwell/crossed.py` | runs the benches at the crossed corners in scratch copies of the project and writes their table |
 | `kapwell/terms.py` | the threshold's terms at one corner (spare current, drain time, node capacitance, rest and trip levels) and their table |
 | `kapwell/mismatch.py` | mismatch by matched group in scratch copies with the other devices silenced |
 | `kapwell/net_current.py` | runner and table of the held-IOUT bench |
