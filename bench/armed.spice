@@ -5,5 +5,5 @@
 VPD_SRC    pd_src    0 0
 VHOLD_SRC  hold_src  0 0
 VFIRE_SRC  fire_src  0 {vdd}
-VCLR_SRC   clr_src   0 pwl(0 {vdd} 10n {vdd} 10.2n 0)
+VCLR_SRC   clr_src   0 pwl(0 {vdd} 2n {vdd} 2.2n 0)
 VCLEAR_SRC clear_src 0 0

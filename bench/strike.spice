@@ -3,10 +3,10 @@ strike on the armed macro
 
 .param q_fc=120 tr_ps=50 tf_ps=200
 .param ileak_ua=0 vstep_mv=0 vdip_ns=0 vlead_ns=3
-* The operating point starts the macro at rest, and CLR ends at 10 ns, so 35 ns before the strike is enough.
-* Every step is at most 20 ps (the print step), which the strike's edges need, so a short wait saves most
-* of each run.
-.param t_strike=35n
+* The operating point starts the macro at rest with CLR high, and CLR ends at 2.2 ns. Well and node then
+* hold their operating-point values to the fifth digit, so 12 ns before the strike is enough. Every step is
+* at most 20 ps (the print step), which the strike's edges need, so a short wait saves most of each run.
+.param t_strike=12n
 
 * DEEP N-WELL
 * VMON steps by vstep_mv vlead_ns before the strike, 1 ns edges. With vdip_ns above 0 it returns that
@@ -35,13 +35,14 @@ Istrike vmon well exp(0 {q_fc*1e-15/((tf_ps-tr_ps)*1e-12)} {t_strike} {tr_ps*1e-
 set num_threads=1
 run
 
-* Rest figures are taken in the 20 ns before the first VMON edge or the strike, whichever is earlier.
+* Rest figures are taken in the 5 ns before the first VMON edge or the strike, whichever is earlier, and
+* the flag is watched from the start of that window.
 let vhalf = v(vdda)[0]/2
-let t_rest = t_quiet - 20e-9
+let t_rest = t_quiet - 5e-9
 meas tran well_rest avg v(well) from=$&t_rest to=$&t_quiet
 meas tran well_peak max v(well) from=$&t_quiet to=$&t_stop
-meas tran flag_start find v(flag) at=30n
-meas tran flag_peak max v(flag) from=30n to=$&t_stop
+meas tran flag_start find v(flag) at=$&t_rest
+meas tran flag_peak max v(flag) from=$&t_rest to=$&t_stop
 meas tran node_min min v(xdut.iout) from=$&t_quiet to=$&t_stop
 meas tran node_rest avg v(xdut.iout) from=$&t_rest to=$&t_quiet
 
@@ -54,13 +55,14 @@ echo "node_drop_mv = $&node_drop_mv"
 
 * FLAG AND LATENCY
 * Latency counts from the strike onset. A flag raised by VMON or leakage before the strike gives a
-* negative latency, which the latency rows fail, and a flag already high at 30 ns counts from 30 ns.
+* negative latency, which the latency rows fail, and a flag already high at the start of the rest window
+* counts from there.
 let flagged = 0
 if flag_peak > vhalf
   let flagged = 1
-  let t_flag = 30e-9
+  let t_flag = t_rest
   if flag_start < vhalf
-    meas tran t_rise when v(flag)=$&vhalf rise=1 from=30n
+    meas tran t_rise when v(flag)=$&vhalf rise=1 from=$&t_rest
     let t_flag = t_rise
   end
   let latency_ns = (t_flag - t_strike)*1e9

@@ -93,6 +93,14 @@ Benches
   in the strike bench and in the model bench's strike decks. The macro starts at rest from its operating point, and
   the figures compared (120 fC at ss_cold, 30 fC at tt, 120 fC on 2 uA, a VMON dip at ff_hot, and all 57 figures of
   a whole run at the intermediate 60 ns) were the same to every printed digit. The run took 29.8 minutes at 60 ns.
+- With the flat bias and its rows, clean-clone ``.ci/run`` runs took 33.2 and 36.4 minutes, again bound by the
+  strike runs. A run at ss_cold that printed the well and the comparator's node at 1, 9.9, 11, 12, 15, 25 and
+  34.9 ns gave the same values to the seventh digit: the operating point is the rest, and CLR's release moves
+  nothing. CLR now ends at 2.2 ns and the strike comes at 12 ns in the strike bench and in the model bench's
+  strike decks, with rest figures and the flag's starting state taken in the 5 ns before the first VMON edge or the
+  strike. The five 120 fC runs at ss_cold (plain, on 2 uA, after VMON steps of 15 and -15 mV and a dip) printed
+  the same figures to every digit as with 35 ns, in 55 s instead of 94 s of one core, and the 100 mismatch
+  samples at ff_hot flagged in the same samples (30 fC: 2 of 20; 30 fC on 2 uA: 9 of 20).
 
 Latency at ss_hot
 -----------------

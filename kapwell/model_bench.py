@@ -32,7 +32,8 @@ QTH_LOW_FC = 10.0
 QTH_HIGH_FC = 160.0
 QTH_STEP_FC = 1.0
 QTH_WINDOW_FC = 7.5  # each side of the model's threshold
-STRIKE_ONSET = 35e-9   # the latch is cleared by 10 ns, and every step before the strike costs 20 ps
+STRIKE_ONSET = 12e-9   # the latch is cleared by 2.2 ns, and every step before the strike costs 20 ps
+SETTLED = 5e-9         # the flag must be low this long before the strike
 STRIKE_WINDOW = 30e-9
 STEP_CURRENT = 30e-6
 
@@ -550,7 +551,7 @@ def strike_flag(folder, name, deck, vdd, table="strike.txt"):
     run_spice(folder, name, deck)
     wave = read_table(folder / table)
     time, flag = wave["scale"], wave["v(flag)"]
-    settled = (time >= 30e-9) & (time < STRIKE_ONSET)
+    settled = (time >= STRIKE_ONSET - SETTLED) & (time < STRIKE_ONSET)
     if flag[settled].max() >= 0.5 * vdd:
         raise BenchError(f"{name}: the flag is high before the strike")
     try:
