@@ -100,7 +100,10 @@ Benches
   strike decks, with rest figures and the flag's starting state taken in the 5 ns before the first VMON edge or the
   strike. The five 120 fC runs at ss_cold (plain, on 2 uA, after VMON steps of 15 and -15 mV and a dip) printed
   the same figures to every digit as with 35 ns, in 55 s instead of 94 s of one core, and the 100 mismatch
-  samples at ff_hot flagged in the same samples (30 fC: 2 of 20; 30 fC on 2 uA: 9 of 20).
+  samples at ff_hot flagged in the same samples (30 fC: 2 of 20; 30 fC on 2 uA: 9 of 20). The clean-clone
+  ``.ci/run`` at 57b4676 took 22.0 minutes (spec phase 15.6, faults 5.8). The figures compared with the run
+  at 58090e2 (the three open rows, the worst latencies under mismatch at ss_cold and the model's errors) were
+  the same.
 
 Latency at ss_hot
 -----------------
