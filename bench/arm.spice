@@ -3,7 +3,9 @@ arming after power-down with the sequencer co-simulated
 
 .param t_release=100n
 .param q_late=120f tr_late=50p tf_late=200p
-.param ileak_ua=0
+.param ileak_ua=0 lstep_ua=0
+* A run with a leakage step goes on 300 ns longer, so that the restorer's slow tracking is watched.
+.param t_end={abs(lstep_ua) > 0 ? 1000n : 700n}
 
 VMON vmon 0 {vmon}
 
@@ -44,9 +46,18 @@ Rfall rise_copy fall_out 1k
 Cfall fall_out 0 {tf_late/1k}
 Bstrike vmon well i = {q_late/tf_late}*(v(rise_copy) - v(fall_out))
 
-.tran 100p 700n
+* LEAKAGE STEP
+* lstep_ua more well leakage with a 1 ns edge, 20 ns after READY, through the same kind of delay
+.model lstep_delay d_buffer(rise_delay=20n fall_delay=1n input_load=1e-15)
+.model lstep_volt dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=1n t_fall=1n)
+Alstep_delay d_ready d_lstep lstep_delay
+Alstep [d_lstep] [lstep_go] lstep_volt
+Blstep vmon well i = {lstep_ua*1u}*v(lstep_go)
+
+.csparam t_end={t_end} lstep_ua={lstep_ua}
+.tran 100p {t_end}
 .save v(well) v(flag) v(fire) v(ready) v(fail) v(pd_src) v(bias_ok) v(vdda) v(xdut.iout) v(go) i(VMON)
-+ v(hold) v(clr)
++ v(hold) v(clr) v(lstep_go)
 
 .control
 set num_threads=1
@@ -104,6 +115,23 @@ if go_peak > 0.5
   echo "flag_late = $&flag_late"
   echo "late_node_drop_mv = $&late_node_drop_mv"
   echo "late_after_ns = $&late_after_ns"
+end
+
+* LEAKAGE STEP AFTER READY
+* flag_lstep is 1 when the flag is high at any time from the step to the end of the run.
+meas tran lstep_peak max v(lstep_go)
+if abs(lstep_ua) > 0 and lstep_peak > 0.5
+  meas tran t_lhit when v(lstep_go)=0.5 rise=1
+  meas tran flag_lpost max v(flag) from=$&t_lhit to=$&t_end
+  let flag_lstep = 0
+  if flag_lpost > vhalf
+    let flag_lstep = 1
+  end
+  let lstep_after_ns = (t_lhit - t_ready)*1e9
+  let lstep_watch_ns = (t_end - t_lhit)*1e9
+  echo "flag_lstep = $&flag_lstep"
+  echo "lstep_after_ns = $&lstep_after_ns"
+  echo "lstep_watch_ns = $&lstep_watch_ns"
 end
 
 * WAVEFORMS FOR THE DATASHEET

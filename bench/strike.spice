@@ -2,11 +2,12 @@ strike on the armed macro
 .include $ROOT/bench/armed.spice
 
 .param q_fc=120 tr_ps=50 tf_ps=200
-.param ileak_ua=0 vstep_mv=0 vdip_ns=0 vlead_ns=3
-* The operating point starts the macro at rest with CLR high, and CLR ends at 2.2 ns. Well and node then
+.param ileak_ua=0 vstep_mv=0 vdip_ns=0 vlead_ns=3 lstep_ua=0 llead_ns=50
+* The operating point starts the macro at rest with CLEAR high, and CLEAR ends at 2.2 ns. Well and node then
 * hold their operating-point values to the fifth digit, so 12 ns before the strike is enough. Every step is
 * at most 20 ps (the print step), which the strike's edges need, so a short wait saves most of each run.
-.param t_strike=12n
+* A leakage step comes llead_ns before the strike, which then waits that much longer.
+.param t_strike={abs(lstep_ua) > 0 ? 12n + llead_ns*1n : 12n}
 
 * DEEP N-WELL
 * VMON steps by vstep_mv vlead_ns before the strike, 1 ns edges. With vdip_ns above 0 it returns that
@@ -14,14 +15,16 @@ strike on the armed macro
 * because I_S alone refills the well after a fall, at 2 mV/ns or more.
 .param t_step={t_strike-vlead_ns*1n}
 .param t_back={vdip_ns > 0 ? t_step+vdip_ns*1n : 1}
-.param t_quiet={abs(vstep_mv) > 0 ? min(t_strike, t_step) : t_strike}
+.param t_lstep={abs(lstep_ua) > 0 ? t_strike - llead_ns*1n : t_strike}
+.param t_quiet={min(abs(vstep_mv) > 0 ? min(t_strike, t_step) : t_strike, t_lstep)}
 .param t_stop={max(t_strike+30n, (vdip_ns > 0 ? t_back : t_step) + 31n + max(0, -vstep_mv)*0.5n)}
 VMON vmon 0 pwl(0 {vmon} {t_step} {vmon} {t_step+1n} {vmon+vstep_mv*1m}
 + {t_back} {vmon+vstep_mv*1m} {t_back+1n} {vmon})
 
-* STANDING LEAKAGE
-* from time zero, so it is in the operating point
+* STANDING LEAKAGE AND LEAKAGE STEP
+* The standing part is there from time zero, so it is in the operating point. The step rises in 1 ns.
 Ileak vmon well {ileak_ua*1u}
+Ilstep vmon well pwl(0 0 {t_lstep} 0 {t_lstep+1n} {lstep_ua*1u})
 
 * STRIKE
 * double exponential from the deep n-well into the well
@@ -54,20 +57,24 @@ echo "well_rise_mv = $&well_rise_mv"
 echo "node_drop_mv = $&node_drop_mv"
 
 * FLAG AND LATENCY
-* Latency counts from the strike onset. A flag raised by VMON or leakage before the strike gives a
-* negative latency, which the latency rows fail, and a flag already high at the start of the rest window
-* counts from there.
+* Latency counts from the strike onset and is printed only for a flag that was low at the start of the
+* rest window and rose after the onset. A flag raised before the strike (by VMON, leakage or its step)
+* prints flag_early = 1 and no latency, so the latency rows find no figure and fail.
 let flagged = 0
+let early = 0
 if flag_peak > vhalf
   let flagged = 1
-  let t_flag = t_rest
+  let early = 1
   if flag_start < vhalf
     meas tran t_rise when v(flag)=$&vhalf rise=1 from=$&t_rest
-    let t_flag = t_rise
+    if t_rise >= t_strike
+      let early = 0
+      let latency_ns = (t_rise - t_strike)*1e9
+      echo "latency_ns = $&latency_ns"
+    end
   end
-  let latency_ns = (t_flag - t_strike)*1e9
-  echo "latency_ns = $&latency_ns"
 end
 echo "flag = $&flagged"
+echo "flag_early = $&early"
 .endc
 .end

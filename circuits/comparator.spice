@@ -1,4 +1,4 @@
-.subckt comparator IOUT ICMP PD TRIP VDDA VSSA
+.subckt comparator IOUT ICMP ICONV VREP FIRE CLR PD TRIP VDDA VSSA
 
 * POWER-DOWN CONTROL
 XPDI_P PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -26,7 +26,104 @@ XTH7 IOUT ICMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58
 * The clamp takes the spare threshold current at rest and holds IOUT about 0.4 V below VDDA, so the
 * mirror units stay saturated. Resting in triode, their channel charge would add to C_INT. The clamp
 * is short for its low threshold, and w=3 rests IOUT about 70 mV lower, nearer the gain stage's trip.
-XCLAMP VSSA ICMP IOUT VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* Its drain goes to the restorer's sense diode, which leaves it about 0.4 V of drain-source voltage.
+XCLAMP CD ICMP IOUT VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* BASELINE RESTORER
+* A slow servo holds the clamp's current at a set value by moving VREP, the gate of five of the
+* conveyor's replica units, so the conveyor's DC error and any standing well leakage stay out of the
+* spare current. FIRE low resets it to zero correction (VREP at ICONV); FIRE and CLR high acquire fast;
+* FIRE high alone tracks slowly. A fall of the clamp's current below about 40% of its set value holds
+* it for a fixed time, after which it runs again whatever TRIP or the flag do.
+
+* SENSE AND REFERENCE
+* Long NMOS diodes run near 0.25 V of overdrive, where gm/I is low, so that an offset of the amplifier
+* is a small share of the clamp's current. Six and a half units against one set the clamp at 6.5
+* reference units, where it sat on average before the restorer, so Q_th keeps its corner values.
+XCD1 CD CD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD2 CD CD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD3 CD CD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD4 CD CD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD5 CD CD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD6 CD CD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCD7 CD CD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=8 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XREF_SRC RD ICMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one threshold unit
+XREF_D RD RD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* INTEGRATING AMPLIFIER
+* NMOS pair, since the diodes sit 0.7 to 0.9 V above VSSA. A lower CD pulls VREP down, which raises the
+* replica's current and so lowers the clamp's. The tails mirror RD: 0.2 uA when tracking, 3 uA more
+* when acquiring, and none while frozen. Switching a tail leaves VREP a kick, the charge that the load's
+* gates give up or take while they settle, so the loads are small. Over a whole freeze the two kicks
+* cancel, since the loads return to the same current.
+XOA OM CD CS VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOB VREP RD CS VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOLA OM OM VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOLB VREP OM VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENS CS ENS TS VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTS TS RD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XENF CS ENF TF VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTF TF RD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* HOLDING CAPACITOR
+* PMOS gate capacitance to VDDA, so a supply step moves VREP with the replica's sources.
+XCH1 VDDA VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XCH2 VDDA VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* RESET
+* While FIRE is low a second pair on the same loads makes VREP follow ICONV, which is zero correction.
+* A switch from VREP to ICONV would hang the holding capacitor on the bias diode and hold ICONV back
+* for about 200 ns after power-down at ss_cold, so the well is not refilled when the test charge
+* comes. PD holds VREP at VDDA, so the restorer's units are off.
+XRA OM ICONV CR VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRB VREP VREP CR VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENR CR FIREB TR VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XTR TR RD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVPD VREP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* FLOOR DETECTOR
+* One sense unit against an eighth of a threshold unit: FALL rises when the clamp carries less than
+* about 40% of its set current. PD holds FALL low while the bias is off.
+XFLN FALL CD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFLP FALL ICMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFLPD FALL PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* FREEZE TIMER
+* While FALL is high one threshold unit charges about 45 fF on D, which crosses DB's threshold about
+* 50 ns later and ends the freeze even if FALL stays high. FALL low empties D at once.
+XDLP1 DM ICMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDLP2 D FALLB DM VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDLN D FALLB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XDLC VSSA D VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* RESTORER LOGIC
+* FRZB = NAND(FALL, DB) is low during the freeze. ENS = FIRE and FRZB, ENF = FIRE and CLR and FRZB.
+XIFL1_P FALLB FALL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIFL1_N FALLB FALL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIFL2_P FALLS FALLB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIFL2_N FALLS FALLB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIDL_P DB D VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIDL_N DB D VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XIFI_P FIREB FIRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIFI_N FIREB FIRE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNF_PA FRZB FALLS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNF_PB FRZB DB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNF_NA FRZB FALLS NFM1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNF_NB NFM1 DB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNS_PA ENSB FIRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNS_PB ENSB FRZB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNS_NA ENSB FIRE NSM1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNS_NB NSM1 FRZB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIES_P ENS ENSB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIES_N ENS ENSB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNA_PA ENFB FIRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA_PB ENFB CLR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA_PC ENFB FRZB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA_NA ENFB FIRE NAM1 VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNA_NB NAM1 CLR NAM2 VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNA_NC NAM2 FRZB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XIEF_P ENF ENFB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIEF_N ENF ENFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * INTEGRATING CAPACITOR
 * None is drawn. IOUT's own capacitance, mostly the conveyor's drain and the mirror drains, is C_INT,

@@ -1,4 +1,4 @@
-.subckt conveyor_control ICONV PD HOLD BIAS_OK WELL IOUT VDDA VSSA
+.subckt conveyor_control ICONV VREP PD HOLD BIAS_OK WELL IOUT VDDA VSSA
 
 * POWER-DOWN LOGIC
 XPDI_P PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -35,14 +35,31 @@ XIS5 WELL ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 XIS6 WELL ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIS7 WELL ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIS8 WELL ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Five replica units are fixed. Five more take their gate from the comparator's baseline restorer,
+* which moves VREP so that the clamp carries its set current. They hang under a limiter of nine short
+* units on ICONV (no matching needed, so a quarter of the gate area), whose drop leaves each of them about 0.6 uA with VREP on ICONV, so they give about 3 uA at
+* zero correction and 0 to 9 uA in all: the restorer can take off at most about 3 uA (below the
+* threshold current less the largest copy error) and add at most about 6 uA (the largest error plus
+* 2 uA of leakage plus margin).
 XRP1 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRP2 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRP3 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRP4 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRP5 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP6 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP7 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRP8 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS1 IOUT VREP RSRC VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS2 IOUT VREP RSRC VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS3 IOUT VREP RSRC VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS4 IOUT VREP RSRC VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRS5 IOUT VREP RSRC VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRL1 RSRC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRL2 RSRC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRL3 RSRC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRL4 RSRC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRL5 RSRC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRL6 RSRC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRL7 RSRC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRL8 RSRC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XRL9 RSRC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * WELL SWITCH
 * Closed by PD or HOLD, or while BIAS_OK is low. It holds the well against I_S, which flows until the
@@ -155,9 +172,9 @@ XCASCODE IOUT CASC COPY VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 p
 
 .ends conveyor_mirror
 
-.subckt conveyor WELL IOUT ICONV PD HOLD BIAS_OK VDDA VSSA
+.subckt conveyor WELL IOUT ICONV VREP PD HOLD BIAS_OK VDDA VSSA
 
-Xcontrol ICONV PD HOLD BIAS_OK WELL IOUT VDDA VSSA conveyor_control
+Xcontrol ICONV VREP PD HOLD BIAS_OK WELL IOUT VDDA VSSA conveyor_control
 Xbooster WELL GATE ICONV PD VDDA VSSA conveyor_booster
 Xcascode WELL COPY CASC ICONV PD VDDA VSSA conveyor_cascode
 Xmirror WELL GATE CASC COPY IOUT VSSA conveyor_mirror

@@ -2,8 +2,8 @@
 
 * BLOCKS
 Xbias       PD ICONV ICMP BIAS_OK VDDA VSSA bias
-Xconveyor   WELL IOUT ICONV PD HOLD BIAS_OK VDDA VSSA conveyor
-Xcomparator IOUT ICMP PD TRIP VDDA VSSA comparator
+Xconveyor   WELL IOUT ICONV VREP PD HOLD BIAS_OK VDDA VSSA conveyor
+Xcomparator IOUT ICMP ICONV VREP FIRE CLR PD TRIP VDDA VSSA comparator
 Xlatch      TRIP CLR CLEAR PD FLAG VDDA VSSA flag_latch
 Xinjector   FIRE WELL VDDA VSSA injector
 
@@ -14,5 +14,6 @@ Cwire_iconv ICONV VSSA 4f
 Cwire_icmp  ICMP  VSSA 4f
 Cwire_iout  IOUT  VSSA 3f
 Cwire_trip  TRIP  VSSA 2f
+Cwire_vrep  VREP  VSSA 5f
 
 .ends kapwell
