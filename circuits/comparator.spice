@@ -82,19 +82,24 @@ XTR TR RD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 XVPD VREP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * FLOOR DETECTOR
-* One sense unit against an eighth of a threshold unit: FALL rises when the clamp carries less than
-* about 40% of its set current. PD holds FALL low while the bias is off.
-XFLN FALL CD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFLP FALL ICMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XFLPD FALL PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* A seventh of the clamp beside it feeds FS against a third of a sense unit, so FS falls when the clamp
+* carries less than about 40% of its set current. The sense diodes' 0.5 pF would hold CD up for more than
+* 10 ns after the clamp stops. FALL is a NOR of FS and PD, so it stays low while the bias is off.
+XCLS FS ICMP IOUT VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFSN FS RD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XFSPD FS PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNFL_PA NFLM FS VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNFL_PB FALL PD NFLM VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNFL_NA FALL FS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNFL_NB FALL PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * FREEZE TIMER
-* While FALL is high one threshold unit charges about 45 fF on D, which crosses DB's threshold about
+* While FALL is high one threshold unit charges about 100 fF on D, which crosses DB's threshold about
 * 50 ns later and ends the freeze even if FALL stays high. FALL low empties D at once.
 XDLP1 DM ICMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDLP2 D FALLB DM VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XDLN D FALLB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XDLC VSSA D VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XDLC VSSA D VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RESTORER LOGIC
 * FRZB = NAND(FALL, DB) is low during the freeze. ENS = FIRE and FRZB, ENF = FIRE and CLR and FRZB.

@@ -36,11 +36,11 @@ XIS6 WELL ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 XIS7 WELL ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XIS8 WELL ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Five replica units are fixed. Five more take their gate from the comparator's baseline restorer,
-* which moves VREP so that the clamp carries its set current. They hang under a limiter of nine short
-* units on ICONV (no matching needed, so a quarter of the gate area), whose drop leaves each of them about 0.6 uA with VREP on ICONV, so they give about 3 uA at
-* zero correction and 0 to 9 uA in all: the restorer can take off at most about 3 uA (below the
-* threshold current less the largest copy error) and add at most about 6 uA (the largest error plus
-* 2 uA of leakage plus margin).
+* which moves VREP so that the clamp carries its set current. They hang under a limiter of seven short
+* units on ICONV (no matching needed, so a quarter of the gate area). With VREP at ICONV they give about
+* 3 uA, which is zero correction. The restorer can take off at most that, below the threshold current
+* less the largest copy error, and add about 5 uA at ss_cold to 7 uA at tt, above the largest error
+* plus 2 uA of leakage.
 XRP1 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRP2 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRP3 IOUT ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -58,8 +58,6 @@ XRL4 RSRC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 
 XRL5 RSRC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRL6 RSRC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XRL7 RSRC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRL8 RSRC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XRL9 RSRC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * WELL SWITCH
 * Closed by PD or HOLD, or while BIAS_OK is low. It holds the well against I_S, which flows until the
