@@ -12,14 +12,15 @@ Xbias pd_bias iconv icmp bias_ok_core vdda 0 bias
 
 * CONVEYOR
 * PD and HOLD stay low. BIAS_OK comes through a kit buffer, low until 2 us and high after, when the
-* switch opens on a well that has no sink.
+* switch opens on a well that has no sink. VREP sits on ICONV, the restorer's zero correction, and with
+* no bias current the replica's limiter carries nothing whatever VREP does.
 VPD_SRC pd_src 0 0
 VHOLD_SRC hold_src 0 0
 VBIAS_SRC bias_src 0 pwl(0 0 2u 0 2.0002u {vdd})
 Xpd_drv pd_src 0 0 vdig vdig pd sky130_fd_sc_hd__buf_2
 Xhold_drv hold_src 0 0 vdig vdig hold sky130_fd_sc_hd__buf_2
 Xbias_drv bias_src 0 0 vdig vdig bias_ok sky130_fd_sc_hd__buf_2
-Xconveyor well iout iconv pd hold bias_ok vdda 0 conveyor
+Xconveyor well iout iconv iconv pd hold bias_ok vdda 0 conveyor
 Vout iout 0 {vdd-0.4}
 
 * WELL AND LEAKAGE

@@ -30,11 +30,11 @@ Xclear_drv clear_src 0 0 vdig vdig clear sky130_fd_sc_hd__buf_2
 
 * BLOCKS
 Xbias     pd iconv icmp bias_ok vdd_bias 0 bias
-Xcontrol  iconv pd hold bias_ok well iout vdd_control 0 conveyor_control
+Xcontrol  iconv vrep pd hold bias_ok well iout vdd_control 0 conveyor_control
 Xbooster  well gate iconv pd vdd_booster 0 conveyor_booster
 Xcascode  well copy casc iconv pd vdd_cascode 0 conveyor_cascode
 Xmirror   well gate casc copy iout 0 conveyor_mirror
-Xcmp      iout icmp pd trip vdd_cmp 0 comparator
+Xcmp      iout icmp iconv vrep fire clr pd trip vdd_cmp 0 comparator
 Xlatch    trip clr clear pd flag vdd_latch 0 flag_latch
 Xinjector fire well vdd_inj 0 injector
 Xwell     well vmon well_load
@@ -47,6 +47,7 @@ Ciconv iconv 0 4f
 Cicmp  icmp  0 4f
 Ciout  iout  0 3f
 Ctrip  trip  0 2f
+Cvrep  vrep  0 5f
 
 .tran 1n 2u
 .save i(VBIAS) i(VCONTROL) i(VBOOSTER) i(VCASCODE) i(VCMP) i(VLATCH) i(VINJ) v(flag) v(bias_ok) v(vdig)

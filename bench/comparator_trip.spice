@@ -10,7 +10,19 @@ Iicmp icmp 0 2u
 Iramp iout 0 pwl(0 0 0.5u 0 4.5u 20u)
 Ctrip trip 0 5f
 
-Xdut iout icmp pd trip vdda 0 comparator
+* RESTORER PORTS
+* Armed, with the restorer tracking (FIRE high, CLR low). VREP drives only its wire, so the restorer loop
+* stays open. Closed through a replica, the restorer would follow the slow ramp and move the trip, and the
+* figure is the comparator's own threshold. ICONV only reaches the reset pair, which is off while FIRE is
+* high, so a copy of the conveyor's reference diode at 2 uA is enough.
+VFIRE fire 0 {vdd}
+VCLR clr 0 0
+Cvrep vrep 0 5f
+Iiconv iconv 0 2u
+XICONV1 iconv iconv vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XICONV2 iconv iconv vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+Xdut iout icmp iconv vrep fire clr pd trip vdda 0 comparator
 
 .tran 2n 4.6u
 .save v(trip) v(vdda)

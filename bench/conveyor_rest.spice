@@ -9,7 +9,9 @@ VBIAS_OK bias_ok 0 {vdd}
 Iref iconv 0 2u
 
 * BLOCK AND WELL
-Xconveyor well iout iconv pd hold bias_ok vdda 0 conveyor
+* VREP sits on ICONV, where the restorer's reset leaves it, so the rest error is the block's own before
+* any correction.
+Xconveyor well iout iconv iconv pd hold bias_ok vdda 0 conveyor
 Xwell well vmon well_load
 
 * COMPARATOR INPUT

@@ -8,7 +8,7 @@ Iref iconv 0 2u
 
 * REFERENCE, STANDING CURRENT AND REPLICA
 * I_S and its replica are parked on their own sources, so the currents below are the sink and copy alone.
-Xcontrol iconv pd hold bias_ok standing replica vdda 0 conveyor_control
+Xcontrol iconv iconv pd hold bias_ok standing replica vdda 0 conveyor_control
 Vstanding standing 0 0.1
 Vreplica replica 0 {vdd-0.4}
 
@@ -19,9 +19,10 @@ Xmirror well gate casc copy iout 0 conveyor_mirror
 Vout iout 0 {vdd-0.2}
 
 * WHOLE BLOCK AT ITS OWN REST POINT
-* IOUT carries the copy less the replica, which is the rest error the comparator sees.
+* IOUT carries the copy less the replica, which is the rest error the comparator sees. VREP sits on
+* ICONV, the restorer's zero correction, so the error is the one the restorer must take out.
 Iref_block iconv_block 0 2u
-Xconveyor well_block iout_block iconv_block pd hold bias_ok vdda 0 conveyor
+Xconveyor well_block iout_block iconv_block iconv_block pd hold bias_ok vdda 0 conveyor
 Vout_block iout_block 0 {vdd-0.4}
 
 * GATE SERVO

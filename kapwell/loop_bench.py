@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 CELL = "conveyor"
-PORTS = ("WELL", "IOUT", "ICONV", "PD", "HOLD", "BIAS_OK", "VDDA", "VSSA")
+PORTS = ("WELL", "IOUT", "ICONV", "VREP", "PD", "HOLD", "BIAS_OK", "VDDA", "VSSA")
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 WELL_LOAD = ROOT / "bench" / "well_load.spice"
 
@@ -18,8 +18,10 @@ INPUT_LOOP = ("GATE", {"sink": ("WELL", "VSSA"), "copy": ("COPY", "VSSA")}, "GAT
 CASCODE_LOOP = ("CASC", {"cascode": ("IOUT", "COPY")}, "CASC_LOAD")
 
 FIGURES = ("well_rest_mv", "well_split_mv", "pm_deg", "ugf_mhz", "pm_cascode_deg", "ugf_cascode_mhz",
-           "dc_gain_db", "dc_gain_cascode_db")
-REQUIRED = ("well_rest_mv", "well_split_mv", "pm_deg", "pm_cascode_deg", "dc_gain_db", "dc_gain_cascode_db")
+           "dc_gain_db", "dc_gain_cascode_db", "pm_restorer_deg", "ugf_restorer_khz", "pm_restorer_fast_deg",
+           "ugf_restorer_fast_khz")
+REQUIRED = ("well_rest_mv", "well_split_mv", "pm_deg", "pm_cascode_deg", "dc_gain_db", "dc_gain_cascode_db",
+            "pm_restorer_deg", "pm_restorer_fast_deg")
 
 # other elements that can be flattened, by number of nodes
 NODE_COUNTS = {"c": 2, "d": 2, "l": 2, "r": 2, "m": 4}
@@ -207,7 +209,7 @@ def instance(name, cell, ports, nets):
 
 # DECK
 
-DECK = """conveyor loop gain, input loop and output cascode loop
+DECK = """conveyor loop gain, input loop, output cascode loop and baseline restorer
 .include @HEADER@
 .include @NETLIST@
 .include @OPENED@
@@ -219,6 +221,9 @@ VDDA vdda 0 {vdd}
 VMON vmon 0 {vmon}
 VPD pd 0 0
 VHOLD hold 0 0
+VFIRE fire 0 {vdd}
+VCLR clr 0 0
+VCLR_FAST clr_fast 0 {vdd}
 
 * INPUT LOOP
 * Tian probe in the wire from the booster output to the sink and copy gates
@@ -226,7 +231,7 @@ Xbias_in pd iconv_in icmp_in bias_ok_in vdda 0 bias
 @CONVEYOR_IN@
 Vprobe_in gate_load gate_drive dc 0 ac 1
 Iprobe_in 0 gate_drive dc 0 ac 0
-Xcomparator_in iout_in icmp_in pd trip_in vdda 0 comparator
+Xcomparator_in iout_in icmp_in iconv_in vrep_in fire clr pd trip_in vdda 0 comparator
 Xwell_in well_in vmon well_load
 Ileak_in vmon well_in {ileak_ua*1u}
 
@@ -236,21 +241,40 @@ Xbias_out pd iconv_out icmp_out bias_ok_out vdda 0 bias
 @CONVEYOR_OUT@
 Vprobe_out casc_load casc_drive dc 0 ac 1
 Iprobe_out 0 casc_drive dc 0 ac 0
-Xcomparator_out iout_out icmp_out pd trip_out vdda 0 comparator
+Xcomparator_out iout_out icmp_out iconv_out vrep_out fire clr pd trip_out vdda 0 comparator
 Xwell_out well_out vmon well_load
 Ileak_out vmon well_out {ileak_ua*1u}
 
 * CLOSED LOOP
-* the whole block, for the rest point that both broken loops must reproduce
+* the whole block, for the rest point that every broken loop must reproduce
 Xbias_ref pd iconv_ref icmp_ref bias_ok_ref vdda 0 bias
 @CONVEYOR_REF@
-Xcomparator_ref iout_ref icmp_ref pd trip_ref vdda 0 comparator
+Xcomparator_ref iout_ref icmp_ref iconv_ref vrep_ref fire clr pd trip_ref vdda 0 comparator
 Xwell_ref well_ref vmon well_load
 Ileak_ref vmon well_ref {ileak_ua*1u}
+
+* RESTORER LOOP, TRACKING AND ACQUIRING
+* Tian probe in the VREP wire from the comparator's servo to the conveyor's replica units
+Xbias_slow pd iconv_slow icmp_slow bias_ok_slow vdda 0 bias
+@CONVEYOR_SLOW@
+Vprobe_slow vrep_load_slow vrep_drive_slow dc 0 ac 1
+Iprobe_slow 0 vrep_drive_slow dc 0 ac 0
+Xcomparator_slow iout_slow icmp_slow iconv_slow vrep_drive_slow fire clr pd trip_slow vdda 0 comparator
+Xwell_slow well_slow vmon well_load
+Ileak_slow vmon well_slow {ileak_ua*1u}
+
+Xbias_fast pd iconv_fast icmp_fast bias_ok_fast vdda 0 bias
+@CONVEYOR_FAST@
+Vprobe_fast vrep_load_fast vrep_drive_fast dc 0 ac 1
+Iprobe_fast 0 vrep_drive_fast dc 0 ac 0
+Xcomparator_fast iout_fast icmp_fast iconv_fast vrep_drive_fast fire clr_fast pd trip_fast vdda 0 comparator
+Xwell_fast well_fast vmon well_load
+Ileak_fast vmon well_fast {ileak_ua*1u}
 
 .control
 set num_threads=1
 save gate_drive casc_drive well_in well_out well_ref iout_out Vprobe_in#branch Vprobe_out#branch
+save vrep_drive_slow vrep_drive_fast Vprobe_slow#branch Vprobe_fast#branch
 
 op
 let well_rest_mv = v(well_ref)*1000
@@ -262,8 +286,12 @@ echo "well_split_mv = $&well_split_mv"
 ac dec 40 10k 10g
 alter Vprobe_in acmag=0
 alter Vprobe_out acmag=0
+alter Vprobe_slow acmag=0
+alter Vprobe_fast acmag=0
 alter Iprobe_in acmag=1
 alter Iprobe_out acmag=1
+alter Iprobe_slow acmag=1
+alter Iprobe_fast acmag=1
 ac dec 40 10k 10g
 
 * LOOP GAIN
@@ -277,11 +305,25 @@ let i_out = ac2.i(Vprobe_out)
 let tv_out = -v_out/(v_out+1)
 let ti_out = -(1+i_out)/i_out
 let gain_out = (tv_out*ti_out-1)/(tv_out+ti_out+2)
+let v_slow = ac1.v(vrep_drive_slow)
+let i_slow = ac2.i(Vprobe_slow)
+let tv_slow = -v_slow/(v_slow+1)
+let ti_slow = -(1+i_slow)/i_slow
+let gain_slow = (tv_slow*ti_slow-1)/(tv_slow+ti_slow+2)
+let v_fast = ac1.v(vrep_drive_fast)
+let i_fast = ac2.i(Vprobe_fast)
+let tv_fast = -v_fast/(v_fast+1)
+let ti_fast = -(1+i_fast)/i_fast
+let gain_fast = (tv_fast*ti_fast-1)/(tv_fast+ti_fast+2)
 setplot ac2
 let mag_in = db(gain_in)
 let phase_in = 180/pi*cph(gain_in)
 let mag_out = db(gain_out)
 let phase_out = 180/pi*cph(gain_out)
+let mag_slow = db(gain_slow)
+let phase_slow = 180/pi*cph(gain_slow)
+let mag_fast = db(gain_fast)
+let phase_fast = 180/pi*cph(gain_fast)
 
 * PHASE MARGINS
 * A loop that never crosses 0 dB gets a failing margin and no crossover. A meas that fails keeps the
@@ -314,11 +356,39 @@ if (mag_out[0] > 0) & (vecmin(mag_out) < 0)
 else
   echo "pm_cascode_deg = -180"
 end
+if (mag_slow[0] > 0) & (vecmin(mag_slow) < 0)
+  let f_slow = -1
+  let ph_slow = 1e6
+  meas ac f_slow when mag_slow=0 fall=1
+  meas ac ph_slow find phase_slow when mag_slow=0 fall=1
+  if (f_slow > 0) & (ph_slow < 1e5)
+    let pm_restorer_deg = 180 + ph_slow
+    let ugf_restorer_khz = f_slow/1e3
+    echo "pm_restorer_deg = $&pm_restorer_deg"
+    echo "ugf_restorer_khz = $&ugf_restorer_khz"
+  end
+else
+  echo "pm_restorer_deg = -180"
+end
+if (mag_fast[0] > 0) & (vecmin(mag_fast) < 0)
+  let f_fast = -1
+  let ph_fast = 1e6
+  meas ac f_fast when mag_fast=0 fall=1
+  meas ac ph_fast find phase_fast when mag_fast=0 fall=1
+  if (f_fast > 0) & (ph_fast < 1e5)
+    let pm_restorer_fast_deg = 180 + ph_fast
+    let ugf_restorer_fast_khz = f_fast/1e3
+    echo "pm_restorer_fast_deg = $&pm_restorer_fast_deg"
+    echo "ugf_restorer_fast_khz = $&ugf_restorer_fast_khz"
+  end
+else
+  echo "pm_restorer_fast_deg = -180"
+end
 let dc_gain_db = mag_in[0]
 let dc_gain_cascode_db = mag_out[0]
 echo "dc_gain_db = $&dc_gain_db"
 echo "dc_gain_cascode_db = $&dc_gain_cascode_db"
-wrdata loop_gain.txt mag_in phase_in mag_out phase_out
+wrdata loop_gain.txt mag_in phase_in mag_out phase_out mag_slow phase_slow mag_fast phase_fast
 .endc
 .end
 """
@@ -339,8 +409,8 @@ def write_deck(folder, header, netlist, text, ileak_ua):
     opened.write_text(input_text + "\n" + cascode_text)
 
     def nets(side):
-        return {"WELL": f"well_{side}", "IOUT": f"iout_{side}", "ICONV": f"iconv_{side}", "PD": "pd",
-                "HOLD": "hold", "BIAS_OK": f"bias_ok_{side}", "VDDA": "vdda", "VSSA": "0"}
+        return {"WELL": f"well_{side}", "IOUT": f"iout_{side}", "ICONV": f"iconv_{side}", "VREP": f"vrep_{side}",
+                "PD": "pd", "HOLD": "hold", "BIAS_OK": f"bias_ok_{side}", "VDDA": "vdda", "VSSA": "0"}
 
     replacements = {
         "@HEADER@": str(header),
@@ -353,6 +423,8 @@ def write_deck(folder, header, netlist, text, ileak_ua):
         "@CONVEYOR_OUT@": instance("Xconveyor_out", "conveyor_open_casc", cascode_ports,
                                    {**nets("out"), "CASC": "casc_drive", "CASC_LOAD": "casc_load"}),
         "@CONVEYOR_REF@": instance("Xconveyor_ref", CELL, cell.ports, nets("ref")),
+        "@CONVEYOR_SLOW@": instance("Xconveyor_slow", CELL, cell.ports, {**nets("slow"), "VREP": "vrep_load_slow"}),
+        "@CONVEYOR_FAST@": instance("Xconveyor_fast", CELL, cell.ports, {**nets("fast"), "VREP": "vrep_load_fast"}),
     }
     deck = DECK
     for marker, value in replacements.items():

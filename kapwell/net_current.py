@@ -62,9 +62,11 @@ def table(nominal_results, sample_results, this_revision):
         else:
             lines += ["     - not run"] * 4
     lines += ["",
-              "We held the conveyor's IOUT with a source at the comparator's rest level, which an operating point of "
-              "the armed macro finds in the same run, and struck the well with 60 fC at 50/200 ps as the strike bench "
-              "does. I_dc is the conveyor's net current into the held node before the strike, positive into IOUT. "
+              "We held the conveyor's IOUT with a source at the comparator's rest level and its VREP at the "
+              "restorer's level, both found by an operating point of the armed macro in the same run, and struck the "
+              "well with 60 fC at 50/200 ps as the strike bench does. I_dc is the conveyor's net current into the "
+              "held node before the strike, positive into IOUT. With VREP at the restorer's balance it is the clamp's "
+              "set current less the threshold current, not the conveyor's own error. "
               "q_gain is the charge that the conveyor draws from the node in the 100 ns after onset, less its DC "
               "part, over 60 fC. Each mismatch sample holds the node at its own rest level. We ran "
               f"{SAMPLES} samples (seeds 1 to {SAMPLES}) at {' and '.join(SAMPLED)} only. The netlists are the "

@@ -8,7 +8,7 @@ PFET = "sky130_fd_pr__pfet_01v8"
 
 # Drawn as the extraction leaves it: fingers, some with drain and source swapped, and wire capacitors.
 FLAT = f"""* made-up extracted block
-.subckt conveyor WELL IOUT ICONV PD HOLD BIAS_OK VDDA VSSA
+.subckt conveyor WELL IOUT ICONV VREP PD HOLD BIAS_OK VDDA VSSA
 X0 WELL gate VSSA VSSA {NFET} w=1.5 l=0.25
 X1 VSSA gate WELL VSSA {NFET} w=1.5 l=0.25
 X2 copy gate VSSA VSSA {NFET} w=1.5 l=0.25
@@ -19,6 +19,7 @@ X5 WELL clamp VSSA VSSA {NFET} w=2 l=0.15
 X6 copy casc IOUT VSSA {NFET} w=2 l=0.5
 X7 IOUT casc copy VSSA {NFET} w=2 l=0.5
 X8 casc tail VDDA VDDA {PFET} w=4 l=0.5
+X9 IOUT VREP rsrc VDDA {PFET} w=1 l=1
 Cw0 gate VSSA 6.6e-15
 .ends conveyor
 """
@@ -34,7 +35,7 @@ XSINK WELL GATE VSSA VSSA {NFET} w=6 l=0.25
 XCOPY COPY GATE VSSA VSSA {NFET} w=6 l=0.25
 XCASCODE IOUT CASC COPY VSSA {NFET} w=4 l=0.5
 .ends stage_mirror
-.subckt conveyor WELL IOUT ICONV PD HOLD BIAS_OK VDDA VSSA
+.subckt conveyor WELL IOUT ICONV VREP PD HOLD BIAS_OK VDDA VSSA
 Xbooster WELL GATE VSSA stage_booster
 Xmirror WELL GATE CASC COPY IOUT VSSA stage_mirror
 .ends conveyor
@@ -108,13 +109,36 @@ def test_hierarchical_loops_open_at_the_same_devices():
 
 def test_each_copy_takes_its_own_bias_ok(tmp_path):
     deck = write_deck(tmp_path, "header.spice", "netlist.spice", FLAT, 0.0).read_text()
-    assert "Xconveyor_ref well_ref iout_ref iconv_ref pd hold bias_ok_ref vdda 0 conveyor" in deck
+    assert "Xconveyor_ref well_ref iout_ref iconv_ref vrep_ref pd hold bias_ok_ref vdda 0 conveyor" in deck
     assert "Xbias_ref pd iconv_ref icmp_ref bias_ok_ref vdda 0 bias" in deck
+
+
+def test_closed_copies_join_vrep_and_stay_armed(tmp_path):
+    deck = write_deck(tmp_path, "header.spice", "netlist.spice", FLAT, 0.0).read_text()
+    assert "Xcomparator_ref iout_ref icmp_ref iconv_ref vrep_ref fire clr pd trip_ref vdda 0 comparator" in deck
+    assert "VFIRE fire 0 {vdd}" in deck
+    assert "VCLR clr 0 0" in deck
+
+
+def test_restorer_copies_break_the_vrep_wire(tmp_path):
+    deck = write_deck(tmp_path, "header.spice", "netlist.spice", FLAT, 0.0).read_text()
+    for side, clr in (("slow", "clr"), ("fast", "clr_fast")):
+        assert (f"Xconveyor_{side} well_{side} iout_{side} iconv_{side} vrep_load_{side} pd hold bias_ok_{side} "
+                "vdda 0 conveyor") in deck
+        assert (f"Xcomparator_{side} iout_{side} icmp_{side} iconv_{side} vrep_drive_{side} fire {clr} pd "
+                f"trip_{side} vdda 0 comparator") in deck
+        assert f"Vprobe_{side} vrep_load_{side} vrep_drive_{side} dc 0 ac 1" in deck
+    assert "VCLR_FAST clr_fast 0 {vdd}" in deck
 
 
 def test_port_list_without_bias_ok_fails(tmp_path):
     with pytest.raises(NetlistError, match="expected .*BIAS_OK"):
         write_deck(tmp_path, "header.spice", "netlist.spice", FLAT.replace(" BIAS_OK", ""), 0.0)
+
+
+def test_port_list_without_vrep_fails(tmp_path):
+    with pytest.raises(NetlistError, match="has ports WELL IOUT ICONV PD"):
+        write_deck(tmp_path, "header.spice", "netlist.spice", FLAT.replace(" VREP PD", " PD"), 0.0)
 
 
 # GARBLED INPUT
