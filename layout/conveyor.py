@@ -54,6 +54,7 @@ SECTIONS = [
     ("tail", "ntap", "VDDA", [
         row(group("XOFF_REF XPDI_P XNOR_P? XCLI_P XBOK_P")),
         row(group("XTB* XTC*", array=True, dummies=True, rows=2, anchor="centre")),
+        row(group("XRL*", array=True, dummies=True), group("XRS*", array=True, dummies=True, anchor="centre")),
     ]),
 ]
 NEAR = ("CASC", "IOUT", "COPY", "GATE")   # critical nets, their tracks nearest their rows in this order
