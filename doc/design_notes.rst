@@ -563,6 +563,65 @@ is 78.4 uA against the target of 80 uA. ``make terms`` at commit ``2150d06`` giv
 3.8 ns at ss_cold and 4.7 ns at ss_hot, against 4.62 and 4.85 ns with the former bias, so the flat bias speeds the
 drain mostly at ss_cold.
 
+Baseline restorer
+-----------------
+
+The weak-inversion sink and copy set both the conveyor's DC error at IOUT and the copy's charge gain. The DC
+error, and any standing well leakage, used to come straight out of the spare current on the comparator's node, so
+a sample whose copy ran high lost spare current and gained charge at once. A slow servo now holds the rest
+clamp's current at a set value by moving VREP, the gate of five of the conveyor's ten replica units.
+
+Principle
+~~~~~~~~~
+
+- The clamp's drain goes to a sense diode of six and a half long NMOS units, and one threshold-mirror unit
+  (XSET_SRC, in the mirror's centroid) feeds a reference diode of one unit. The set value is 6.5 reference
+  units, where the clamp sat on average before the restorer, so Q_th keeps its corner values. The diodes run
+  near 0.25 V of overdrive, where gm/I is about 8 /V, so that 2 mV of amplifier offset is 1.6% of the clamp's
+  current.
+- An NMOS pair compares the two diodes and charges VREP, which carries about 0.4 pF of PMOS gate capacitance
+  to VDDA. Its tail mirrors the reference diode: 0.2 uA while tracking, 3 uA more while acquiring.
+- The servoed units hang under a limiter of seven short units on ICONV. With VREP at ICONV they give about
+  3 uA, which is zero correction. The restorer can take off at most that, below I_TH less the largest copy
+  error, and add 5.9 uA (ss_cold) to 9.6 uA (ff_hot), above the largest error plus 2 uA of leakage. That is the
+  asymmetric clip.
+- The states follow the sequencer's signals. While FIRE is low (power-down, bias wait and settle) a second pair
+  on the same loads makes VREP follow ICONV, so the test charge meets the node with zero correction. With FIRE
+  and CLR high (the clear step after the test charge) the servo acquires with a time constant of 16 to 21 ns.
+  With FIRE high and CLR low it tracks with 210 to 255 ns.
+- A seventh of the clamp beside it feeds a node against a third of a sense unit, which falls when the clamp
+  carries less than about 40% of its set current. That freezes the servo (both tails off) for a fixed time set
+  by one threshold unit charging about 100 fF, 49 to 60 ns over the corners, after which it runs again whether
+  or not the clamp has recovered. TRIP and the flag play no part, so a wake with standing leakage cannot hold
+  the freeze.
+- The restorer draws 1.5 uA while tracking (reference unit 0.98 uA, floor detector 0.35 uA, tail 0.2 uA, at
+  tt), inside the 2 uA of the budget.
+
+Failures met
+~~~~~~~~~~~~
+
+- A switch from VREP to ICONV, the first reset, hung the holding capacitor on the conveyor's bias diode.
+  After power-down ICONV then settled about 200 ns late at ss_cold, the well was still 25 mV short of its rest
+  when the test charge came, and arming ended in FAIL. The reset is now a follower pair on the amplifier's own
+  loads, which draws its current only while FIRE is low.
+- The first floor detector mirrored the sense diode, whose 0.5 pF held it up for more than 10 ns after the clamp
+  stopped, and at ss_cold its threshold sat at 89% of the set current, so it toggled at rest. It now has its own
+  small clamp beside the main one.
+- A freeze that switched the sense input to the reference through an NMOS pass gate left the pair's input
+  floating at ss_cold, where the diodes sit 0.84 V up and the gate drive is 0.78 V. Turning the tail off instead
+  keeps every node driven, and the two kicks that the load mirror gives VREP at the start and end of a freeze
+  cancel, since the loads return to the same current.
+- The first limiter of nine short units gave the servo up to 10 uA of raise at tt, well past what any error
+  needs, and 0.66 uA per servoed unit at zero correction instead of the 1 uA of a fixed unit. Seven units and
+  five servoed units give about 3 uA at zero correction.
+- The operating point of the strike and leak benches had CLR high, so the servo sat at its acquisition balance
+  and the fall of CLR at 2.2 ns kicked VREP up 14 to 23 mV, which lowered the clamp's current by 0.33 to 0.5 uA
+  for the first 200 ns. On the schematic at ff_hot, 30 fC then flagged in 5 of 20 samples. The armed harness
+  now clears the latch with CLEAR and holds CLR low, and all 20 samples are quiet, with and without 2 uA of
+  standing leakage. The kick stays in the real arming, at the end of the clear step. On the schematic at
+  ff_hot, 30 fC one clock after READY left IOUT 289 mV below rest, against 306 mV for the same strike from the
+  tracking balance, so the kick did not bring that strike nearer the trip.
+
 Layout
 ------
 
