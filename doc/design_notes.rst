@@ -597,7 +597,7 @@ Planted faults
 Model
 -----
 
-The Verilog-A model (``model/kapwell.va``) takes 22 parameters from block runs at the corner it runs at
+The Verilog-A model (``model/kapwell.va``) takes 32 parameters from block runs at the corner it runs at
 (``kapwell/model_bench.py``). Each entry below was met while it was built.
 
 - The first operating point of a deck with the model failed with every node at NaN. Every node is zero on the
@@ -634,6 +634,140 @@ The Verilog-A model (``model/kapwell.va``) takes 22 parameters from block runs a
   before, and it fails if 10 fC flags or 160 fC does not. With four runs at once on a machine shared with other
   jobs the bench took 3.7 minutes at tt, 4.4 at ss_cold and 3.2 at ff_hot with the fault. The thresholds moved by
   0.5 fC at most, and the fault still gave 13 sleep-wake errors.
+
+Restorer in the model
+~~~~~~~~~~~~~~~~~~~~~
+
+The baseline restorer is a correction current that joins the replica's current at the node. While FIRE is high
+it integrates the clamp's error from the set current, at ``tau_fast`` with CLR high and at ``tau_slow`` with CLR
+low, and FIRE low returns it to zero. The floor detector rises ``t_floor`` after the clamp falls under
+``floor_ratio`` of its set current and falls at once when the clamp is back. Its rise starts a freeze of
+``t_freeze``, after which the servo runs again even if the clamp stays low. The correction is held between
+``-i_clip_down`` and ``i_clip_up``, and switching the fast tail moves it by ``i_kick``. Five runs of the
+transistor-level macro give these parameters:
+
+- A dc operating point and sweep with FIRE low, where VREP sits on ICONV, give the clamp's and the servoed
+  units' currents at zero correction and the clamp current at which FALL rises.
+- A 1 uA step sunk from IOUT at the tracking balance gives the set current and ``tau_slow``.
+- The same step at the fast balance gives ``tau_fast``, and CLR falls 180 ns later for the kick.
+- Two operating points with IOUT held at its balance and VREP on VSSA and then VDDA give the clip.
+- 20 uA sunk from IOUT for 200 ns gives the delay from the clamp's fall through its floor to FRZB falling, and
+  the time FRZB stays low.
+
+The clamp and the servoed units are found in the netlist by their nets, and FALL and FRZB by name. The time
+constants are the 63% points of the clamp's recovery, so they include the lag of the sense diodes. On the
+schematic the runs gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - Clamp current at tracking balance, transistors (uA)
+     - 6.32
+     - 5.45
+     - 6.55
+     - 5.95
+     - 7.05
+   * - Clamp current at zero correction, transistors (uA)
+     - 6.83
+     - 5.52
+     - 7.03
+     - 6.45
+     - 7.86
+   * - Correction at tracking balance (uA)
+     - -0.51
+     - -0.08
+     - -0.49
+     - -0.50
+     - -0.82
+   * - ``i_set``, on the model's clamp (uA)
+     - 5.94
+     - 4.29
+     - 6.17
+     - 5.68
+     - 7.23
+   * - ``floor_ratio``
+     - 0.354
+     - 0.399
+     - 0.300
+     - 0.427
+     - 0.322
+   * - ``tau_fast`` (ns)
+     - 22.9
+     - 25.8
+     - 25.0
+     - 22.1
+     - 21.7
+   * - ``tau_slow`` (ns)
+     - 214
+     - 237
+     - 263
+     - 183
+     - 205
+   * - ``t_floor`` (ns)
+     - 39.1
+     - 36.0
+     - 49.1
+     - 30.9
+     - 42.9
+   * - ``t_freeze`` (ns)
+     - 28.3
+     - 26.5
+     - 26.9
+     - 31.0
+     - 32.9
+   * - ``i_clip_up`` (uA)
+     - 11.5
+     - 8.4
+     - 9.8
+     - 13.2
+     - 14.5
+   * - ``i_clip_down`` (uA)
+     - 3.26
+     - 2.65
+     - 3.35
+     - 3.12
+     - 3.68
+   * - ``i_kick`` (uA)
+     - 0.49
+     - 0.39
+     - 0.53
+     - 0.43
+     - 0.58
+
+Some of it differs from what the comparator's comments lead one to expect. The freeze starts 31 to 49 ns after
+the clamp stops, so near the threshold a strike's clamp current is back before any freeze. The freeze itself is
+26 to 33 ns long, not 50 ns. The servoed units under their limiter give up to 8.4 to 14.5 uA
+of correction, not 6 uA, and the reset pair settles in about 17 ns at tt, close to ``tau_fast``, which the model
+uses for it.
+
+Each entry below was met while the restorer went into the model.
+
+- The model's clamp is the exponential of the node fit, and with no correction it rests at another current than
+  the transistors' clamp (6.4 against 6.8 uA at tt, 4.3 against 5.5 uA at ss_cold), since the mirror's tanh sags
+  at rest. Given the transistors' set current directly, the model's servo raised its clamp by 1.0 uA at
+  ss_cold, where the transistors' servo takes off 0.08 uA, and Q_th on the model went from 55.4 to 64.6 fC
+  against 50.0 fC on the transistors (29% apart). The bench now sets ``i_set`` where the model's own node balances with the transistors'
+  correction, so the spare current at the trip point follows the transistors.
+- The floor sweep first took 9 minutes at ss_cold. The model bench's decks read signoff's ``.spiceinit``, and with
+  ``ngbehavior=hsa`` every point of that dc sweep took gmin steps, where it took none without it. A coarse sweep
+  of 30 points now finds FALL's rise and a fine one of 30 points around it measures the floor, in 30 s at tt and
+  100 s at ss_cold.
+- A dc sweep of IOUT around its balance gave the clip only where the sweep ended, since VREP does not reach a
+  rail, and at ff_cold it jumped between solutions. The clip is now read with VREP held at either rail.
+- With the restorer in the model, a step after a strike's breakpoint at 112.8 us of the sleep-wake record was
+  0.01 ps long. Ten digits printed it at the time of the step before, the latency measurement refused the record,
+  and 94 due flags at each of ss_cold and ss_hot counted as missed. The record decks now print 15 digits, and the
+  same records have no error.
+- With four runs at once the model bench took 1.8 to 4.3 minutes a corner on the schematic, as before the
+  restorer went in. Q_th on the model agreed with the transistors within 8.7 to 14.6% over the five corners,
+  against 12.2 to 18.8% with no restorer in the model.
 
 Sequencer
 ---------

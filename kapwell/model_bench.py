@@ -376,6 +376,294 @@ def joined(tables, step):
     return columns
 
 
+# RESTORER
+# The clamp and the servoed replica units are found by their nets, because extraction renames devices.
+# FALL and FRZB are read by name, so a drawn comparator must label them.
+
+RESTORER_NETS = ("FALL", "FRZB")
+
+
+def kit_transistors(subcircuits, cell, nets, path):
+    """(vector, kind, drain, gate, source) of every kit transistor in cell and below, nets as seen from the top.
+
+    vector is the ngspice name of the transistor's drain current. Inner nets take the instance path as ngspice
+    writes it.
+    """
+    found = []
+    for line in subcircuits[cell.lower()].lines:
+        element = parse_element(line)
+        if element.name[0] not in "xX":
+            continue
+        name = f"{path}.{element.name.lower()}"
+        nodes = [nets.get(node.lower(), f"{path}.{node.lower()}") for node in element.nodes]
+        model = element.model.lower()
+        if model in subcircuits:
+            inner = dict(zip((port.lower() for port in subcircuits[model].ports), nodes))
+            found += kit_transistors(subcircuits, model, inner, name)
+        elif len(nodes) == 4 and ("pfet" in model or "nfet" in model):
+            # the kit's subcircuit holds one M card, named after the model
+            found.append((f"@m.{name}.m{model}[id]", "pfet" if "pfet" in model else "nfet", *nodes[:3]))
+    return found
+
+
+def restorer_probes(netlist_text):
+    """Current expressions of the clamp and of the servoed replica units, and the freeze nets, in the top."""
+    subcircuits = read_subcircuits(netlist_text + "\n" + TOP.read_text())
+    nets = {port.lower(): PORT_NETS.get(port.upper(), port.lower()) for port in subcircuits["kapwell"].ports}
+    transistors = []
+    for text in subcircuits["kapwell"].lines:
+        element = parse_element(text)
+        if element.name[0] in "xX" and element.model.lower() in subcircuits:
+            child = subcircuits[element.model.lower()]
+            inner = {port.lower(): nets.get(node.lower(), node.lower())
+                     for port, node in zip(child.ports, element.nodes)}
+            transistors += kit_transistors(subcircuits, child.name, inner, f"x{element.name[1:].lower()}_top")
+
+    def pmos_into_node(gate):
+        return [vector for vector, kind, drain, gate_net, source in transistors
+                if kind == "pfet" and gate_net == gate and "iout" in (drain, source)
+                and "vdda" not in (drain, source)]
+
+    clamp = pmos_into_node("icmp")
+    servoed = pmos_into_node("vrep")
+    if not clamp:
+        raise BenchError("no clamp found: a PMOS with its gate on ICMP between IOUT and a net other than VDDA")
+    if not servoed:
+        raise BenchError("no servoed replica units found: PMOS with their gates on VREP and IOUT on the channel")
+
+    comparator = subcircuits.get("comparator")
+    inner_nets = {node.lower() for line in (comparator.lines if comparator else [])
+                  for node in parse_element(line).nodes}
+    missing = [net for net in RESTORER_NETS if net.lower() not in inner_nets]
+    if missing:
+        raise BenchError(f"the comparator has no net {', '.join(missing)}")
+    freeze_nets = {net.lower(): f"v(xcomparator_top.{net.lower()})" for net in RESTORER_NETS}
+
+    # extraction may swap drain and source
+    def total(vectors):
+        return " + ".join(f"abs({vector})" for vector in vectors)
+    return total(clamp), total(servoed), [*clamp, *servoed], freeze_nets
+
+
+SERVO_DECK = """model parameters from the restorer, {title}
+.include {header}
+.include {netlist}
+.include {well_load}
+
+VDDA vdda 0 {vdd}
+VMON vmon 0 {vmon}
+Xwell well vmon well_load
+VPD pd 0 0
+VHOLD hold 0 0
+VFIRE fire 0 {fire}
+VCLR clr 0 {clr}
+VCLEAR clear 0 0
+{top}
+Cflag_load flag 0 20f
+
+* DRIVES
+* A current sunk from IOUT, and sources that hold IOUT and VREP once their 1 Tohm is switched to 1 mohm.
+Isink iout 0 {sink}
+Vforce_node force_node 0 dc 0
+Rforce_node force_node iout 1e12
+Vforce_vrep force_vrep 0 dc 0
+Rforce_vrep force_vrep vrep 1e12
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save {saved} v(iout) v(vrep) {fall} {frzb}
+{analysis}
+.endc
+.end
+"""
+
+SERVO_TABLE = """
+let i_clamp = {clamp}
+let i_servoed = {servoed}
+wrdata {table} i_clamp i_servoed v(iout) v(vrep) {fall} {frzb}"""
+
+# FIRE low holds VREP on ICONV, which is zero correction, while a sink from IOUT takes the clamp through
+# its floor. Every point of a dc sweep here needs gmin stepping, so a coarse sweep finds FALL's rise and a
+# fine one measures it.
+FLOOR_SWEEP = """op
+let i_clamp_zero = {clamp}
+let i_servoed_zero = {servoed}
+echo "i_clamp_zero = $&i_clamp_zero"
+echo "i_servoed_zero = $&i_servoed_zero"
+let coarse_stop = 0.9 * i_clamp_zero
+let coarse_step = coarse_stop / {points}
+set coarse_step = "$&coarse_step"
+dc isink 0 $&coarse_stop $&coarse_step
+meas dc coarse_rise when {fall}={half} rise=1
+let fine_start = coarse_rise - $coarse_step
+let fine_stop = coarse_rise + $coarse_step
+let fine_step = 2 * $coarse_step / {points}
+dc isink $&fine_start $&fine_stop $&fine_step"""
+FLOOR_POINTS = 30
+
+# The servoed units with VREP on VSSA and on VDDA, IOUT held at its balance
+CLIP_POINTS = """op
+let v_balance = v(iout)
+alter vforce_node dc = $&v_balance
+alter @rforce_node[resistance] = 1e-3
+alter @rforce_vrep[resistance] = 1e-3
+op
+let i_servoed_full = {servoed}
+echo "i_servoed_full = $&i_servoed_full"
+alter vforce_vrep dc = {vdd}
+op
+let i_servoed_off = {servoed}
+echo "i_servoed_off = $&i_servoed_off"
+"""
+
+SERVO_STEP = 1e-6          # sunk from IOUT, well inside the clip
+SERVO_ONSET = 20e-9
+TRACK_LENGTH = 1.3e-6      # six slow time constants
+CLR_FALL = 200e-9          # the step has settled at the fast time constant
+KICK_WINDOW = 50e-9
+FREEZE_SINK = 20e-6        # holds the clamp at zero through the freeze
+FREEZE_LENGTH = 200e-9
+
+
+def step_wave(start, *changes):
+    """PWL of a level that steps to each (time, value) in turn, with 100 ps edges."""
+    points = [(0.0, start)]
+    for time, value in changes:
+        points += [(time, points[-1][1]), (time + 100e-12, value)]
+    return pwl(points)
+
+
+def servo_decks(corner, fill, probes):
+    """The restorer's runs, as (name, deck)."""
+    vdd = corner.vdd
+    clamp, servoed, saved, nets = probes
+    common = dict(fill, well_load=WELL_LOAD, vmon=corner.vmon, saved=" ".join(saved), fall=nets["fall"],
+                  frzb=nets["frzb"])
+
+    def deck(name, title, fire, clr, sink, analysis, table=True):
+        if table:
+            analysis += SERVO_TABLE.format(clamp=clamp, servoed=servoed, table=f"{name}.txt", **nets)
+        return name, SERVO_DECK.format(**common, title=title, fire=fire, clr=clr, sink=sink, analysis=analysis)
+
+    def tran(stop):
+        return f"tran 1n {stop:.6e} 0 1n"
+
+    step = step_wave(0.0, (SERVO_ONSET, SERVO_STEP))
+    freeze = step_wave(0.0, (SERVO_ONSET, FREEZE_SINK), (SERVO_ONSET + FREEZE_LENGTH, 0.0))
+    floor = FLOOR_SWEEP.format(clamp=clamp, servoed=servoed, fall=nets["fall"], half=0.5 * vdd, points=FLOOR_POINTS)
+    return [
+        deck("servo_floor", "floor at zero correction", 0, vdd, "dc 0", floor),
+        deck("servo_clip", "clip", vdd, vdd, "dc 0", CLIP_POINTS.format(servoed=servoed, vdd=vdd), table=False),
+        deck("servo_track", "tracking step", vdd, 0, step, tran(SERVO_ONSET + TRACK_LENGTH)),
+        deck("servo_acquire", "acquisition step and CLR fall", vdd, step_wave(vdd, (CLR_FALL, 0)), step,
+             tran(CLR_FALL + KICK_WINDOW + 10e-9)),
+        deck("servo_freeze", "freeze", vdd, 0, freeze, tran(SERVO_ONSET + FREEZE_LENGTH + 50e-9)),
+    ]
+
+
+def recovery_time(time, current, onset):
+    """Time from onset until the current has come back 63% of the way from its dip to its value before."""
+    before = float(np.interp(onset - 1e-9, time, current))
+    dip_window = (time >= onset) & (time <= onset + 10e-9)
+    if not dip_window.any():
+        raise BenchError(f"no samples in the 10 ns after {onset * 1e9:.1f} ns")
+    dip = float(current[dip_window].min())
+    if before - dip < 0.5 * SERVO_STEP:
+        raise BenchError(f"the clamp fell only {(before - dip) * 1e6:.3g} uA at the step")
+    target = dip + (1 - math.exp(-1)) * (before - dip)
+    try:
+        return crossing_time(time, current, target, edge="rise", after=onset + 1e-9) - onset
+    except MeasureError:
+        raise BenchError(f"the clamp did not recover to {target * 1e6:.3g} uA after the step") from None
+
+
+def floor_current(sink, clamp, fall, vdd):
+    """Clamp current where FALL rises through half the supply as the sink grows."""
+    if fall[0] >= 0.5 * vdd:
+        raise BenchError("FALL is high with no current sunk from IOUT")
+    try:
+        crossing = crossing_time(sink, fall, 0.5 * vdd, edge="rise")
+    except MeasureError:
+        raise BenchError("FALL did not rise in the floor sweep") from None
+    return float(np.interp(crossing, sink, clamp))
+
+
+def clip_range(full, off, zero):
+    """Largest correction up and down, from the servoed units fully on, off and at zero correction."""
+    up, down = full - zero, zero - off
+    if up <= 0 or down <= 0:
+        raise BenchError(f"clip of {up * 1e6:.3g} uA up and {down * 1e6:.3g} uA down")
+    return up, down
+
+
+def freeze_times(time, clamp, frzb, floor, vdd, onset):
+    """Delay from the clamp's fall through its floor to the freeze, and the freeze's length."""
+    if np.interp(onset - 1e-9, time, frzb) < 0.5 * vdd:
+        raise BenchError("the restorer is frozen before the freeze step")
+    try:
+        below = crossing_time(time, clamp, floor, edge="fall", after=onset - 1e-9)
+        start = crossing_time(time, frzb, 0.5 * vdd, edge="fall", after=below)
+        end = crossing_time(time, frzb, 0.5 * vdd, edge="rise", after=start)
+    except MeasureError as error:
+        raise BenchError(f"freeze run: {error}") from None
+    if np.interp(end, time, clamp) > floor:
+        raise BenchError("the clamp came back above its floor before the freeze ended")
+    return start - below, end - start
+
+
+def balance_clamp(params, vdd, correction):
+    """Clamp current at which the model's node balances with the given correction, from its node equation."""
+    i_copy_rest = params["n_copy"] * params["i_s"]
+
+    def net(voltage):
+        return (node_current(voltage, params["i_up"], i_copy_rest, params["v_clamp"], params["v_slope"], vdd)
+                + correction * math.tanh((vdd - voltage) / 0.2))
+
+    try:
+        voltage = bisect(lambda v: net(v) <= 0, params["v_trip"], vdd, 1e-6)
+    except MeasureError as error:
+        raise BenchError(f"the model's node has no balance with {correction * 1e6:.3g} uA of correction: "
+                         f"{error}") from None
+    return (params["i_up"] - i_copy_rest) * math.exp((voltage - params["v_clamp"]) / params["v_slope"])
+
+
+def restorer_parameters(folder, vdd, floor_output, clip_output):
+    """The restorer's parameters from the tables of its runs, with the set current on the transistors' clamp."""
+    params = {}
+    zero = printed_values(floor_output, ("i_clamp_zero", "i_servoed_zero"))
+    floor_run = read_table(folder / "servo_floor.txt")
+    floor = floor_current(floor_run["scale"], floor_run["i_clamp"], floor_run["v(xcomparator_top.fall)"], vdd)
+
+    track = read_table(folder / "servo_track.txt")
+    params["i_set"] = i_set = float(track["i_clamp"][0])
+    params["correction"] = float(track["i_servoed"][0]) - zero["i_servoed_zero"]
+    if not floor < i_set:
+        raise BenchError(f"floor of {floor * 1e6:.3g} uA above the set current {i_set * 1e6:.3g} uA")
+    params["floor_ratio"] = floor / i_set
+    params["tau_slow"] = recovery_time(track["scale"], track["i_clamp"], SERVO_ONSET + 50e-12)
+
+    acquire = read_table(folder / "servo_acquire.txt")
+    time, clamp = acquire["scale"], acquire["i_clamp"]
+    params["tau_fast"] = recovery_time(time, clamp, SERVO_ONSET + 50e-12)
+    after = (time > CLR_FALL) & (time <= CLR_FALL + KICK_WINDOW)
+    params["i_kick"] = float(np.interp(CLR_FALL - 1e-9, time, clamp) - clamp[after].min())
+
+    clip = printed_values(clip_output, ("i_servoed_full", "i_servoed_off"))
+    params["i_clip_up"], params["i_clip_down"] = clip_range(clip["i_servoed_full"], clip["i_servoed_off"],
+                                                            zero["i_servoed_zero"])
+
+    freeze = read_table(folder / "servo_freeze.txt")
+    params["t_floor"], params["t_freeze"] = freeze_times(freeze["scale"], freeze["i_clamp"],
+                                                         freeze["v(xcomparator_top.frzb)"], floor, vdd, SERVO_ONSET)
+
+    for name in ("tau_fast", "tau_slow", "t_floor", "t_freeze"):
+        if params[name] <= 0:
+            raise BenchError(f"{name} is {params[name]:.3g} s, not positive")
+    return params, {**zero, "v_node_track": float(track["v(iout)"][0])}
+
+
 NODE_START = 0.4
 NODE_STEP = 0.005
 NODE_PIECES = 3
@@ -408,6 +696,8 @@ def block_parameters(corner, pool=None):
                                    NODE_SWEEP.format(start=f"{start:.3f}", stop=f"{stop:.3f}", step=NODE_STEP,
                                                      table=table)), table))
     well_run = rest_run("dc_well", "sink sweep", WELL_SWEEP)
+    servo_runs = [pool.submit(run_spice, corner.folder, name, deck)
+                  for name, deck in servo_decks(corner, fill, restorer_probes(corner.netlist.read_text()))]
 
     for run, _ in node_runs:
         run.result()
@@ -518,6 +808,18 @@ def block_parameters(corner, pool=None):
 
     fits = {"input_fit_error": input_error, "copy_fit_error": copy_error, "node_fit_error": node_error,
             "v_node_rest": values["v_node_rest"]}
+
+    # RESTORER
+    # The model's clamp is the exponential of the node fit, and it rests at another current than the
+    # transistors' clamp (6.4 against 6.8 uA at tt). The model's set current is therefore where its own
+    # node balances with the transistors' correction, which keeps the spare current at the trip point.
+    floor_output, clip_output = (run.result() for run in servo_runs[:2])
+    for run in servo_runs[2:]:
+        run.result()
+    restorer, restorer_fits = restorer_parameters(corner.folder, vdd, floor_output, clip_output)
+    fits.update(restorer_fits, i_set_transistors=restorer["i_set"], correction=restorer["correction"])
+    restorer["i_set"] = balance_clamp(params, vdd, restorer.pop("correction"))
+    params.update(restorer)
     return params, fits
 
 
@@ -791,6 +1093,8 @@ Cflag_load flag 0 20f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* Steps after a breakpoint can be shorter than 0.1 ps, which 10 digits print as one time late in a long record.
+set numdgt=15
 save v(flag) v(pd) v(well) v(vdda)
 run
 wrdata {table} v(flag) v(pd) v(well)

@@ -16,6 +16,9 @@ module kapwell(WELL, PD, HOLD, FIRE, CLR, CLEAR, FLAG, BIAS_OK, VDDA, VSSA);
     electrical node;                    // comparator integrating node, V
     electrical trip_state;              // gain stage and inverter, 0 to 1
     electrical latch_state;             // flag latch, 0 to 1
+    electrical correction;              // restorer's correction, uA
+    electrical fall_state;              // floor detector, 0 to 1
+    electrical freeze_timer;            // freeze timer, 0 to 1
 
     // BIAS
     parameter real t_bias = 60e-9 from (0:inf);         // PD release to BIAS_OK
@@ -43,6 +46,17 @@ module kapwell(WELL, PD, HOLD, FIRE, CLR, CLEAR, FLAG, BIAS_OK, VDDA, VSSA);
     parameter real v_width = 0.02 from (0:inf);         // gain stage transition, half width
     parameter real t_trip = 0.3e-9 from (0:inf);        // node crossing to TRIP
 
+    // BASELINE RESTORER
+    parameter real i_set = 6.3e-6 from (0:inf);         // clamp current held at tracking balance
+    parameter real tau_fast = 22e-9 from (0:inf);       // FIRE and CLR high
+    parameter real tau_slow = 210e-9 from (0:inf);      // FIRE high alone
+    parameter real floor_ratio = 0.4 from (0:1);        // clamp floor, share of i_set
+    parameter real t_floor = 40e-9 from (0:inf);        // clamp under its floor to the freeze
+    parameter real t_freeze = 30e-9 from (0:inf);
+    parameter real i_clip_up = 6e-6 from (0:inf);       // most correction added to the replica
+    parameter real i_clip_down = 3e-6 from (0:inf);     // most taken off
+    parameter real i_kick = 0.4e-6 from [0:inf);        // correction lost when CLR falls
+
     // LATCH AND INJECTOR
     parameter real t_flag = 0.2e-9 from (0:inf);        // TRIP to FLAG
     parameter real c_inj = 111e-15 from [0:inf);
@@ -61,12 +75,17 @@ module kapwell(WELL, PD, HOLD, FIRE, CLR, CLEAR, FLAG, BIAS_OK, VDDA, VSSA);
     localparam real g_node_off = 1e-4;                  // node pulled to VDDA in power-down
     localparam real v_sat_copy = 0.1;
     localparam real v_sat_mirror = 0.2;
+    localparam real floor_width = 0.02;                 // floor detector transition, share of i_set
+    localparam real t_empty = 1e-9;                     // floor detector and timer reset
+    localparam real t_windup = 1e-9;                    // hold of the correction at its clip
+    localparam real clip_knee = 0.02;                   // uA
 
     real vdd, vwell, vnode;
     real pd, hold, fire, clr, clear;
     real bias, bias_target, bias_tau, bias_ok;
     real sink_lin, sink_soft, sink_target, i_sink, i_copy;
     real clamp_rest, trip_target, reset_drive, latch_arg;
+    real i_clamp, i_corr, below, fall, expired, frozen, fast, gain, tracking;
 
     analog function real logic_level;
         input v, supply;
@@ -83,6 +102,13 @@ module kapwell(WELL, PD, HOLD, FIRE, CLR, CLEAR, FLAG, BIAS_OK, VDDA, VSSA);
             soft_positive = x + scale * ln(1 + exp(-x / scale));
         else
             soft_positive = scale * ln(1 + exp(x / scale));
+    endfunction
+
+    // smooth min(max(x, low), high)
+    analog function real soft_clip;
+        input x, low, high, scale;
+        real x, low, high, scale;
+        soft_clip = low + soft_positive(x - low, scale) - soft_positive(x - high, scale);
     endfunction
 
     analog begin
@@ -138,12 +164,46 @@ module kapwell(WELL, PD, HOLD, FIRE, CLR, CLEAR, FLAG, BIAS_OK, VDDA, VSSA);
 
         // COMPARATOR
         // The node integrates the threshold and replica currents against the copy. The clamp takes the
-        // spare current at rest and lets go exponentially below the rest level.
+        // spare current and lets go exponentially below its level. v_clamp is the rest level with no
+        // correction, where the clamp carries clamp_rest.
         clamp_rest = i_up - n_copy * i_s;
+        i_clamp = bias * clamp_rest * limexp((vnode - v_clamp) / v_slope);
+
+        // BASELINE RESTORER
+        // The correction joins the replica's current. While FIRE is high it integrates the clamp's error
+        // from i_set, at tau_fast while CLR is high and at tau_slow otherwise. FIRE low returns it to zero
+        // at tau_fast, since the reset pair runs on a tail as large as the fast one.
+        i_corr = 1e-6 * soft_clip(V(correction), -1e6 * i_clip_down, 1e6 * i_clip_up, clip_knee);
+
+        // FLOOR AND FREEZE
+        // FALL rises t_floor after the clamp drops under its floor, and falls at once when it is back.
+        // A freeze then stops the servo for t_freeze, after which it runs even if FALL stays high.
+        below = bias * 0.5 * (1 + tanh((floor_ratio * i_set - i_clamp) / (floor_width * i_set)));
+        I(fall_state) <+ V(fall_state) - below;
+        I(fall_state) <+ (below * t_floor / ln(2) + (1 - below) * t_empty) * ddt(V(fall_state));
+        fall = 0.5 * (1 + tanh((V(fall_state) - 0.5) / 0.05));
+        I(freeze_timer) <+ V(freeze_timer) - fall;
+        I(freeze_timer) <+ (fall * t_freeze / ln(2) + (1 - fall) * t_empty) * ddt(V(freeze_timer));
+        expired = 0.5 * (1 + tanh((V(freeze_timer) - 0.5) / 0.05));
+        frozen = fall * (1 - expired);
+
+        // SERVO
+        // Each term is scaled by tau_slow to keep the state's equation near unity. Turning the fast tail
+        // off lowers the correction by i_kick, and turning it on raises it as much. The state is held
+        // at the clip, although VREP itself can wind past the limiter.
+        fast = fire * clr * (1 - frozen);
+        tracking = fire * (1 - clr) * (1 - frozen);
+        gain = fast / tau_fast + tracking / tau_slow;
+        I(correction) <+ tau_slow * ddt(V(correction) - 1e6 * i_kick * fast);
+        I(correction) <+ -tau_slow * gain * 1e6 * (i_set - i_clamp);
+        I(correction) <+ tau_slow * (1 - fire) / tau_fast * V(correction);
+        I(correction) <+ tau_slow / t_windup * (V(correction) - 1e6 * i_corr);
+
+        // NODE
         I(node, VSSA) <+ c_int * ddt(vnode);
         I(node, VSSA) <+ i_copy * tanh(vnode / v_sat_copy);
-        I(node, VSSA) <+ -bias * i_up * tanh((vdd - vnode) / v_sat_mirror);
-        I(node, VSSA) <+ bias * clamp_rest * limexp((vnode - v_clamp) / v_slope);
+        I(node, VSSA) <+ -bias * (i_up + i_corr) * tanh((vdd - vnode) / v_sat_mirror);
+        I(node, VSSA) <+ i_clamp;
         I(node, VSSA) <+ -(1 - bias) * g_node_off * (vdd - vnode);
 
         trip_target = bias * 0.5 * (1 + tanh((v_trip - vnode) / v_width));

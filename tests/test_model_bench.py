@@ -1,11 +1,13 @@
 import math
+import re
 
 import numpy as np
 import pytest
 
-from kapwell.model_bench import (CLEAR_AFTER, PUBLISHED, BenchError, Event, Wake, fit_input, fit_lag,
-                                 fit_node, injector_admittance, joined, judge_record, logic_wave, node_current,
-                                 printed_values, read_table, sink_limit, sleep_wake_schedule, strike_points,
+from kapwell.model_bench import (CLEAR_AFTER, PUBLISHED, ROOT, SERVO_STEP, BenchError, Event, Wake, balance_clamp, clip_range,
+                                 fit_input, fit_lag, fit_node, floor_current, freeze_times, injector_admittance,
+                                 joined, judge_record, logic_wave, node_current, printed_values, read_table,
+                                 recovery_time, restorer_probes, sink_limit, sleep_wake_schedule, strike_points,
                                  sweep_segments, threshold_search)
 
 VDD = 1.8
@@ -162,6 +164,117 @@ def test_joined_pieces():
 def test_pieces_with_a_gap_overlap_or_other_columns_fail(pieces):
     with pytest.raises(BenchError):
         joined(pieces, 0.005)
+
+
+# RESTORER
+
+BLOCKS = ("bias", "conveyor", "comparator", "flag_latch", "injector")
+
+
+def schematic_netlist():
+    return "\n".join((ROOT / "circuits" / f"{block}.spice").read_text() for block in BLOCKS)
+
+
+def test_probes_find_the_clamp_and_the_servoed_units():
+    clamp, servoed, saved, nets = restorer_probes(schematic_netlist())
+    assert clamp == "abs(@m.xcomparator_top.xclamp.msky130_fd_pr__pfet_01v8[id])"
+    assert servoed.count("abs(") == 5
+    assert all(f"xconveyor_top.xcontrol.xrs{unit}." in servoed for unit in range(1, 6))
+    assert len(saved) == 6
+    assert nets == {"fall": "v(xcomparator_top.fall)", "frzb": "v(xcomparator_top.frzb)"}
+
+
+def test_probes_find_a_clamp_with_drain_and_source_swapped():
+    text = schematic_netlist().replace("XCLAMP CD ICMP IOUT VDDA", "XCLAMP IOUT ICMP CD VDDA")
+    assert "xclamp" in restorer_probes(text)[0]
+
+
+@pytest.mark.parametrize("pattern, replacement", [(r"XCLAMP CD ICMP IOUT", "XCLAMP CD ICMP VDDA"),
+                                                  (r"(XRS\d IOUT) VREP", r"\1 ICONV"), (r"\bFRZB\b", "FREEZE_B")])
+def test_probes_missing_a_part_fail(pattern, replacement):
+    text, count = re.subn(pattern, replacement, schematic_netlist())
+    assert count
+    with pytest.raises(BenchError):
+        restorer_probes(text)
+
+
+def servo_step(tau, before=6.3e-6, onset=20e-9):
+    """Clamp current of a first-order servo after SERVO_STEP is sunk at onset."""
+    time = np.arange(0, onset + 8 * tau, 0.5e-9)
+    current = np.where(time < onset, before, before - SERVO_STEP * np.exp(-(time - onset) / tau))
+    return time, current
+
+
+@pytest.mark.parametrize("tau", [22e-9, 210e-9])
+def test_recovery_time_of_a_first_order_servo(tau):
+    time, current = servo_step(tau)
+    assert recovery_time(time, current, 20e-9) == pytest.approx(tau, rel=0.02)
+
+
+def test_recovery_without_a_dip_or_a_return_fails():
+    time, current = servo_step(22e-9)
+    with pytest.raises(BenchError, match="fell only"):
+        recovery_time(time, np.full_like(time, 6.3e-6), 20e-9)
+    held = np.where(time < 20e-9, 6.3e-6, 5.3e-6)
+    with pytest.raises(BenchError, match="did not recover"):
+        recovery_time(time, held, 20e-9)
+
+
+def test_floor_at_the_fall_crossing():
+    sink = np.linspace(0, 6e-6, 301)
+    clamp = 6.8e-6 - sink
+    fall = np.where(clamp < 2.4e-6, VDD, 0.05)
+    assert floor_current(sink, clamp, fall, VDD) == pytest.approx(2.4e-6, abs=0.03e-6)
+    with pytest.raises(BenchError):
+        floor_current(sink, clamp, np.full_like(sink, 0.05), VDD)
+    with pytest.raises(BenchError):
+        floor_current(sink, clamp, np.full_like(sink, VDD), VDD)
+
+
+def test_clip_about_zero_correction():
+    up, down = clip_range(14.9e-6, 1e-18, 3.2e-6)
+    assert up == pytest.approx(11.7e-6)
+    assert down == pytest.approx(3.2e-6)
+    with pytest.raises(BenchError):
+        clip_range(3.0e-6, 0.0, 3.2e-6)
+
+
+NODE_FIT = {"i_up": 15.17e-6, "n_copy": 1.0, "i_s": 7.94e-6, "v_clamp": 1.4556, "v_slope": 0.0813, "v_trip": 0.85}
+
+
+def test_balance_clamp_solves_the_node_equation():
+    rest = balance_clamp(NODE_FIT, VDD, 0.0)
+    voltage = NODE_FIT["v_clamp"] + NODE_FIT["v_slope"] * math.log(rest / (NODE_FIT["i_up"] - 7.94e-6))
+    assert node_current(voltage, NODE_FIT["i_up"], 7.94e-6, NODE_FIT["v_clamp"], NODE_FIT["v_slope"], VDD) == \
+        pytest.approx(0.0, abs=1e-10)
+    # a correction moves the clamp by a little less, since the node and the mirror move with it
+    assert balance_clamp(NODE_FIT, VDD, -0.5e-6) - rest == pytest.approx(-0.5e-6, rel=0.2)
+
+
+def test_balance_clamp_out_of_range_fails():
+    with pytest.raises(BenchError):
+        balance_clamp(NODE_FIT, VDD, -20e-6)
+
+
+def freeze_wave(start=59e-9, length=28e-9):
+    time = np.arange(0, 300e-9, 0.1e-9)
+    clamp = np.where((time >= 20e-9) & (time < 220e-9), 0.0, 6.3e-6)
+    frzb = np.where((time >= start) & (time < start + length), 0.0, VDD)
+    return time, clamp, frzb
+
+
+def test_freeze_delay_and_length():
+    time, clamp, frzb = freeze_wave()
+    delay, length = freeze_times(time, clamp, frzb, 2.2e-6, VDD, 20e-9)
+    assert delay == pytest.approx(39e-9, abs=0.2e-9)
+    assert length == pytest.approx(28e-9, abs=0.2e-9)
+
+
+@pytest.mark.parametrize("start, length", [(5e-9, 28e-9), (200e-9, 40e-9), (59e-9, 400e-9)])
+def test_freeze_out_of_place_fails(start, length):
+    time, clamp, frzb = freeze_wave(start, length)
+    with pytest.raises(BenchError):
+        freeze_times(time, clamp, frzb, 2.2e-6, VDD, 20e-9)
 
 
 # STRIKES
