@@ -21,14 +21,15 @@ QUIET = ["IOUT"]                      # integrating node: thin tracks, kept apar
 # Name patterns, left to right in each row.
 MIRROR_CENTRE = ["XREF*"]             # diode units, nearest the centroid
 MIRROR_OUTER = ["XTH*", "XSET_SRC", "XDLP1"]   # threshold, set-point and timer units around them
-LOGIC = ["XNA_PA", "XNA_PB", "XNA_PC", "XIEF_P", "XNS_PA", "XNS_PB", "XIES_P", "XNF_PA", "XNF_PB",   # PMOS segment
-         "XIDL_P", "XIFI_P", "XIFL2_P", "XIFL1_P", "XNFL_PA", "XNFL_PB", "XDLP2", "XCH1", "XCH2", "XOLA", "XOLB",
-         "XVPD", "XPDI_P", "XOFF_REF", "XTRIP_P", "XINV_P", "XOFF_OUT", "XCLS", "XCLAMP", "XGAIN_P",
+LOGIC = ["XNA_PA", "XNA_PB", "XNA_PC", "XIEF_P", "XNF_PA", "XNF_PB", "XIDL_P", "XIFL2_P", "XIFL1_P",   # PMOS segment
+         "XNFL_PA", "XNFL_PB", "XDLP2", "XCH1", "XCH2", "XOLA", "XOLB", "XRT1", "XRT2", "XRT3", "XRTS",
+         "XRT4", "XRT5", "XRT6", "XFA", "XFB", "XPDI_P", "XOFF_REF", "XTRIP_P", "XINV_P", "XOFF_OUT", "XCLS",
+         "XCLAMP", "XGAIN_P",
          "XGAIN_N", "XINV_N", "XTRIP_N", "XPDI_N",                                                   # NMOS segment
          "XCD1", "XCD2", "XCD3", "XSET_D", "XCD4", "XCD5", "XCD6", "XCD7", "XFSN", "XFSPD",
-         "XOA", "XOB", "XRA", "XRB", "XENS", "XTS", "XENF", "XTF", "XENR", "XTR", "XDLN", "XDLC",
-         "XNFL_NA", "XNFL_NB", "XIFL1_N", "XIFL2_N", "XIFI_N", "XIDL_N", "XNF_NA", "XNF_NB", "XNS_NA", "XNS_NB",
-         "XIES_N", "XNA_NA", "XNA_NB", "XNA_NC", "XIEF_N"]
+         "XOA", "XOB", "XENS", "XTS", "XENF", "XTF", "XFM1", "XFM2", "XFMO", "XVPD", "XDLN", "XDLC",
+         "XNFL_NA", "XNFL_NB", "XIFL1_N", "XIFL2_N", "XIDL_N", "XNF_NA", "XNF_NB",
+         "XNA_NA", "XNA_NB", "XNA_NC", "XIEF_N"]
 
 # SPACING (um)
 UNIT_GAP = 0.4
