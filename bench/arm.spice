@@ -57,7 +57,7 @@ Blstep vmon well i = {lstep_ua*1u}*v(lstep_go)
 .csparam t_end={t_end} lstep_ua={lstep_ua}
 .tran 100p {t_end}
 .save v(well) v(flag) v(fire) v(ready) v(fail) v(pd_src) v(bias_ok) v(vdda) v(xdut.iout) v(go) i(VMON)
-+ v(hold) v(clr) v(lstep_go)
++ v(hold) v(clr) v(lstep_go) v(xdut.vrep) v(xdut.iconv)
 
 .control
 set num_threads=1
@@ -93,6 +93,13 @@ if fire_peak > vhalf
   meas tran well_after max v(well) from=$&t_fire to=$&t_after
   let well_step_mv = (well_after - well_before)*1000
   echo "well_step_mv = $&well_step_mv"
+
+  * restorer's VREP against zero correction, just before the test charge
+  let t_reset = t_fire - 2e-9
+  meas tran vrep_reset find v(xdut.vrep) at=$&t_reset
+  meas tran iconv_reset find v(xdut.iconv) at=$&t_reset
+  let vrep_fire_mv = (vrep_reset - iconv_reset)*1000
+  echo "vrep_fire_mv = $&vrep_fire_mv"
 end
 
 * LATE STRIKE
@@ -110,6 +117,15 @@ if go_peak > 0.5
       let flag_late = 1
     end
   end
+  * flag_armed counts a flag at any time from READY to 30 ns after the strike, for the quiet rows
+  let flag_armed = 0
+  if flag_pre > vhalf
+    let flag_armed = 1
+  end
+  if flag_post > vhalf
+    let flag_armed = 1
+  end
+  echo "flag_armed = $&flag_armed"
   let late_node_drop_mv = (node_pre - node_low)*1000
   let late_after_ns = (t_hit - t_ready)*1e9
   echo "flag_late = $&flag_late"

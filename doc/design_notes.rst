@@ -715,7 +715,8 @@ transistor-level macro give these parameters:
 
 The clamp and the servoed units are found in the netlist by their nets, and FALL and FRZB by name. The time
 constants are the 63% points of the clamp's recovery, so they include the lag of the sense diodes. On the
-schematic the runs gave:
+schematic of the restorer's first cut (commit ``26ee691``), before its floor detector, freeze timer and reset
+were redone, the runs gave:
 
 .. list-table::
    :header-rows: 1

@@ -348,8 +348,7 @@ Review of Revision 3
 --------------------
 
 The plan's Revision 3 (a flat bias and a baseline restorer) was read by one reviewer by reading and hand
-calculation, before any of it was built. The rows below cover the flat bias. The restorer's findings (F2 to F4)
-come with the restorer, which is not built yet.
+calculation, before any of it was built. F1 and F5 cover the flat bias, F2 to F4 the restorer.
 
 .. list-table::
    :header-rows: 1
@@ -366,6 +365,29 @@ come with the restorer, which is not built yet.
        written line by line in the design notes ("Flat bias", "Current budget"). Nominal plus 2.5 sigma is still
        76.6 uA, so the budget does not close with mismatch, and the cuts it needs are listed there.
      - ``idd_active`` (met), ``idd_active_mc`` (pending), ``make budget``, the latency rows at ss_cold and ss_hot.
+   * - F2
+     - The restorer cannot settle between HOLD's release and the test charge. The refill takes about 38 ns at
+       ss_hot with the copy off, so a servo released by HOLD winds to its clip on an 8 uA error.
+     - The restorer is reset to zero correction while FIRE is low (a follower drives VREP to ICONV), acquires
+       with FIRE and CLR high (16 to 26 ns) and tracks after (about 210 to 260 ns).
+     - ``arm`` and ``arm_mc`` at five corners, ``arm_leak`` at ss_cold and ff_hot, ``arm_lstep`` at five corners.
+   * - F3
+     - A freeze held by TRIP locks a wake with standing leakage into FAIL, since TRIP wins over CLR and every
+       retry repeats it.
+     - The freeze is keyed on the clamp's current falling below about 40% of its set value and lasts a fixed
+       time (about 50 ns), after which the servo runs whatever TRIP and the flag do. The clip is asymmetric
+       (about 3 uA down, 6 to 10 uA up), and I_TH stays at seven threshold units.
+     - ``arm_leak`` at ss_cold and ff_hot, ``arm_lstep``, ``quiet_30_lstep_mc_ff_hot``,
+       ``latency_120_lstep_mc_ss_cold``, the recovery rows, and the planted fault
+       ``tests/faults/restorer_freeze_inverted.patch``.
+   * - F4
+     - The Q_th targets did not follow from the levers, and a DC restorer cannot touch the copy's charge-gain
+       sigma.
+     - No upper Q_th target at ss (the latency binds there). The restorer holds the clamp at 6.5 reference
+       units, where it sat on average before, so Q_th keeps its corner values. The charge gain was measured
+       with a larger sink and copy and with a ratiometric threshold (design notes, "Baseline restorer").
+     - ``latency_120_mc_ss_cold``, ``latency_120_slow_mc_ss_cold``, ``quiet_30_mc_ff_hot``,
+       ``quiet_30_leak_mc_ff_hot``, ``model_agree``.
    * - F5
      - A gate-source-over-resistor reference stacks about 1.6 V against 1.62 V at ss_cold, has a zero-current state
        of its own, and a detector on the core alone lets BIAS_OK rise on the core's share of the output current.
@@ -375,6 +397,83 @@ come with the restorer, which is not built yet.
        the core's n-gate, and the detector is a degenerated unit on the same gate.
      - ``startup_pd``, ``startup_pd_mc``, ``startup_ramp``, ``bias_flat_iconv``, ``bias_flat_icmp``, ``arm`` and
        ``arm_leak`` at ss_cold.
+
+Review of the baseline restorer
+-------------------------------
+
+The restorer's first cut (commit ``26ee691``, schematic) was read before it was drawn by one reviewer who had no
+part in it, by reading, hand calculation and scratch runs on the schematic. The findings are below, with what the
+design now does about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix or reason
+     - Covered by
+   * - G1
+     - The reset never reached zero correction at ss_cold or ss_hot. Its NMOS follower pair sat on ICONV, 0.415 V
+       above VSSA at ss_cold, with its tail crushed, and VREP started from VDDA, so VREP was still 0.74 to 1.15 V
+       above ICONV when FIRE rose. With 2 uA of standing leakage, 2 of 20 samples at ss_cold locked arming into
+       FAIL and 9 of the rest flagged 30 fC one clock after READY.
+     - A PMOS-input follower with its own NMOS mirror and a tail of six threshold units drives VREP to ICONV
+       while FIRE is low, and PD parks VREP at VSSA. Parking it at VDDA was tried and left the replica at its
+       five fixed units through the settle step, so the node tripped and arming at ss_cold ran past its limit.
+       On the schematic VREP is 4 to 12 mV from ICONV at tt and ff_hot when FIRE rises, but still 75 to 87 mV
+       below it at ss_hot and ss_cold, where the follower's tail has about 0.1 V and slews VREP at about 6 mV/ns.
+       That side raises the spare current, and acquisition removes it.
+     - ``arm``, ``arm_mc``, ``arm_leak``, ``arm_lstep`` and ``quiet_late_30``. A scratch arm run with 2 uA of
+       standing leakage and 1.5 uA more sunk from IOUT reached READY with no late flag at tt, ss_cold, ss_hot
+       and ff_hot.
+   * - G2
+     - When CLR falls after acquisition the amplifier's load mirror gives VREP a kick of 14 to 23 mV, 0.33 to
+       0.5 uA less spare current, which tracking removes with its 200 ns time constant. At ff_hot on the
+       schematic, 30 fC on 2 uA one clock after READY flagged in 2 of 20 samples.
+     - Not removed. The loads were made small (w=1 l=2) to cut it from about 42 mV. Switching the holding
+       capacitor instead of the tail needs a buffer that tracks VREP during acquisition, which was not built.
+       On the extracted core the node's swing to the trip is larger, and the quiet rows under mismatch at
+       ff_hot pass (see the records).
+     - ``quiet_late_30`` (30 fC one clock after READY, five corners).
+   * - G3
+     - The set point hangs on one reference unit, and with the amplifier's offset the clamp's current still has
+       7.7% sigma at ff_hot and 10.8% at ss_cold (20 samples, schematic). I_TH is 5.7 uA at ss_cold, under the
+       plan's 6 uA.
+     - Not changed. The seven threshold units are kept, and the restorer holds the clamp at 6.5 reference units
+       rather than raising I_TH, which would cost latency at ss_cold.
+     - ``quiet_30_mc_ff_hot``, ``quiet_30_leak_mc_ff_hot``, ``quiet_leak_mc_ss_cold``. Listed in
+       ``signoff/pending`` as ``target_restorer_setpoint``.
+   * - G4
+     - The clamp's drain now sits on the sense diode, about 0.84 V up, so its short channel raises IOUT's rest
+       by 60 to 100 mV and leaves only 0.23 to 0.25 V across the threshold and replica units at ss_cold. The
+       worst 120 fC latency at 100/400 ps at ss_cold moved 0.15 ns later on the schematic.
+     - Not changed. The latency rows under mismatch at ss_cold are run on the extracted core.
+     - ``latency_120_mc_ss_cold``, ``latency_120_slow_mc_ss_cold``, ``latency_120_lstep_mc_ss_cold``.
+   * - G5
+     - The first floor detector mirrored the sense diodes, whose 0.5 pF delayed FALL by 34 to 42 ns, and its
+       freeze lasted 27 to 32 ns.
+     - The floor detector now has its own small clamp beside the main one, and the timer's capacitor is twice as
+       long. FALL rises 3 to 4 ns after the clamp stops, and a held step freezes the servo for 49 to 60 ns
+       (schematic).
+     - The recovery rows and the model bench's freeze run.
+   * - G6
+     - The lower clip of 2.85 uA at ss_cold is just under the plan's bound, and the first cut's upper clip was
+       short of the largest error plus 2 uA.
+     - With seven limiter units the servoed units give 0 to 8.7 uA at ss_cold and 0 to 12.9 uA at ff_hot
+       (schematic), so the correction spans about -2.8 to +5.9 uA at ss_cold.
+     - The model bench's clip runs.
+   * - G7
+     - Power-down current at ff_hot rose to 1.03 uA from 0.95 uA, because three minimum-length PMOS of the
+       restorer's logic sit with their outputs low.
+     - The two PMOS still in that state are l=0.5.
+     - ``idd_pd``.
+   * - G8
+     - Every strike, leak and quiet row starts from the operating point at the tracking balance, so the reset and
+       the kick are invisible to them.
+     - Rows on the arm bench start where the die does: a leakage step 20 ns after READY and 30 fC one clock
+       after READY, at five corners.
+     - ``arm_lstep``, ``quiet_late_30``.
 
 Layout
 ------
