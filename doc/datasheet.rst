@@ -295,34 +295,47 @@ One clock is 20 ns. The sequencer leaves reset two clocks after PD or RST_N is r
      - Clocks
      - Outputs
      - Leaves when
+     - Baseline restorer
    * - wait for bias
      - up to 8
      - HOLD, CLR
      - BIAS_OK seen, else FAIL
+     - reset, VREP follows ICONV
    * - settle
      - 3 or more
      - CLR
      - FLAG seen low
+     - reset
    * - fire
      - up to 4
      - FIRE
      - FLAG seen high after two stale samples, else FAIL
+     - tracking, frozen about 50 ns once the test charge takes the clamp's current
    * - clear
      - 2
      - FIRE, CLR
      -
+     - fast acquisition
    * - check
      - 5
      - FIRE
      - FLAG high on any of the three samples taken after CLR fell gives FAIL
+     - tracking
    * - armed
      -
      - FIRE, READY
      - PD or RST_N
+     - tracking, frozen about 50 ns after each strike that takes the clamp's current
    * - failed
      -
      - HOLD, FAIL, and FIRE if it was raised
      - PD or RST_N
+     - reset if FIRE is low, else tracking
+
+In power-down VREP is parked at VSSA, and the restorer draws no current. Reset, acquisition and tracking have
+time constants of about 20, 16 to 26 and 210 to 260 ns (schematic, design notes, "Baseline restorer"). Each
+strike that takes the clamp's current below about 40% of its set value freezes the restorer for 49 to 60 ns,
+after which it runs again whether or not the clamp has recovered.
 
 A sequence that has not reached READY 24 clocks after release ends in FAIL. A FLAG sample needs two clocks to reach
 the state machine, so FLAG rising in the last two clocks before READY reaches baseband as FLAG high with READY, as

@@ -21,15 +21,17 @@ QUIET = ["IOUT"]                      # integrating node: thin tracks, kept apar
 # Name patterns, left to right in each row.
 MIRROR_CENTRE = ["XREF*"]             # diode units, nearest the centroid
 MIRROR_OUTER = ["XTH*", "XSET_SRC", "XDLP1"]   # threshold, set-point and timer units around them
-LOGIC = ["XNA_PA", "XNA_PB", "XNA_PC", "XIEF_P", "XNF_PA", "XNF_PB", "XIDL_P", "XIFL2_P", "XIFL1_P",   # PMOS segment
-         "XNFL_PA", "XNFL_PB", "XDLP2", "XCH1", "XCH2", "XOLA", "XOLB", "XRT1", "XRT2", "XRT3", "XRTS",
-         "XRT4", "XRT5", "XRT6", "XFA", "XFB", "XPDI_P", "XOFF_REF", "XTRIP_P", "XINV_P", "XOFF_OUT", "XCLS",
-         "XCLAMP", "XGAIN_P",
-         "XGAIN_N", "XINV_N", "XTRIP_N", "XPDI_N",                                                   # NMOS segment
-         "XCD1", "XCD2", "XCD3", "XSET_D", "XCD4", "XCD5", "XCD6", "XCD7", "XFSN", "XFSPD",
-         "XOA", "XOB", "XENS", "XTS", "XENF", "XTF", "XFM1", "XFM2", "XFMO", "XVPD", "XDLN", "XDLC",
-         "XNFL_NA", "XNFL_NB", "XIFL1_N", "XIFL2_N", "XIDL_N", "XNF_NA", "XNF_NB",
-         "XNA_NA", "XNA_NB", "XNA_NC", "XIEF_N"]
+LOGIC = ["XNFL_PB", "XNFL_PA", "XPDI_P", "XOFF_REF", "XTRIP_P", "XINV_P", "XOFF_OUT", "XCLS", "XCLAMP",   # PMOS segment
+         "XGAIN_P",
+         "XGAIN_N", "XINV_N", "XTRIP_N", "XPDI_N", "XFSN", "XFSPD", "XNFL_NA", "XNFL_NB"]       # NMOS segment
+# The restorer has a band of its own below, so that the trunks of IOUT and GAIN cross none of its tracks.
+# Its floor detector stays beside the clamp, because FS carries only 0.3 uA.
+RESTORER = ["XNA_PA", "XNA_PB", "XNA_PC", "XIEF_P", "XNF_PA", "XNF_PB", "XIDL_P", "XIFL2_P", "XIFL1_P",
+            "XDLP2", "XCH1", "XCH2", "XRT1", "XRT2", "XRT3", "XRTS", "XRT4", "XRT5",
+            "XRT6", "XFA", "XFB", "XOLA", "XOLB",                                                   # PMOS segment
+            "XCD1", "XCD2", "XCD3", "XSET_D", "XCD4", "XCD5", "XCD6", "XCD7", "XOA", "XOB", "XENS", "XTS",
+            "XENF", "XTF", "XFM1", "XFM2", "XFMO", "XVPD", "XDLN", "XDLC", "XIFL1_N", "XIFL2_N", "XIDL_N", "XNF_NA", "XNF_NB", "XNA_NA", "XNA_NB", "XNA_NC",
+            "XIEF_N"]                                                                               # NMOS segment
 
 # SPACING (um)
 UNIT_GAP = 0.4
@@ -218,6 +220,7 @@ def build(path):
     pool = list(parts)
     centre, outer = take(pool, MIRROR_CENTRE), take(pool, MIRROR_OUTER)
     logic = take(pool, LOGIC)
+    restorer = take(pool, RESTORER)
     if pool:
         raise ValueError("not in the placement table: " + " ".join(part.name for part in pool))
 
@@ -228,19 +231,22 @@ def build(path):
     unit = mosfet(scratch, "pfet", centre[0].w, centre[0].l)
     pitch_x, pitch_y = unit.diff.width() + UNIT_GAP, unit.box.height() + ROW_SPACE
     band = SimpleNamespace(parts=logic, mirror=False)
+    lower = SimpleNamespace(parts=restorer, mirror=False)
+    bands = [lower, band]
     mirror = [SimpleNamespace(parts=line, mirror=True) for line in centroid(centre, outer, pitch_x, pitch_y)]
-    rows = [band] + mirror
+    rows = bands + mirror
 
     # terminals, x final, y from the row's diff bottom
     for row in rows:
         row.devices = draw(scratch, row, 0, 0)
         row.width = outline(device.box for device in row.devices).width()
     width = max(row.width for row in rows)
-    runs = segments(band.devices)
-    boundary = (runs[0][-1].box.right + runs[-1][0].box.left) / 2
     for row in rows:
         row.x = snap((width - row.width) / 2)
-    band.x = snap(min(max(width / 2 - boundary, 0), width - band.width))
+    for row in bands:
+        runs = segments(row.devices)
+        boundary = (runs[0][-1].box.right + runs[-1][0].box.left) / 2
+        row.x = snap(min(max(width / 2 - boundary, 0), width - row.width))
     for row in rows:
         row.devices = draw(scratch, row, row.x, 0)
         row.pins = [(kind, box, net) for device in row.devices for kind, box, net in device.terminals
@@ -296,8 +302,10 @@ def build(path):
                 row.high = max(row.high, row.tracks[kind, net] + HALF_PAD)
 
     # STACKING
-    band.y = snap(-band.low)
-    y = band.y + band.high + 2 * (RING_CLEARANCE + TAP) + RING_SPACE
+    y = 0
+    for row in bands:
+        row.y = snap(y - row.low)
+        y = row.y + row.high + 2 * (RING_CLEARANCE + TAP) + RING_SPACE
     mirror_bottom = y
     for row in mirror:
         row.y = snap(y - row.low)
@@ -309,31 +317,44 @@ def build(path):
     for row in rows:
         row.drawn = draw(top, row, row.x, row.y)
 
-    # rings: the band's segments side by side, the mirror above, one ring round the block
-    band_top = snap(band.y + band.high)
-    runs = segments(band.drawn)
+    # rings: each band's segments side by side, the mirror above, one ring round the block
     guards = []
-    for index, run in enumerate(runs):
-        left = 0 if index == 0 else run[0].box.left
-        right = width if index == len(runs) - 1 else run[-1].box.right
-        guards.append(ring(top, "ntap" if run[0].kind == "pfet" else "ptap", db.DBox(left, 0, right, band_top),
-                           RING_CLEARANCE))
-        for device in run:
-            device.guard = guards[-1]
+    for row in bands:
+        row.guards = []
+        runs = segments(row.drawn)
+        for index, run in enumerate(runs):
+            left = 0 if index == 0 else run[0].box.left
+            right = width if index == len(runs) - 1 else run[-1].box.right
+            box = db.DBox(left, snap(row.y + row.low), right, snap(row.y + row.high))
+            row.guards.append(ring(top, "ntap" if run[0].kind == "pfet" else "ptap", box, RING_CLEARANCE))
+            for device in run:
+                device.guard = row.guards[-1]
+        guards += row.guards
     mirror_guard = ring(top, "ntap", db.DBox(0, snap(mirror_bottom), width, snap(mirror_top)), RING_CLEARANCE)
     wells = [guard.well for guard in guards + [mirror_guard] if guard.well]
     outside = ring(top, "ptap", outline(wells + [guard.box for guard in guards + [mirror_guard]]), OUTER_CLEARANCE)
     edge = outside.box
 
-    # an ntap ring of the band shares the mirror's nwell and joins its ring on met1, a ptap ring joins
-    # the outer ring
-    for guard in guards:
-        left, right = guard.box.left, guard.box.right
-        if guard.kind == "ntap":
-            rect(top, "nwell", guard.well.left, guard.well.bottom, guard.well.right, mirror_guard.well.top)
-            rect(top, "met1", left, guard.box.top - TAP, right, mirror_guard.box.bottom + TAP)
-        else:
-            rect(top, "met1", left, outside.inner.bottom - TAP, right, guard.box.bottom + TAP)
+    # An ntap ring shares the nwell of the ring above and joins it on met1, up to the mirror's. A ptap ring
+    # joins the ptap ring below, down to the outer ring.
+    def above(guard, candidates):
+        return next(other for other in candidates if other.kind == guard.kind
+                    and other.box.left < guard.box.right and guard.box.left < other.box.right)
+
+    for level, row in enumerate(bands):
+        for guard in row.guards:
+            if guard.kind == "ntap":
+                upper = mirror_guard if level == len(bands) - 1 else above(guard, bands[level + 1].guards)
+                left, right = max(guard.box.left, upper.box.left), min(guard.box.right, upper.box.right)
+                rect(top, "nwell", max(guard.well.left, upper.well.left), guard.well.bottom,
+                     min(guard.well.right, upper.well.right), upper.well.top)
+                rect(top, "met1", left, guard.box.top - TAP, right, upper.box.bottom + TAP)
+            elif level == 0:
+                rect(top, "met1", guard.box.left, outside.inner.bottom - TAP, guard.box.right, guard.box.bottom + TAP)
+            else:
+                lower_guard = above(guard, bands[level - 1].guards)
+                left, right = max(guard.box.left, lower_guard.box.left), min(guard.box.right, lower_guard.box.right)
+                rect(top, "met1", left, lower_guard.box.top - TAP, right, guard.box.bottom + TAP)
 
     # STRAPS AND TRACKS
     for row in rows:

@@ -39,7 +39,8 @@ def row(*groups, flip=False):
 # Anchors line up the devices of the critical nets across the rows.
 SECTIONS = [
     ("output", "ntap", "VDDA", [
-        row(group("XIS* XRP*", centre="XREF*", array=True, dummies=True, anchor="right"),
+        row(group("XRS*", array=True, dummies=True),
+            group("XIS* XRP*", centre="XREF*", array=True, dummies=True, anchor="right"),
             group("XPA XPB", split=2, fingers=2, matched=True, dummies=True), flip=True),
     ]),
     ("nmos", "ptap", "VSSA", [
@@ -54,7 +55,7 @@ SECTIONS = [
     ("tail", "ntap", "VDDA", [
         row(group("XOFF_REF XPDI_P XNOR_P? XCLI_P XBOK_P")),
         row(group("XTB* XTC*", array=True, dummies=True, rows=2, anchor="centre")),
-        row(group("XRL*", array=True, dummies=True), group("XRS*", array=True, dummies=True, anchor="centre")),
+        row(group("XRL*", array=True, dummies=True, anchor="centre")),
     ]),
 ]
 NEAR = ("CASC", "IOUT", "COPY", "GATE")   # critical nets, their tracks nearest their rows in this order
