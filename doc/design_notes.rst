@@ -585,10 +585,11 @@ Principle
   3 uA, which is zero correction. The restorer can take off at most that, below I_TH less the largest copy
   error, and add 5.9 uA (ss_cold) to 9.6 uA (ff_hot), above the largest error plus 2 uA of leakage. That is the
   asymmetric clip.
-- The states follow the sequencer's signals. While FIRE is low (power-down, bias wait and settle) a second pair
-  on the same loads makes VREP follow ICONV, so the test charge meets the node with zero correction. With FIRE
-  and CLR high (the clear step after the test charge) the servo acquires with a time constant of 16 to 21 ns.
-  With FIRE high and CLR low it tracks with 210 to 255 ns.
+- The states follow the sequencer's signals. While FIRE is low (bias wait and settle) a PMOS-input follower
+  with its own NMOS mirror drives VREP to ICONV, so the test charge meets the node near zero correction. PD parks
+  VREP at VSSA, where the limiter, off with ICONV, leaves the servoed units dead. With FIRE and CLR high (the
+  clear step after the test charge) the servo acquires with a time constant of 16 to 26 ns. With FIRE high and
+  CLR low it tracks with 210 to 260 ns.
 - A seventh of the clamp beside it feeds a node against a third of a sense unit, which falls when the clamp
   carries less than about 40% of its set current. That freezes the servo (both tails off) for a fixed time set
   by one threshold unit charging about 100 fF, 49 to 60 ns over the corners, after which it runs again whether
@@ -602,8 +603,20 @@ Failures met
 
 - A switch from VREP to ICONV, the first reset, hung the holding capacitor on the conveyor's bias diode.
   After power-down ICONV then settled about 200 ns late at ss_cold, the well was still 25 mV short of its rest
-  when the test charge came, and arming ended in FAIL. The reset is now a follower pair on the amplifier's own
-  loads, which draws its current only while FIRE is low.
+  when the test charge came, and arming ended in FAIL. A follower pair of NMOS on the amplifier's own loads
+  replaced it, but with ICONV 0.415 V above VSSA at ss_cold its tail had no headroom, and the design review
+  (case G1) found VREP still 0.74 to 1.15 V off when FIRE rose at ss_hot and ss_cold, with arming locked in FAIL
+  in 2 of 20 samples on 2 uA of standing leakage. The reset is now a PMOS-input follower with its own mirror and
+  a tail of six threshold units. With VREP parked at VDDA in power-down it took until 340 ns to come down, the
+  node tripped through the settle step, and arming at ss_cold ran past its limit, so VREP is parked at VSSA.
+  The tail has only about 0.1 V at ss_cold, so VREP still sits 75 to 87 mV below ICONV at ss_hot and ss_cold
+  when FIRE rises (4 to 12 mV at tt and ff_hot, schematic), on the side that gives more spare current.
+- The first drawing put all 56 devices of the restorer into the comparator's logic band and the servoed replica
+  units at the far end of the conveyor. IOUT's trunk then crossed every track of the band, and the extracted
+  IOUT grew from 17 fF to 40 fF, GAIN from 9 to 15 fF and GAINB from 10 to 19 fF. 120 fC at ss_cold flagged in
+  5.42 ns nominal and up to 7.07 ns over 20 samples. The restorer now has a band of its own below the logic, the
+  floor detector sits beside the clamp, and the servoed units sit beside the fixed replica. IOUT is back to
+  10.4 fF in the comparator and 8.6 fF in the conveyor.
 - The first floor detector mirrored the sense diode, whose 0.5 pF held it up for more than 10 ns after the clamp
   stopped, and at ss_cold its threshold sat at 89% of the set current, so it toggled at rest. It now has its own
   small clamp beside the main one.

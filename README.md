@@ -22,9 +22,11 @@ Block diagram
    |    ^ FIRE      | 1:1 copy with   |                  v
    |                | regulated       |  IOUT   +----------------+  TRIP  +------------+
    |                | cascode, switch |-------->|   comparator   |------->| flag_latch |--> FLAG
-   |                +-----------------+         | I_TH, clamp,   |        | set-domin. |
-   |                   ^ PD, HOLD, BIAS_OK      | gain stage     |        +------------+
-   |                                            +----------------+          ^ CLR, CLEAR, PD
+   |                |                 |<--VREP--| I_TH, clamp,   |        | set-domin. |
+   |                +-----------------+         | gain stage,    |        +------------+
+   |                   ^ PD, HOLD, BIAS_OK      | restorer       |          ^ CLR, CLEAR, PD
+   |                                            +----------------+
+   |                                               ^ FIRE, CLR, PD
 
  sequencer (SystemVerilog, CLK 50 MHz): RST_N, PD, BIAS_OK, FLAG -> HOLD, FIRE, CLR, READY, FAIL
 ```
@@ -36,6 +38,12 @@ comparator's integrating node. A replica of the standing current, on the same di
 itself, feeds that node back, so only the drained current is left. The threshold current pulls the node up, so it
 falls through the gain stage's trip point only when the drained charge exceeds the threshold charge, and the latch
 holds FLAG.
+
+A baseline restorer in the comparator holds the clamp's current, and so the spare current, at a set value by
+moving the gate (VREP) of half of the replica's units. The conveyor's own DC error and any standing well leakage
+then stay out of the threshold. It is reset to zero correction while FIRE is low, acquires fast while CLR is high
+after the test charge and tracks slowly after that, and a strike that takes the clamp's current freezes it for
+about 50 ns.
 
 The bias is a beta multiplier whose resistor is n+ diffusion. Its temperature coefficient cancels the
 multiplier's own, so the currents it gives the conveyor and the comparator stay within 15% of their typical value
