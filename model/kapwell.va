@@ -179,11 +179,12 @@ module kapwell(WELL, PD, HOLD, FIRE, CLR, CLEAR, FLAG, BIAS_OK, VDDA, VSSA);
         // FALL rises t_floor after the clamp drops under its floor, and falls at once when it is back.
         // A freeze then stops the servo for t_freeze, after which it runs even if FALL stays high.
         below = bias * 0.5 * (1 + tanh((floor_ratio * i_set - i_clamp) / (floor_width * i_set)));
-        I(fall_state) <+ V(fall_state) - below;
-        I(fall_state) <+ (below * t_floor / ln(2) + (1 - below) * t_empty) * ddt(V(fall_state));
+        // Each lag divides by its time constant, so that no charge depends on the state it integrates.
+        I(fall_state) <+ 1e-9 * (V(fall_state) - below) / (below * t_floor / ln(2) + (1 - below) * t_empty);
+        I(fall_state) <+ 1e-9 * ddt(V(fall_state));
         fall = 0.5 * (1 + tanh((V(fall_state) - 0.5) / 0.05));
-        I(freeze_timer) <+ V(freeze_timer) - fall;
-        I(freeze_timer) <+ (fall * t_freeze / ln(2) + (1 - fall) * t_empty) * ddt(V(freeze_timer));
+        I(freeze_timer) <+ 1e-9 * (V(freeze_timer) - fall) / (fall * t_freeze / ln(2) + (1 - fall) * t_empty);
+        I(freeze_timer) <+ 1e-9 * ddt(V(freeze_timer));
         expired = 0.5 * (1 + tanh((V(freeze_timer) - 0.5) / 0.05));
         frozen = fall * (1 - expired);
 
