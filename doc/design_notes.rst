@@ -635,6 +635,16 @@ Failures met
   ff_hot, 30 fC one clock after READY left IOUT 289 mV below rest, against 306 mV for the same strike from the
   tracking balance, so the kick did not bring that strike nearer the trip.
 
+Charge gain
+~~~~~~~~~~~
+
+The restorer leaves the copy's charge gain, which sets the spread of the latency and of Q_th's drain term. Scratch
+runs of the net-current bench on the schematic with the restorer (commit ``ab921e9``, 20 samples, VREP held at
+its balance) gave its sigma as 9.8% at ss_cold and 7.1% at ff_hot as drawn, and 5.7% and 4.4% with the sink and
+copy at four times their gate area. The second option, a ratiometric threshold on VREP, was not finished, and
+neither option's effect on the loops' margins and the latency at ss_cold and ss_hot was measured to the end, so
+the drawn sink and copy are unchanged. The choice stays open in ``signoff/pending`` (``charge_gain``).
+
 Layout
 ------
 
@@ -725,6 +735,11 @@ transistor-level macro give these parameters:
 - Two operating points with IOUT held at its balance and VREP on VSSA and then VDDA give the clip.
 - 20 uA sunk from IOUT for 200 ns gives the delay from the clamp's fall through its floor to FRZB falling, and
   the time FRZB stays low.
+
+The floor detector's and the freeze timer's lags first multiplied their derivative by a time constant that
+depends on the state they integrate. With the extracted core's parameters at tt (a freeze of 60.7 ns), the logic
+bench's supply ramp then stopped at 0.6 ps with a time step too small, while 50 and 70 ns ran. Each lag now
+divides by its time constant, and the same deck runs with 50, 60.7 and 150 ns.
 
 The clamp and the servoed units are found in the netlist by their nets, and FALL and FRZB by name. The time
 constants are the 63% points of the clamp's recovery, so they include the lag of the sense diodes. On the
