@@ -177,10 +177,12 @@ def schematic_netlist():
 
 def test_probes_find_the_clamp_and_the_servoed_units():
     clamp, servoed, saved, nets = restorer_probes(schematic_netlist())
-    assert clamp == "abs(@m.xcomparator_top.xclamp.msky130_fd_pr__pfet_01v8[id])"
+    # the floor detector's small clamp beside the main one draws from IOUT too
+    assert clamp == ("abs(@m.xcomparator_top.xclamp.msky130_fd_pr__pfet_01v8[id])"
+                     " + abs(@m.xcomparator_top.xcls.msky130_fd_pr__pfet_01v8[id])")
     assert servoed.count("abs(") == 5
     assert all(f"xconveyor_top.xcontrol.xrs{unit}." in servoed for unit in range(1, 6))
-    assert len(saved) == 6
+    assert len(saved) == 7
     assert nets == {"fall": "v(xcomparator_top.fall)", "frzb": "v(xcomparator_top.frzb)"}
 
 
@@ -189,7 +191,7 @@ def test_probes_find_a_clamp_with_drain_and_source_swapped():
     assert "xclamp" in restorer_probes(text)[0]
 
 
-@pytest.mark.parametrize("pattern, replacement", [(r"XCLAMP CD ICMP IOUT", "XCLAMP CD ICMP VDDA"),
+@pytest.mark.parametrize("pattern, replacement", [(r"(XCLAMP CD|XCLS FS) ICMP IOUT", r"\1 ICMP VDDA"),
                                                   (r"(XRS\d IOUT) VREP", r"\1 ICONV"), (r"\bFRZB\b", "FREEZE_B")])
 def test_probes_missing_a_part_fail(pattern, replacement):
     text, count = re.subn(pattern, replacement, schematic_netlist())
