@@ -638,12 +638,26 @@ Failures met
 Charge gain
 ~~~~~~~~~~~
 
-The restorer leaves the copy's charge gain, which sets the spread of the latency and of Q_th's drain term. Scratch
-runs of the net-current bench on the schematic with the restorer (commit ``ab921e9``, 20 samples, VREP held at
-its balance) gave its sigma as 9.8% at ss_cold and 7.1% at ff_hot as drawn, and 5.7% and 4.4% with the sink and
-copy at four times their gate area. The second option, a ratiometric threshold on VREP, was not finished, and
-neither option's effect on the loops' margins and the latency at ss_cold and ss_hot was measured to the end, so
-the drawn sink and copy are unchanged. The choice stays open in ``signoff/pending`` (``charge_gain``).
+The restorer leaves the copy's charge gain, which sets the spread of the latency and of Q_th's drain term. Two
+options were measured in scratch runs on the schematic (comparator at commit ``ab921e9``, 20 samples each):
+
+- A larger sink and copy. At twice the gate area (w=12 l=0.25) the copy's effect per sigma hardly changed,
+  because the wider copy is more sensitive per millivolt, and keeping 50 degrees at ff_cold cost the cascode pair
+  its size or a capacitor on CASC. At four times (w=12 l=0.5, with the booster's diode at w=3.5 l=1 and the
+  cascode pair at w=3 to keep 55 and 50 degrees at ff_cold) the charge-gain sigma fell from 9.6% to 5.6% at
+  ss_cold and from 6.9% to 4.3% at ff_hot, and 30 fC at ff_hot left IOUT at most 148 mV below rest on 2 uA
+  instead of 420 mV. But 120 fC flagged 1.2 to 1.4 ns later: 3.72 ns nominal at ss_cold and 4.31 ns at ss_hot,
+  and 5.06 ns in the worst sample at ss_hot at 100/400 ps, against 3.14 ns there as drawn.
+- A ratiometric threshold, with the threshold units and the set point on VREP. It cancelled the copy's gain in
+  Q_th (the copy's effect went from +27 to -10 mV of node drop per sigma, and the latency's sigma at ss_cold
+  from 0.14 to 0.09 ns), but the set point became the difference of two nearly equal currents, so one unit's
+  error moved the drop by 42.5 mV per sigma, 30 fC at ff_hot flagged in 1 of 20 samples, and the operating
+  point found second states (41 uA in the clamp at ff_cold, everything off at ff_hot) until a limiter and an
+  always-on unit were added. It costs 1.7 uA more.
+
+Neither was taken. The first gives back more latency at ss_hot than the 5 ns rows have left, and the second is not
+robust. On the extracted core the drawn design meets the quiet rows under mismatch at ff_hot without either, and
+the choice stays open in ``signoff/pending`` (``charge_gain``).
 
 Layout
 ------
