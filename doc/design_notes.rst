@@ -682,11 +682,23 @@ Planted faults
   layout, since the comparator is simulated from it.
 - The layout fault draws one threshold unit of the comparator as a dummy on VDDA. LVS reports the threshold
   mirror one unit short.
-- The model fault draws the replica of I_S with four units instead of eight. The node then keeps only
-  I_TH less 4 uA at rest, and Q_th falls by about 40% (33.7 fC at tt, 20.8 fC at ff_hot on the extracted core).
-  The model reads the smaller spare current from the faulty blocks, and at ff_hot its sleep-wake record flags
-  30 fC strikes (13 errors in a scratch run), so ``model_sleep_wake`` fails. Leaving units out of the threshold
+- The model fault drew the replica of I_S with four units instead of eight. The node then kept only
+  I_TH less 4 uA at rest, and Q_th fell by about 40% (33.7 fC at tt, 20.8 fC at ff_hot on the extracted core).
+  The model read the smaller spare current from the faulty blocks, and at ff_hot its sleep-wake record flagged
+  30 fC strikes (13 errors in a scratch run), so ``model_sleep_wake`` failed. Leaving units out of the threshold
   mirror was taken already, and a slip in the gain stage's sizes moved Q_th by a few femtocoulombs only.
+- With the baseline restorer the replica has five fixed and five servoed units, and the old patch no longer
+  applies. The replica fault now puts the servoed units' drains on VDDA, so the replica gives IOUT only its fixed
+  half and the restorer moves units that reach nothing. Named against ``quiet_30``, it was not caught in the
+  clean-clone run at commit ``47058b7`` (the extracted core's threshold charge is larger than the schematic's),
+  and it is now named against ``quiet_30_leak``, where 2 uA of standing leakage takes the rest of the spare
+  current.
+- The threshold fault is masked by the restorer. It holds the clamp's current at its set value and makes up the
+  three missing threshold units from the replica, so ``quiet_30`` stayed met in the same run. The fault stays
+  in and is listed as a miss in ``signoff/pending``.
+- The restorer's fault gives the freeze gate FALLB where FALLS belongs, so the restorer is held whenever the
+  clamp carries its current. At tt on the schematic it left VREP at 1.21 V in the operating point, the servoed
+  units off, and 30 fC on 2 uA flagged, so it is named against ``quiet_30_leak``.
 - The logic fault lets the check step judge the two stale samples that predate CLR falling. A strike that sets
   FLAG during the clear step, which CLR wipes, then ends the arming in FAIL, and the logic bench counts it.
 
