@@ -574,6 +574,9 @@ clamp's current at a set value by moving VREP, the gate of five of the conveyor'
 Principle
 ~~~~~~~~~
 
+Figures in this section and its failures come from scratch runs on the schematic at commits ``26ee691`` to
+``aaa7856``, unless another run is named.
+
 - The clamp's drain goes to a sense diode of six and a half long NMOS units, and one threshold-mirror unit
   (XSET_SRC, in the mirror's centroid) feeds a reference diode of one unit. The set value is 6.5 reference
   units, where the clamp sat on average before the restorer, so Q_th keeps its corner values. The diodes run

@@ -295,26 +295,7 @@ alter Iprobe_fast acmag=1
 ac dec 40 10k 10g
 
 * LOOP GAIN
-let v_in = ac1.v(gate_drive)
-let i_in = ac2.i(Vprobe_in)
-let tv_in = -v_in/(v_in+1)
-let ti_in = -(1+i_in)/i_in
-let gain_in = (tv_in*ti_in-1)/(tv_in+ti_in+2)
-let v_out = ac1.v(casc_drive)
-let i_out = ac2.i(Vprobe_out)
-let tv_out = -v_out/(v_out+1)
-let ti_out = -(1+i_out)/i_out
-let gain_out = (tv_out*ti_out-1)/(tv_out+ti_out+2)
-let v_slow = ac1.v(vrep_drive_slow)
-let i_slow = ac2.i(Vprobe_slow)
-let tv_slow = -v_slow/(v_slow+1)
-let ti_slow = -(1+i_slow)/i_slow
-let gain_slow = (tv_slow*ti_slow-1)/(tv_slow+ti_slow+2)
-let v_fast = ac1.v(vrep_drive_fast)
-let i_fast = ac2.i(Vprobe_fast)
-let tv_fast = -v_fast/(v_fast+1)
-let ti_fast = -(1+i_fast)/i_fast
-let gain_fast = (tv_fast*ti_fast-1)/(tv_fast+ti_fast+2)
+@LOOP_GAINS@
 setplot ac2
 let mag_in = db(gain_in)
 let phase_in = 180/pi*cph(gain_in)
@@ -328,62 +309,7 @@ let phase_fast = 180/pi*cph(gain_fast)
 * PHASE MARGINS
 * A loop that never crosses 0 dB gets a failing margin and no crossover. A meas that fails keeps the
 * impossible value set before it, and then no margin is printed, which fails the run.
-if (mag_in[0] > 0) & (vecmin(mag_in) < 0)
-  let f_in = -1
-  let ph_in = 1e6
-  meas ac f_in when mag_in=0 fall=1
-  meas ac ph_in find phase_in when mag_in=0 fall=1
-  if (f_in > 0) & (ph_in < 1e5)
-    let pm_deg = 180 + ph_in
-    let ugf_mhz = f_in/1e6
-    echo "pm_deg = $&pm_deg"
-    echo "ugf_mhz = $&ugf_mhz"
-  end
-else
-  echo "pm_deg = -180"
-end
-if (mag_out[0] > 0) & (vecmin(mag_out) < 0)
-  let f_out = -1
-  let ph_out = 1e6
-  meas ac f_out when mag_out=0 fall=1
-  meas ac ph_out find phase_out when mag_out=0 fall=1
-  if (f_out > 0) & (ph_out < 1e5)
-    let pm_cascode_deg = 180 + ph_out
-    let ugf_cascode_mhz = f_out/1e6
-    echo "pm_cascode_deg = $&pm_cascode_deg"
-    echo "ugf_cascode_mhz = $&ugf_cascode_mhz"
-  end
-else
-  echo "pm_cascode_deg = -180"
-end
-if (mag_slow[0] > 0) & (vecmin(mag_slow) < 0)
-  let f_slow = -1
-  let ph_slow = 1e6
-  meas ac f_slow when mag_slow=0 fall=1
-  meas ac ph_slow find phase_slow when mag_slow=0 fall=1
-  if (f_slow > 0) & (ph_slow < 1e5)
-    let pm_restorer_deg = 180 + ph_slow
-    let ugf_restorer_khz = f_slow/1e3
-    echo "pm_restorer_deg = $&pm_restorer_deg"
-    echo "ugf_restorer_khz = $&ugf_restorer_khz"
-  end
-else
-  echo "pm_restorer_deg = -180"
-end
-if (mag_fast[0] > 0) & (vecmin(mag_fast) < 0)
-  let f_fast = -1
-  let ph_fast = 1e6
-  meas ac f_fast when mag_fast=0 fall=1
-  meas ac ph_fast find phase_fast when mag_fast=0 fall=1
-  if (f_fast > 0) & (ph_fast < 1e5)
-    let pm_restorer_fast_deg = 180 + ph_fast
-    let ugf_restorer_fast_khz = f_fast/1e3
-    echo "pm_restorer_fast_deg = $&pm_restorer_fast_deg"
-    echo "ugf_restorer_fast_khz = $&ugf_restorer_fast_khz"
-  end
-else
-  echo "pm_restorer_fast_deg = -180"
-end
+@MARGINS@
 let dc_gain_db = mag_in[0]
 let dc_gain_cascode_db = mag_out[0]
 echo "dc_gain_db = $&dc_gain_db"
@@ -392,6 +318,41 @@ wrdata loop_gain.txt mag_in phase_in mag_out phase_out mag_slow phase_slow mag_f
 .endc
 .end
 """
+
+
+# LOOPS
+# side, node driven by the voltage probe, current probe, figures and the unit of the crossover
+LOOPS = [("in", "gate_drive", "Vprobe_in", "pm_deg", "ugf_mhz", "1e6"),
+         ("out", "casc_drive", "Vprobe_out", "pm_cascode_deg", "ugf_cascode_mhz", "1e6"),
+         ("slow", "vrep_drive_slow", "Vprobe_slow", "pm_restorer_deg", "ugf_restorer_khz", "1e3"),
+         ("fast", "vrep_drive_fast", "Vprobe_fast", "pm_restorer_fast_deg", "ugf_restorer_fast_khz", "1e3")]
+
+
+def loop_gains():
+    """Middlebrook's loop gain of each loop from its voltage and current injections."""
+    return "\n".join(f"""let v_{side} = ac1.v({drive})
+let i_{side} = ac2.i({probe})
+let tv_{side} = -v_{side}/(v_{side}+1)
+let ti_{side} = -(1+i_{side})/i_{side}
+let gain_{side} = (tv_{side}*ti_{side}-1)/(tv_{side}+ti_{side}+2)""" for side, drive, probe, *_ in LOOPS)
+
+
+def margins():
+    """Phase margin and crossover of each loop, or a failing margin for a loop that never crosses 0 dB."""
+    return "\n".join(f"""if (mag_{side}[0] > 0) & (vecmin(mag_{side}) < 0)
+  let f_{side} = -1
+  let ph_{side} = 1e6
+  meas ac f_{side} when mag_{side}=0 fall=1
+  meas ac ph_{side} find phase_{side} when mag_{side}=0 fall=1
+  if (f_{side} > 0) & (ph_{side} < 1e5)
+    let {margin} = 180 + ph_{side}
+    let {crossover} = f_{side}/{scale}
+    echo "{margin} = $&{margin}"
+    echo "{crossover} = $&{crossover}"
+  end
+else
+  echo "{margin} = -180"
+end""" for side, _, _, margin, crossover, scale in LOOPS)
 
 
 def write_deck(folder, header, netlist, text, ileak_ua):
@@ -418,6 +379,8 @@ def write_deck(folder, header, netlist, text, ileak_ua):
         "@OPENED@": str(opened),
         "@WELL_LOAD@": str(WELL_LOAD),
         "@ILEAK_UA@": repr(ileak_ua),
+        "@LOOP_GAINS@": loop_gains(),
+        "@MARGINS@": margins(),
         "@CONVEYOR_IN@": instance("Xconveyor_in", "conveyor_open_gate", input_ports,
                                   {**nets("in"), "GATE": "gate_drive", "GATE_LOAD": "gate_load"}),
         "@CONVEYOR_OUT@": instance("Xconveyor_out", "conveyor_open_casc", cascode_ports,

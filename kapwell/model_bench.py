@@ -237,15 +237,18 @@ dc vforce_node {start} {stop} {step}
 wrdata {table} i(vforce_node) v(trip)
 """
 
-STEP_DECK = """model parameters from the blocks in transient
-.include {header}
+# kit, netlist and well fixture on steady supplies, shared by the transient block decks
+MACRO_AT_REST = """.include {header}
 .include {netlist}
 .include {well_load}
 
 VDDA vdda 0 {vdd}
 VMON vmon 0 {vmon}
 Xwell well vmon well_load
-VPD pd 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+"""
+
+STEP_DECK = """model parameters from the blocks in transient
+""" + MACRO_AT_REST + """VPD pd 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 VHOLD hold 0 pwl(0 {vdd} 160n {vdd} 160.1n 0)
 VFIRE fire 0 0
 VCLR clr 0 pwl(0 {vdd} 240n {vdd} 240.1n 0)
@@ -446,14 +449,7 @@ def restorer_probes(netlist_text):
 
 
 SERVO_DECK = """model parameters from the restorer, {title}
-.include {header}
-.include {netlist}
-.include {well_load}
-
-VDDA vdda 0 {vdd}
-VMON vmon 0 {vmon}
-Xwell well vmon well_load
-VPD pd 0 0
+""" + MACRO_AT_REST + """VPD pd 0 0
 VHOLD hold 0 0
 VFIRE fire 0 {fire}
 VCLR clr 0 {clr}
