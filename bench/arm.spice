@@ -32,7 +32,7 @@ Aseq [d_clk d_rst_n d_pd d_bias_ok d_flag] [d_hold d_fire d_clr d_ready d_fail] 
 Ato_volt [d_hold d_fire d_clr d_ready d_fail] [hold_src fire_src clr_src ready fail] to_volt
 
 * LATE STRIKE
-* 120 fC at 50/200 ps, one clock after READY. Two poles turn the delayed READY step into the double
+* q_late at tr_late/tf_late, one clock after READY. Two poles turn the delayed READY step into the double
 * exponential's integral, and the strike current is its slope. The go bridge reads an unknown as 0 so
 * no strike can start before the sequencer leaves reset.
 .model strike_delay d_buffer(rise_delay=20n fall_delay=1n input_load=1e-15)
@@ -55,6 +55,7 @@ Alstep [d_lstep] [lstep_go] lstep_volt
 Blstep vmon well i = {lstep_ua*1u}*v(lstep_go)
 
 .csparam t_end={t_end} lstep_ua={lstep_ua}
+* A 100 ps step puts the late strike's latency within 10 ps of a 20 ps step at ss_hot, in a third of the time.
 .tran 100p {t_end}
 .save v(well) v(flag) v(fire) v(ready) v(fail) v(pd_src) v(bias_ok) v(vdda) v(xdut.iout) v(go) i(VMON)
 + v(hold) v(clr) v(lstep_go) v(xdut.vrep) v(xdut.iconv)
@@ -115,6 +116,9 @@ if go_peak > 0.5
   if flag_pre < vhalf
     if flag_post > vhalf
       let flag_late = 1
+      meas tran t_late_flag when v(flag)=$&vhalf rise=1 from=$&t_hit
+      let late_latency_ns = (t_late_flag - t_hit)*1e9
+      echo "late_latency_ns = $&late_latency_ns"
     end
   end
   * flag_armed counts a flag at any time from READY to 30 ns after the strike, for the quiet rows
