@@ -71,25 +71,33 @@ XCH1 VDDA VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.5
 XCH2 VDDA VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * RESET
-* While FIRE is low a PMOS-input follower on its own NMOS mirror drives VREP to ICONV, which is zero
-* correction. ICONV sits only 0.4 V above VSSA at ss_cold, where an NMOS pair had no headroom left, and a
-* wide pair in weak inversion leaves its tail about 0.1 V there. The tail is six threshold units, which
-* come up with ICMP. PD parks VREP at VSSA, where the limiter, off with ICONV, leaves the restorer's units
-* dead. Parked at VDDA, VREP left the replica at its five fixed units through the settle step, the node
-* tripped, and arming at ss_cold ran past its limit.
-XRT1 RT ICMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRT2 RT ICMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRT3 RT ICMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRT4 RT ICMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRT5 RT ICMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRT6 RT ICMP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRTS RC FIRE RT VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFA FM ICONV RC VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFB VREP VREP RC VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFM1 FM FM VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFM2 VREP FM VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XFMO FM FIRE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* While FIRE is low VREP sits on four PMOS diodes of the conveyor's reference unit, fed by a copy of four
+* ICONV units, so it settles on ICONV (zero correction) within about 10 ns and follows ICONV while the
+* bias settles. A follower on ICONV had too little headroom at ss_cold and a tail that came up with ICMP,
+* so VREP was still 0.2 to 0.4 V short when FIRE rose. PD parks VREP at VSSA and opens the diodes.
+XRNR_PA RNM FIRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XRNR_PB RST PD RNM VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; long, its output is low in power-down
+XRNR_NA RST FIRE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRNR_NB RST PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRC1 RCD ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRC2 RCD ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRC3 RCD ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRC4 RCD ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRCS RCD RST RCN VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRCN RCN RCN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRCO RCN FIRE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRSINK VREP RCN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The diodes' switch sits in their drain, where its drop leaves the gate-source voltage alone.
+XRD1 RDD VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRD2 RDD VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRD3 RDD VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRD4 RDD VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRDS RDD RST VREP VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XVPD VREP PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The set point's diode takes more than 150 ns to charge its gates from one unit after power-down.
+* While FIRE is low it is joined to the sense diodes, which carry six and a half units, so it starts the
+* test charge near its own level.
+XJOIN CD RST RD VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FLOOR DETECTOR
 * A seventh of the clamp beside it feeds FS against a third of a sense unit, so FS falls when the clamp
