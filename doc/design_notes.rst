@@ -708,7 +708,7 @@ Planted faults
 Model
 -----
 
-The Verilog-A model (``model/kapwell.va``) takes 32 parameters from block runs at the corner it runs at
+The Verilog-A model (``model/kapwell.va``) takes 33 parameters from block runs at the corner it runs at
 (``kapwell/model_bench.py``). Each entry below was met while it was built.
 
 - The first operating point of a deck with the model failed with every node at NaN. Every node is zero on the
@@ -751,19 +751,22 @@ Restorer in the model
 
 The baseline restorer is a correction current that joins the replica's current at the node. While FIRE is high
 it integrates the clamp's error from the set current, at ``tau_fast`` with CLR high and at ``tau_slow`` with CLR
-low, and FIRE low returns it to zero. The floor detector rises ``t_floor`` after the clamp falls under
+low, and FIRE low returns it to zero at ``tau_reset``. The floor detector rises ``t_floor`` after the clamp falls under
 ``floor_ratio`` of its set current and falls at once when the clamp is back. Its rise starts a freeze of
 ``t_freeze``, after which the servo runs again even if the clamp stays low. The correction is held between
-``-i_clip_down`` and ``i_clip_up``, and switching the fast tail moves it by ``i_kick``. Five runs of the
+``-i_clip_down`` and ``i_clip_up``, and switching the fast tail moves it by ``i_kick``. Six runs of the
 transistor-level macro give these parameters:
 
-- A dc operating point and sweep with FIRE low, where VREP sits on ICONV, give the clamp's and the servoed
-  units' currents at zero correction and the clamp current at which FALL rises.
+- A dc operating point with FIRE low, where VREP sits on the reset's diodes, gives the clamp's and the servoed
+  units' currents at zero correction. A sweep of a sink from IOUT with FIRE high, CLR low and VREP held at that
+  operating point's level then gives the clamp current at which FALL rises.
 - A 1 uA step sunk from IOUT at the tracking balance gives the set current and ``tau_slow``.
 - The same step at the fast balance gives ``tau_fast``, and CLR falls 180 ns later for the kick.
 - Two operating points with IOUT held at its balance and VREP on VSSA and then VDDA give the clip.
 - 20 uA sunk from IOUT for 200 ns gives the delay from the clamp's fall through its floor to FRZB falling, and
   the time FRZB stays low.
+- FIRE falls at the tracking balance with 2 uA sunk from IOUT, and the servoed units' current comes back 63% of
+  the way to its zero-correction value ``tau_reset`` later.
 
 The floor detector's and the freeze timer's lags first multiplied their derivative by a time constant that
 depends on the state they integrate. With the extracted core's parameters at tt (a freeze of 60.7 ns), the logic
@@ -861,8 +864,8 @@ were redone, the runs gave:
 Some of it differs from what the comparator's comments lead one to expect. The freeze starts 31 to 49 ns after
 the clamp stops, so near the threshold a strike's clamp current is back before any freeze. The freeze itself is
 26 to 33 ns long, not 50 ns. The servoed units under their limiter give up to 8.4 to 14.5 uA
-of correction, not 6 uA, and the reset pair settles in about 17 ns at tt, close to ``tau_fast``, which the model
-uses for it.
+of correction, not 6 uA, and that cut's reset pair settled in about 17 ns at tt, close to ``tau_fast``, which the
+model then used for it.
 
 Each entry below was met while the restorer went into the model.
 
@@ -885,6 +888,16 @@ Each entry below was met while the restorer went into the model.
 - With four runs at once the model bench took 1.8 to 4.3 minutes a corner on the schematic, as before the
   restorer went in. Q_th on the model agreed with the transistors within 8.7 to 14.6% over the five corners,
   against 12.2 to 18.8% with no restorer in the model.
+- With the reset on diodes (commit ``ae63448``) FIRE low also joins the set point's diode to the sense diodes,
+  and the floor sweep, which held FIRE low to keep VREP at zero correction, found no rise of FALL: the floor
+  detector's reference followed the clamp down. The sweep now runs with FIRE high, CLR low and VREP held at
+  its level in the operating point with FIRE low, which lies 0.3 to 6.9 mV from ICONV (6.9 mV above it at
+  ss_cold). The model had returned the correction to zero at ``tau_fast``, as the old reset pair ran on a
+  tail as large as the fast one. ``tau_reset`` now comes from its own run: 4.4 ns at ss_cold, where the
+  diodes take over after about 3 ns and overshoot, and 11.8 to 15.9 ns at the other corners, against 29 to
+  35 ns for ``tau_fast``. From a correction wound the other way (1.5 uA put into IOUT) it was 10.0 ns at tt,
+  against 12.1 ns. On the extracted core at commit ``fe68b07`` Q_th on the model agreed with the
+  transistors within 2.6 to 4.4% over the five corners.
 
 Sequencer
 ---------

@@ -469,7 +469,7 @@ Rforce_vrep force_vrep vrep 1e12
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save {saved} v(iout) v(vrep) {fall} {frzb}
+save {saved} v(iout) v(vrep) v(iconv) {fall} {frzb}
 {analysis}
 .endc
 .end
@@ -480,18 +480,33 @@ let i_clamp = {clamp}
 let i_servoed = {servoed}
 wrdata {table} i_clamp i_servoed v(iout) v(vrep) {fall} {frzb}"""
 
-# FIRE low holds VREP on ICONV, which is zero correction, while a sink from IOUT takes the clamp through
-# its floor. Every point of a dc sweep here needs gmin stepping, so a coarse sweep finds FALL's rise and a
-# fine one measures it.
+# FIRE low puts VREP on the reset's diodes, which is zero correction, but it also joins the set point's diode
+# to the sense diodes, so the floor detector follows the clamp down. The sink therefore takes the clamp through
+# its floor with FIRE high, CLR low and VREP held at its level in the operating point with FIRE low. That
+# level, not ICONV's, carries the reset's own error, as i_servoed_zero does.
+# Every point of a dc sweep here needs gmin stepping, so a coarse sweep finds FALL's rise and a fine one
+# measures it.
 FLOOR_SWEEP = """op
 let i_clamp_zero = {clamp}
 let i_servoed_zero = {servoed}
+let v_vrep_zero = v(vrep)
+let v_iconv_zero = v(iconv)
 echo "i_clamp_zero = $&i_clamp_zero"
 echo "i_servoed_zero = $&i_servoed_zero"
+echo "v_vrep_zero = $&v_vrep_zero"
+echo "v_iconv_zero = $&v_iconv_zero"
+alter vforce_vrep dc = $&v_vrep_zero
+alter @rforce_vrep[resistance] = 1e-3
+alter vfire dc = {vdd}
+alter vclr dc = 0
 let coarse_stop = 0.9 * i_clamp_zero
 let coarse_step = coarse_stop / {points}
 set coarse_step = "$&coarse_step"
 dc isink 0 $&coarse_stop $&coarse_step
+let fall_highest = vecmax({fall})
+if fall_highest < {half}
+  echo "error: FALL did not rise in the coarse floor sweep"
+end
 meas dc coarse_rise when {fall}={half} rise=1
 let fine_start = coarse_rise - $coarse_step
 let fine_stop = coarse_rise + $coarse_step
@@ -521,6 +536,8 @@ CLR_FALL = 200e-9          # the step has settled at the fast time constant
 KICK_WINDOW = 50e-9
 FREEZE_SINK = 20e-6        # holds the clamp at zero through the freeze
 FREEZE_LENGTH = 200e-9
+RESET_SINK = 2e-6          # winds the correction up about as far as 2 uA of standing leakage does
+RESET_LENGTH = 100e-9
 
 
 def step_wave(start, *changes):
@@ -548,7 +565,8 @@ def servo_decks(corner, fill, probes):
 
     step = step_wave(0.0, (SERVO_ONSET, SERVO_STEP))
     freeze = step_wave(0.0, (SERVO_ONSET, FREEZE_SINK), (SERVO_ONSET + FREEZE_LENGTH, 0.0))
-    floor = FLOOR_SWEEP.format(clamp=clamp, servoed=servoed, fall=nets["fall"], half=0.5 * vdd, points=FLOOR_POINTS)
+    floor = FLOOR_SWEEP.format(clamp=clamp, servoed=servoed, fall=nets["fall"], half=0.5 * vdd, vdd=vdd,
+                                points=FLOOR_POINTS)
     return [
         deck("servo_floor", "floor at zero correction", 0, vdd, "dc 0", floor),
         deck("servo_clip", "clip", vdd, vdd, "dc 0", CLIP_POINTS.format(servoed=servoed, vdd=vdd), table=False),
@@ -556,6 +574,9 @@ def servo_decks(corner, fill, probes):
         deck("servo_acquire", "acquisition step and CLR fall", vdd, step_wave(vdd, (CLR_FALL, 0)), step,
              tran(CLR_FALL + KICK_WINDOW + 10e-9)),
         deck("servo_freeze", "freeze", vdd, 0, freeze, tran(SERVO_ONSET + FREEZE_LENGTH + 50e-9)),
+        # The operating point with the sink on is the tracking balance that a step of it winds up to.
+        deck("servo_reset", "reset from the tracking balance", step_wave(vdd, (SERVO_ONSET, 0)), 0,
+             f"dc {RESET_SINK:g}", f"tran 0.1n {SERVO_ONSET + RESET_LENGTH:.6e} 0 0.1n"),
     ]
 
 
@@ -573,6 +594,31 @@ def recovery_time(time, current, onset):
         return crossing_time(time, current, target, edge="rise", after=onset + 1e-9) - onset
     except MeasureError:
         raise BenchError(f"the clamp did not recover to {target * 1e6:.3g} uA after the step") from None
+
+
+def reset_time(time, servoed, onset, zero):
+    """Time from FIRE's fall at onset until the servoed units' current has come 63% of the way back to zero.
+
+    The correction must have been wound up by at least a quarter of RESET_SINK before the fall, and the run
+    must end within a tenth of that swing from zero.
+    """
+    time, servoed = np.asarray(time, dtype=float), np.asarray(servoed, dtype=float)
+    if (time.shape != servoed.shape or time.ndim != 1 or time.size < 2 or not np.all(np.isfinite(time))
+            or not np.all(np.isfinite(servoed)) or not math.isfinite(zero) or np.any(np.diff(time) <= 0)):
+        raise BenchError("the reset run's waveform is garbled")
+    if time[0] > onset - 1e-9 or time[-1] <= onset:
+        raise BenchError(f"the reset run does not span FIRE's fall at {onset * 1e9:.1f} ns")
+    before = float(np.interp(onset - 1e-9, time, servoed))
+    swing = before - zero
+    if swing < 0.25 * RESET_SINK:
+        raise BenchError(f"a sink of {RESET_SINK * 1e6:.3g} uA wound the correction up by only {swing * 1e6:.3g} uA")
+    if abs(servoed[-1] - zero) > 0.1 * swing:
+        raise BenchError(f"the servoed units ended at {servoed[-1] * 1e6:.3g} uA, not back at {zero * 1e6:.3g} uA")
+    target = before - (1 - math.exp(-1)) * swing
+    try:
+        return crossing_time(time, servoed, target, edge="fall", after=onset) - onset
+    except MeasureError:
+        raise BenchError(f"the servoed units did not fall to {target * 1e6:.3g} uA after FIRE fell") from None
 
 
 def floor_current(sink, clamp, fall, vdd):
@@ -629,6 +675,7 @@ def restorer_parameters(folder, vdd, floor_output, clip_output):
     """The restorer's parameters from the tables of its runs, with the set current on the transistors' clamp."""
     params = {}
     zero = printed_values(floor_output, ("i_clamp_zero", "i_servoed_zero"))
+    levels = printed_values(floor_output, ("v_vrep_zero", "v_iconv_zero"))
     floor_run = read_table(folder / "servo_floor.txt")
     floor = floor_current(floor_run["scale"], floor_run["i_clamp"], floor_run["v(xcomparator_top.fall)"], vdd)
 
@@ -654,10 +701,15 @@ def restorer_parameters(folder, vdd, floor_output, clip_output):
     params["t_floor"], params["t_freeze"] = freeze_times(freeze["scale"], freeze["i_clamp"],
                                                          freeze["v(xcomparator_top.frzb)"], floor, vdd, SERVO_ONSET)
 
-    for name in ("tau_fast", "tau_slow", "t_floor", "t_freeze"):
+    reset = read_table(folder / "servo_reset.txt")
+    params["tau_reset"] = reset_time(reset["scale"], reset["i_servoed"], SERVO_ONSET + 50e-12,
+                                     zero["i_servoed_zero"])
+
+    for name in ("tau_fast", "tau_slow", "tau_reset", "t_floor", "t_freeze"):
         if params[name] <= 0:
             raise BenchError(f"{name} is {params[name]:.3g} s, not positive")
-    return params, {**zero, "v_node_track": float(track["v(iout)"][0])}
+    return params, {**zero, "v_node_track": float(track["v(iout)"][0]),
+                    "v_vrep_from_iconv": levels["v_vrep_zero"] - levels["v_iconv_zero"]}
 
 
 NODE_START = 0.4

@@ -50,6 +50,7 @@ module kapwell(WELL, PD, HOLD, FIRE, CLR, CLEAR, FLAG, BIAS_OK, VDDA, VSSA);
     parameter real i_set = 6.3e-6 from (0:inf);         // clamp current held at tracking balance
     parameter real tau_fast = 22e-9 from (0:inf);       // FIRE and CLR high
     parameter real tau_slow = 210e-9 from (0:inf);      // FIRE high alone
+    parameter real tau_reset = 12e-9 from (0:inf);      // FIRE low, back to zero correction
     parameter real floor_ratio = 0.4 from (0:1);        // clamp floor, share of i_set
     parameter real t_floor = 40e-9 from (0:inf);        // clamp under its floor to the freeze
     parameter real t_freeze = 30e-9 from (0:inf);
@@ -172,7 +173,9 @@ module kapwell(WELL, PD, HOLD, FIRE, CLR, CLEAR, FLAG, BIAS_OK, VDDA, VSSA);
         // BASELINE RESTORER
         // The correction joins the replica's current. While FIRE is high it integrates the clamp's error
         // from i_set, at tau_fast while CLR is high and at tau_slow otherwise. FIRE low returns it to zero
-        // at tau_fast, since the reset pair runs on a tail as large as the fast one.
+        // at tau_reset, freeze or not. The circuit parks VREP at VSSA in power-down and resets it as the
+        // bias comes up after PD falls. Here it resets through power-down, where the bias keeps it off the
+        // node.
         i_corr = 1e-6 * soft_clip(V(correction), -1e6 * i_clip_down, 1e6 * i_clip_up, clip_knee);
 
         // FLOOR AND FREEZE
@@ -197,7 +200,7 @@ module kapwell(WELL, PD, HOLD, FIRE, CLR, CLEAR, FLAG, BIAS_OK, VDDA, VSSA);
         gain = fast / tau_fast + tracking / tau_slow;
         I(correction) <+ tau_slow * ddt(V(correction) - 1e6 * i_kick * fast);
         I(correction) <+ -tau_slow * gain * 1e6 * (i_set - i_clamp);
-        I(correction) <+ tau_slow * (1 - fire) / tau_fast * V(correction);
+        I(correction) <+ tau_slow * (1 - fire) / tau_reset * V(correction);
         I(correction) <+ tau_slow / t_windup * (V(correction) - 1e6 * i_corr);
 
         // NODE

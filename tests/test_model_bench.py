@@ -4,11 +4,11 @@ import re
 import numpy as np
 import pytest
 
-from kapwell.model_bench import (CLEAR_AFTER, PUBLISHED, ROOT, SERVO_STEP, BenchError, Event, Wake, balance_clamp, clip_range,
-                                 fit_input, fit_lag, fit_node, floor_current, freeze_times, injector_admittance,
-                                 joined, judge_record, logic_wave, node_current, printed_values, read_table,
-                                 recovery_time, restorer_probes, sink_limit, sleep_wake_schedule, strike_points,
-                                 sweep_segments, threshold_search)
+from kapwell.model_bench import (CLEAR_AFTER, PUBLISHED, RESET_SINK, ROOT, SERVO_STEP, BenchError, Event, Wake,
+                                 balance_clamp, clip_range, fit_input, fit_lag, fit_node, floor_current, freeze_times,
+                                 injector_admittance, joined, judge_record, logic_wave, node_current, printed_values,
+                                 read_table, recovery_time, reset_time, restorer_probes, sink_limit,
+                                 sleep_wake_schedule, strike_points, sweep_segments, threshold_search)
 
 VDD = 1.8
 
@@ -220,6 +220,65 @@ def test_recovery_without_a_dip_or_a_return_fails():
     held = np.where(time < 20e-9, 6.3e-6, 5.3e-6)
     with pytest.raises(BenchError, match="did not recover"):
         recovery_time(time, held, 20e-9)
+
+
+ZERO = 3.0e-6
+
+
+def reset_wave(tau, swing=2.0e-6, onset=20.05e-9, stop=140e-9):
+    """Servoed units' current returning first-order to ZERO from FIRE's fall, with a kick up at the edge."""
+    time = np.arange(0, stop, 0.1e-9)
+    current = np.where(time < onset, ZERO + swing, ZERO + swing * np.exp(-(time - onset) / tau))
+    current += np.where((time >= onset) & (time < onset + 0.5e-9), 0.3e-6, 0.0)
+    return time, current
+
+
+@pytest.mark.parametrize("tau", [5e-9, 12e-9, 25e-9])
+def test_reset_time_of_a_first_order_return(tau):
+    time, current = reset_wave(tau)
+    assert reset_time(time, current, 20.05e-9, ZERO) == pytest.approx(tau, rel=0.02)
+
+
+def test_reset_time_ignores_the_settled_level_it_was_not_given():
+    time, current = reset_wave(12e-9)
+    assert reset_time(time, current, 20.05e-9, ZERO) == pytest.approx(
+        reset_time(time, current + 0.05e-6 * (time > 100e-9), 20.05e-9, ZERO), rel=1e-6)
+
+
+def test_reset_from_a_correction_wound_the_wrong_way_fails():
+    time, current = reset_wave(12e-9, swing=-2.0e-6)
+    with pytest.raises(BenchError, match="wound the correction up"):
+        reset_time(time, current, 20.05e-9, ZERO)
+    time, current = reset_wave(12e-9, swing=0.2 * RESET_SINK)
+    with pytest.raises(BenchError, match="wound the correction up"):
+        reset_time(time, current, 20.05e-9, ZERO)
+
+
+def test_reset_that_does_not_return_fails():
+    time, current = reset_wave(12e-9)
+    with pytest.raises(BenchError, match="not back"):
+        reset_time(time, np.full_like(time, ZERO + 2.0e-6), 20.05e-9, ZERO)
+    with pytest.raises(BenchError, match="not back"):
+        reset_time(time, current, 20.05e-9, ZERO - 1.0e-6)
+    with pytest.raises(BenchError, match="not back"):
+        reset_time(*reset_wave(12e-9, stop=30e-9), 20.05e-9, ZERO)
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "late", "ragged", "backwards"])
+def test_garbled_reset_run_fails(damage):
+    time, current = reset_wave(12e-9)
+    if damage == "nan":
+        current[500] = np.nan
+    elif damage == "short":
+        time, current = time[:1], current[:1]
+    elif damage == "late":
+        time, current = time[time > 25e-9], current[time > 25e-9]
+    elif damage == "ragged":
+        current = current[:-1]
+    else:
+        time = time[::-1]
+    with pytest.raises(BenchError):
+        reset_time(time, current, 20.05e-9, ZERO)
 
 
 def test_floor_at_the_fall_crossing():
