@@ -33,8 +33,8 @@ XCLAMP CD ICMP IOUT VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 * A slow servo holds the clamp's current at a set value by moving VREP, the gate of five of the
 * conveyor's replica units, so the conveyor's DC error and any standing well leakage stay out of the
 * spare current. FIRE low resets it to zero correction (VREP at ICONV); FIRE and CLR high acquire fast;
-* FIRE high alone tracks slowly. A fall of the clamp's current below about 40% of its set value holds
-* it for a fixed time, after which it runs again whatever TRIP or the flag do.
+* FIRE high alone tracks slowly. A fall of the clamp's current below a third to a half of its set value
+* holds it for a fixed time, after which it runs again whatever TRIP or the flag do.
 
 * SENSE AND REFERENCE
 * Long NMOS diodes run near 0.25 V of overdrive, where gm/I is low, so that an offset of the amplifier
@@ -72,9 +72,8 @@ XCH2 VDDA VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.5
 
 * RESET
 * While FIRE is low VREP sits on four PMOS diodes of the conveyor's reference unit, fed by a copy of four
-* ICONV units, so it settles on ICONV (zero correction) within about 10 ns and follows ICONV while the
-* bias settles. A follower on ICONV had too little headroom at ss_cold and a tail that came up with ICMP,
-* so VREP was still 0.2 to 0.4 V short when FIRE rose. PD parks VREP at VSSA and opens the diodes.
+* ICONV units, so it settles on ICONV (zero correction) and follows ICONV while the bias settles. PD parks
+* VREP at VSSA and opens the diodes.
 XRNR_PA RNM FIRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRNR_PB RST PD RNM VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; long, its output is low in power-down
 XRNR_NA RST FIRE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -85,7 +84,7 @@ XRC3 RCD ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 XRC4 RCD ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRCS RCD RST RCN VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRCN RCN RCN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRCO RCN FIRE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRCO RCN FIRE VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink off while armed
 XRSINK VREP RCN VSSA VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * The diodes' switch sits in their drain, where its drop leaves the gate-source voltage alone.
 XRD1 RDD VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -94,15 +93,14 @@ XRD3 RDD VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 XRD4 RDD VREP VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRDS RDD RST VREP VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XVPD VREP PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* The set point's diode takes more than 150 ns to charge its gates from one unit after power-down.
-* While FIRE is low it is joined to the sense diodes, which carry six and a half units, so it starts the
-* test charge near its own level.
+* While FIRE is low the set point's diode is joined to the sense diodes, which carry six and a half units,
+* so it is near its level when FIRE rises. Its one unit alone takes more than 150 ns to charge its gates.
 XJOIN CD RST RD VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FLOOR DETECTOR
 * A seventh of the clamp beside it feeds FS against a third of a sense unit, so FS falls when the clamp
-* carries less than about 40% of its set current. The sense diodes' 0.5 pF would hold CD up for more than
-* 10 ns after the clamp stops. FALL is a NOR of FS and PD, so it stays low while the bias is off.
+* carries less than a third to a half of its set current. The sense diodes' 0.5 pF would hold CD up for
+* more than 10 ns after the clamp stops. FALL is a NOR of FS and PD, so it stays low while the bias is off.
 XCLS FS ICMP IOUT VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFSN FS RD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XFSPD FS PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

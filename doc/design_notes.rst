@@ -588,18 +588,20 @@ Figures in this section and its failures come from scratch runs on the schematic
   3 uA, which is zero correction. The restorer can take off at most that, below I_TH less the largest copy
   error, and add 5.9 uA (ss_cold) to 9.6 uA (ff_hot), above the largest error plus 2 uA of leakage. That is the
   asymmetric clip.
-- The states follow the sequencer's signals. While FIRE is low (bias wait and settle) a PMOS-input follower
-  with its own NMOS mirror drives VREP to ICONV, so the test charge meets the node near zero correction. PD parks
-  VREP at VSSA, where the limiter, off with ICONV, leaves the servoed units dead. With FIRE and CLR high (the
-  clear step after the test charge) the servo acquires with a time constant of 16 to 26 ns. With FIRE high and
-  CLR low it tracks with 210 to 260 ns.
+- The states follow the sequencer's signals. While FIRE is low (bias wait and settle) VREP sits on four PMOS
+  diodes of the conveyor's ICONV unit, fed by an NMOS copy of four ICONV units, so it follows ICONV while the
+  bias settles and the test charge meets the node near zero correction. The set point's diode is joined to the
+  sense diodes at the same time. PD parks VREP at VSSA, where the limiter, off with ICONV, leaves the servoed
+  units dead. With FIRE and CLR high (the clear step after the test charge) the servo acquires with a time
+  constant of 16 to 26 ns. With FIRE high and CLR low it tracks with 210 to 260 ns.
 - A seventh of the clamp beside it feeds a node against a third of a sense unit, which falls when the clamp
   carries less than about 40% of its set current. That freezes the servo (both tails off) for a fixed time set
   by one threshold unit charging about 100 fF, 49 to 60 ns over the corners, after which it runs again whether
   or not the clamp has recovered. TRIP and the flag play no part, so a wake with standing leakage cannot hold
   the freeze.
 - The restorer draws 1.5 uA while tracking (reference unit 0.98 uA, floor detector 0.35 uA, tail 0.2 uA, at
-  tt), inside the 2 uA of the budget.
+  tt), inside the 2 uA of the budget. The reset's two paths draw about 10 uA while FIRE is low (1.2 and 1.3 uA
+  a unit at tt, ``arm`` bench at commit ``ae63448``), and nothing once it rises.
 
 Failures met
 ~~~~~~~~~~~~
@@ -612,8 +614,24 @@ Failures met
   in 2 of 20 samples on 2 uA of standing leakage. The reset is now a PMOS-input follower with its own mirror and
   a tail of six threshold units. With VREP parked at VDDA in power-down it took until 340 ns to come down, the
   node tripped through the settle step, and arming at ss_cold ran past its limit, so VREP is parked at VSSA.
-  The tail has only about 0.1 V at ss_cold, so VREP still sits 75 to 87 mV below ICONV at ss_hot and ss_cold
-  when FIRE rises (4 to 12 mV at tt and ff_hot, schematic), on the side that gives more spare current.
+  The tail had only about 0.1 V at ss_cold, so VREP still sat 75 to 87 mV below ICONV at ss_hot and ss_cold
+  when FIRE rose (4 to 12 mV at tt and ff_hot, schematic), on the side that gives more spare current.
+- On the extracted core that follower fell much further short, and arming left the threshold high. Its tail
+  mirrored ICMP, which comes up with the bias only 30 to 60 ns before FIRE, so VREP was still 0.43 V below
+  ICONV at ss_hot and 0.39 V below at ss_cold when FIRE rose. The set point's diode charged about 0.2 pF of
+  gates from its one unit and reached its level some 150 ns after FIRE, after the fast acquisition had ended.
+  READY came with VREP 0.23 V short of its settled level at ss_hot, which tracking closes in about a
+  microsecond, and 120 fC one clock after READY flagged after 5.34 ns at 50/200 ps and 5.65 ns at 100/400 ps.
+  Under mismatch at ss_hot, 11 and 14 of 20 samples flagged later than 5 ns and two more did not flag within
+  30 ns (``arm`` bench at commit ``f600623``, extracted core). The strike benches start from the tracking
+  balance and never saw it. The reset now puts VREP on four PMOS diodes of the conveyor's ICONV unit, fed by an
+  NMOS copy of four ICONV units, which follow ICONV as the bias settles, and joins the set point's diode to the
+  sense diodes until FIRE rises. VREP is 4 to 14 mV from ICONV when FIRE rises at tt, ss_hot, ff_cold and
+  ff_hot, and 64 mV above it at ss_cold, where the acquisition removes the rest. What is left at READY is the
+  kick of CLR's fall (design review case G2), 10 to 15 mV of VREP above its settled level at tt, ss_hot and
+  ff_hot, on the side of less spare current (``arm`` bench at commit ``ae63448``). The same strike now flags
+  after 4.22 and 4.48 ns at ss_hot, and after 4.64 and 4.91 ns in the worst of 20 samples there (sample 18),
+  with READY unchanged (``arm`` bench at commit ``fe68b07``).
 - The first drawing put all 56 devices of the restorer into the comparator's logic band and the servoed replica
   units at the far end of the conveyor. IOUT's trunk then crossed every track of the band, and the extracted
   IOUT grew from 17 fF to 40 fF, GAIN from 9 to 15 fF and GAINB from 10 to 19 fF. 120 fC at ss_cold flagged in

@@ -368,8 +368,8 @@ calculation, before any of it was built. F1 and F5 cover the flat bias, F2 to F4
    * - F2
      - The restorer cannot settle between HOLD's release and the test charge. The refill takes about 38 ns at
        ss_hot with the copy off, so a servo released by HOLD winds to its clip on an 8 uA error.
-     - The restorer is reset to zero correction while FIRE is low (a follower drives VREP to ICONV), acquires
-       with FIRE and CLR high (16 to 26 ns) and tracks after (about 210 to 260 ns).
+     - The restorer is reset to zero correction while FIRE is low (PMOS diodes of ICONV's unit hold VREP on
+       ICONV), acquires with FIRE and CLR high (16 to 26 ns) and tracks after (about 210 to 260 ns).
      - ``arm`` and ``arm_mc`` at five corners, ``arm_leak`` at ss_cold and ff_hot, ``arm_lstep`` at five corners.
    * - F3
      - A freeze held by TRIP locks a wake with standing leakage into FAIL, since TRIP wins over CLR and every
@@ -418,15 +418,12 @@ design now does about each.
        above VSSA at ss_cold, with its tail crushed, and VREP started from VDDA, so VREP was still 0.74 to 1.15 V
        above ICONV when FIRE rose. With 2 uA of standing leakage, 2 of 20 samples at ss_cold locked arming into
        FAIL and 9 of the rest flagged 30 fC one clock after READY.
-     - A PMOS-input follower with its own NMOS mirror and a tail of six threshold units drives VREP to ICONV
-       while FIRE is low, and PD parks VREP at VSSA. Parking it at VDDA was tried and left the replica at its
-       five fixed units through the settle step, so the node tripped and arming at ss_cold ran past its limit.
-       On the schematic VREP is 4 to 12 mV from ICONV at tt and ff_hot when FIRE rises, but still 75 to 87 mV
-       below it at ss_hot and ss_cold, where the follower's tail has about 0.1 V and slews VREP at about 6 mV/ns.
-       That side raises the spare current, and acquisition removes it.
-     - ``arm``, ``arm_mc``, ``arm_leak``, ``arm_lstep`` and ``quiet_late_30``. A scratch arm run with 2 uA of
-       standing leakage and 1.5 uA more sunk from IOUT reached READY with no late flag at tt, ss_cold, ss_hot
-       and ff_hot.
+     - While FIRE is low VREP sits on four PMOS diodes of the conveyor's ICONV unit, fed by a copy of four ICONV
+       units, and PD parks VREP at VSSA. Parking it at VDDA was tried and left the replica at its five fixed
+       units through the settle step, so the node tripped and arming at ss_cold ran past its limit. On the
+       extracted core VREP is 4 to 14 mV from ICONV when FIRE rises, except 64 mV above it at ss_cold, which
+       the acquisition removes.
+     - ``arm``, ``arm_mc``, ``arm_leak``, ``arm_lstep``, ``quiet_late_30`` and the ``late_latency`` rows.
    * - G2
      - When CLR falls after acquisition the amplifier's load mirror gives VREP a kick of 14 to 23 mV, 0.33 to
        0.5 uA less spare current, which tracking removes with its 200 ns time constant. At ff_hot on the
@@ -474,6 +471,11 @@ design now does about each.
      - Rows on the arm bench start where the die does: a leakage step 20 ns after READY and 30 fC one clock
        after READY, at five corners.
      - ``arm_lstep``, ``quiet_late_30``.
+   * - G9
+     - Drawn, the reset left VREP 0.43 V short at ss_hot, and 120 fC one clock after READY flagged after
+       5.65 ns.
+     - Diodes of ICONV's unit reset VREP, and the set point joins the sense diodes until FIRE rises.
+     - ``late_latency`` rows.
 
 Layout
 ------
