@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCHEMATIC = os.path.join(ROOT, "circuits", "comparator.spice")
 CELL = "comparator"
 SUPPLY, GROUND = "VDDA", "VSSA"
-QUIET = ["IOUT", "GAIN"]              # integrating node and gain stage: thin tracks, kept apart from others
+QUIET = ["IOUT", "GAIN", "GAINB", "TRIP"]   # integrating node and gain chain: thin tracks, kept apart from others
 
 # PLACEMENT
 # Name patterns, left to right in each row.
