@@ -680,6 +680,60 @@ Neither was taken. The first gives back more latency at ss_hot than the 5 ns row
 robust. On the extracted core the drawn design meets the quiet rows under mismatch at ff_hot without either, and
 the choice stays open in ``signoff/pending`` (``charge_gain``).
 
+Slow pulse under mismatch at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At commit ``e8859b6``, 120 fC at 100/400 ps under mismatch at ss_hot flagged after 5.189 ns in sample 18, and in
+4.196 to 4.860 ns in the others (nominal 4.569 ns, strike bench, extracted core). No row ran that shape under
+mismatch at ss_hot, and the same sample flagged after 5.0007 ns at ss_cold. We split sample 18's excess over
+nominal by matched group, with every device outside the group silenced:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Group
+     - Excess (ns)
+     - In sample 18
+   * - Sink and copy
+     - 0.183
+     - copy's charge 3.5% low
+   * - Restorer's set point
+     - 0.116
+     - clamp held 0.69 uA high (set-point unit 0.046 ns, amplifier loads 0.041 ns, pair 0.015 ns, sense
+       diodes 0.009 ns)
+   * - Booster
+     - 0.109
+     - well at rest 89.6 mV against 96.3 mV
+   * - Bias
+     - 0.054
+     -
+   * - Clamp and gain stage
+     - 0.048
+     - IOUT at rest 14 mV higher
+   * - Replica, threshold mirror, cascode, servoed units
+     - 0.02 or less each
+     -
+
+No single group dominates, and the sample sits on the slow side of several at once. What moved the row was the
+comparator's drawing. Since the reset was redrawn, GAIN, GAINB and TRIP are drawn as quiet nets (6.5, 7.4 and
+7.1 fF against 9.5, 10.6 and 7.5 fF at ``e8859b6``), and the nominal figure at ss_hot fell to 4.501 ns. The extracted comparator
+also lists its devices in another order, so the same seeds draw other values for them (the conveyor's draws are
+unchanged). At commit ``5322b10`` the worst sample flags after 4.883 ns at ss_hot and 4.704 ns at ss_cold, both
+sample 18 (strike bench, extracted core), and both rows are met.
+
+The margin is thin. At commit ``fe68b07`` four more seed sets put the worst of 20 at 4.79 to 4.94 ns at ss_hot.
+Over the 100 samples the mean was 4.52 ns and the sigma 0.198 ns, so a normal fit puts about one set of 20 in
+seven past 5 ns, and the 3-sigma figure is about 5.1 ns. Measured on sample 18 with the extracted netlist edited:
+
+- An ideal low-voltage sense for the clamp (design review case G4), its drain held at 0.25 V and its current
+  copied into the sense diodes, gains 0.21 ns and rests IOUT 47 mV lower, which also lowers Q_th at ff. The
+  sense diodes sit at 0.84 to 0.85 V at ss_hot, and the cheap ways to lower them by 50 to 70 mV gain about
+  0.02 ns. None fits the restorer's current budget, so none was built.
+- Each fF taken off IOUT gains about 42 ps, and lowers Q_th at ff_hot and ff_cold with it.
+- A set-point unit of four devices in series-parallel would halve that unit's sigma at the same current, and
+  longer amplifier loads would cut the offset at the cost of a larger kick. Neither was tried.
+
 Layout
 ------
 

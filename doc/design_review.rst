@@ -471,11 +471,29 @@ design now does about each.
      - Rows on the arm bench start where the die does: a leakage step 20 ns after READY and 30 fC one clock
        after READY, at five corners.
      - ``arm_lstep``, ``quiet_late_30``.
+
+Runs on the drawn restorer
+--------------------------
+
+Runs on the extracted core after the restorer was drawn found two more faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Case
+     - Failing case
+     - Fix or reason
+     - Covered by
    * - G9
      - Drawn, the reset left VREP 0.43 V short at ss_hot, and 120 fC one clock after READY flagged after
        5.65 ns.
      - Diodes of ICONV's unit reset VREP, and the set point joins the sense diodes until FIRE rises.
      - ``late_latency`` rows.
+   * - G10
+     - 120 fC at 100/400 ps under mismatch at ss_hot flagged after 5.19 ns in sample 18, with no row.
+     - Gain chain drawn as quiet nets. Met at 4.88 ns, but the sigma is 0.2 ns.
+     - ``latency_120_slow_mc_ss_hot``.
 
 Layout
 ------
