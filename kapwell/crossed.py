@@ -34,6 +34,7 @@ RUNS = [
     ("strike", ["q_fc=501", "tr_ps=100", "tf_ps=400"]),
     ("leak", []),
     ("arm", []),
+    ("arm", ["tr_late=1e-10", "tf_late=4e-10"]),
     ("power", []),
 ]
 
@@ -88,8 +89,8 @@ LABELS = {
     "ff_hot_high_rc": "ff, 1.98 V, 105 C, high R and C",
 }
 HEADINGS = ("Crossing", "ICONV / ICMP (of tt)", "bias starts", "input / cascode margin (deg)", "rest (mV)",
-            "120 fC latency (ns)", "30 fC", "501 fC, 100/400 ps (ns)", "2 uA leak", "READY (ns), late strike",
-            "supply armed (uA)")
+            "120 fC latency (ns)", "30 fC", "501 fC, 100/400 ps (ns)", "2 uA leak",
+            "READY (ns), late 120 fC at 50/200 and 100/400 ps (ns)", "supply armed (uA)")
 
 
 def run_corner(root, work, name, config, extra):
@@ -135,13 +136,18 @@ def latency_text(runs, where):
     return f"{figure(runs, 'strike', where, 'latency_ns'):.2f}"
 
 
+def late_text(runs, where):
+    if figure(runs, "arm", where, "flag_late") != 1:
+        return "no flag"
+    return f"{figure(runs, 'arm', where, 'late_latency_ns'):.2f}"
+
+
 def table_row(name, runs, iconv_tt, icmp_tt):
     started = figure(runs, "startup", "", "started_pd") == 1 and figure(runs, "startup", "", "started_ramp") == 1
     margin = min(figure(runs, "loop", f"ileak_ua={leak}", "pm_deg") for leak in (0, 2))
     cascode = min(figure(runs, "loop", f"ileak_ua={leak}", "pm_cascode_deg") for leak in (0, 2))
     quiet = figure(runs, "strike", "q_fc=30 tr_ps=50 tf_ps=200", "flag") == 0
     leak_quiet = figure(runs, "leak", "", "flag") == 0
-    late = figure(runs, "arm", "", "flag_late") == 1
     return [
         LABELS[name],
         f"{figure(runs, 'bias_out', '', 'iconv_ua') / iconv_tt:.2f} / "
@@ -153,7 +159,8 @@ def table_row(name, runs, iconv_tt, icmp_tt):
         "quiet" if quiet else "flags",
         latency_text(runs, "q_fc=501 tr_ps=100 tf_ps=400"),
         "quiet" if leak_quiet else "flags",
-        f"{figure(runs, 'arm', '', 't_ready_ns'):.0f}, {'yes' if late else 'no'}",
+        f"{figure(runs, 'arm', '', 't_ready_ns'):.0f}, {late_text(runs, '')} / "
+        f"{late_text(runs, 'tr_late=1e-10 tf_late=4e-10')}",
         f"{figure(runs, 'power', '', 'idd_active_ua'):.1f}",
     ]
 

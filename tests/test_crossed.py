@@ -19,10 +19,11 @@ def test_rows_follow_the_printed_figures():
     row = cells(text, "ss, 1.62 V, 105 C, low R and C")
     assert row[0] == "1.44 / 1.43"
     assert row[1] == "yes"
-    assert row[2] == "63.9 / 62.0"
-    assert row[4] == "3.45"
+    assert row[2] == "64.0 / 62.2"
+    assert row[4] == "3.68"
     assert row[5] == "quiet"
-    assert row[9] == "86.1"
+    assert row[8] == "425, 3.64 / 3.90"
+    assert row[9] == "87.8"
     assert "commit ``abc1234``" in text.splitlines()[0]
 
 
@@ -47,11 +48,19 @@ def test_missing_flag_reads_as_no_flag():
     assert cells(table(lines, 1.966, 1.964, "x"), "fs, 1.98 V, -40 C")[4] == "no flag"
 
 
+def test_late_strike_reads_each_shape_and_a_missing_flag():
+    lines = [line.replace("flag_late=1", "flag_late=0") if line.startswith("fs_hot_lv arm tr_late") else line
+             for line in OUTPUT]
+    assert cells(table(OUTPUT, 1.966, 1.964, "x"), "fs, 1.62 V, 105 C")[8] == "405, 3.74 / 4.00"
+    assert cells(table(lines, 1.966, 1.964, "x"), "fs, 1.62 V, 105 C")[8] == "405, 3.74 / no flag"
+
+
 @pytest.mark.parametrize("lines", [
     [],
     ["garbled"],
     [line for line in OUTPUT if " power " not in line],
     [line.replace("t_ready_ns=", "t_ready_xx=") for line in OUTPUT],
+    [line.replace("late_latency_ns=", "late_latency_xx=") for line in OUTPUT],
     OUTPUT[:3] + ["fs_cold_hv arm : no result line (exit 1)"],
 ])
 def test_missing_or_garbled_output_fails(lines):
