@@ -55,8 +55,9 @@ Alstep [d_lstep] [lstep_go] lstep_volt
 Blstep vmon well i = {lstep_ua*1u}*v(lstep_go)
 
 .csparam t_end={t_end} lstep_ua={lstep_ua}
-* A 100 ps step puts the late strike's latency within 10 ps of a 20 ps step at ss_hot, in a third of the time.
-.tran 100p {t_end}
+* Steps of up to 200 ps put the late strike's latency within 5 ps of steps of 20 ps at ss_hot, in a fifth of
+* the time.
+.tran 200p {t_end}
 .save v(well) v(flag) v(fire) v(ready) v(fail) v(pd_src) v(bias_ok) v(vdda) v(xdut.iout) v(go) i(VMON)
 + v(hold) v(clr) v(lstep_go) v(xdut.vrep) v(xdut.iconv)
 

@@ -4,8 +4,7 @@ strike on the armed macro
 .param q_fc=120 tr_ps=50 tf_ps=200
 .param ileak_ua=0 vstep_mv=0 vdip_ns=0 vlead_ns=3 lstep_ua=0 llead_ns=50
 * The operating point starts the macro at rest with CLEAR high, and CLEAR ends at 2.2 ns. Well and node then
-* hold their operating-point values to the fifth digit, so 12 ns before the strike is enough. Every step is
-* at most 20 ps (the print step), which the strike's edges need, so a short wait saves most of each run.
+* hold their operating-point values to the fifth digit, so 12 ns before the strike is enough.
 * A leakage step comes llead_ns before the strike, which then waits that much longer.
 .param t_strike={abs(lstep_ua) > 0 ? 12n + llead_ns*1n : 12n}
 
@@ -31,7 +30,9 @@ Ilstep vmon well pwl(0 0 {t_lstep} 0 {t_lstep+1n} {lstep_ua*1u})
 Istrike vmon well exp(0 {q_fc*1e-15/((tf_ps-tr_ps)*1e-12)} {t_strike} {tr_ps*1e-12} {t_strike} {tf_ps*1e-12})
 
 .csparam t_strike={t_strike} t_quiet={t_quiet} t_stop={t_stop}
-.tran 20p {t_stop}
+* Steps of up to 50 ps put the flag 12 to 19 ps later than steps of 20 ps, and the node's dip at 30 fC 1.3 mV
+* shallower, in about 60% of the time (five corners, extracted core).
+.tran 20p {t_stop} 0 50p
 .save v(well) v(flag) v(xdut.iout) i(VMON) v(vdda)
 
 .control
