@@ -261,7 +261,8 @@ between 0.85 and 0.98 (fitted at each corner). ``make terms`` measures every ter
 V_trip from a sweep of IOUT, C_node from its admittance between 10 MHz and 1 GHz, V_rest from the operating
 point, tau from the well, and Q_th by bisection to 1 fC on the strike harness, its search started from a window
 around the model's own Q_th as in the model bench. Every attempt below was judged against this table, which
-``make terms`` writes for the design as it stands:
+``make terms`` wrote at commit ``2150d06``, with the flat bias but before the baseline restorer. The present
+thresholds are higher (datasheet, "Characteristics").
 
 .. include:: threshold_terms.rst
 
@@ -773,7 +774,13 @@ Planted faults
   in and is listed as a miss in ``signoff/pending``.
 - The restorer's fault gives the freeze gate FALLB where FALLS belongs, so the restorer is held whenever the
   clamp carries its current. At tt on the schematic it left VREP at 1.21 V in the operating point, the servoed
-  units off, and 30 fC on 2 uA flagged, so it is named against ``quiet_30_leak``.
+  units off, and 30 fC on 2 uA flagged, so it is named against ``quiet_30_leak``. With the diode reset it is
+  no longer caught there (clean-clone run at commit ``5ed623c``). A frozen VREP sits where the leakage of the
+  devices on it balances, and with the reset's devices on VREP the operating point now leaves 30 fC on 2 uA
+  a dip of 109 to 243 mV over the corners, none of it near the trip. From arming, the fault holds VREP at zero
+  correction, since the reset does not use the tails, and the arm bench's late strikes and 30 fC one clock
+  after READY then met their rows at the five corners (scratch run with the patch applied). The fault stays in
+  and is listed as a miss in ``signoff/pending``.
 - The logic fault lets the check step judge the two stale samples that predate CLR falling. A strike that sets
   FLAG during the clear step, which CLR wipes, then ends the arming in FAIL, and the logic bench counts it.
 
