@@ -143,16 +143,18 @@ XIEF_N ENF ENFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 * and a kit capacitor here costs about 0.5 ns of latency at ss_hot.
 
 * GAIN STAGE
-* The input PMOS is l=0.25 so that it stays off at the clamped rest level at ff_hot, where an
-* l=0.15 device drew about 11 uA. A strong PMOS against a weak NMOS trips nearer the rest level.
-XGAIN_P GAIN IOUT VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* A strong PMOS against a weak NMOS trips nearer the rest level. The input PMOS is l=0.22: at l=0.25
+* its higher threshold put the trip 0.1 ns later at ss_hot, and an l=0.15 device drew about 11 uA at
+* the clamped rest level at ff_hot, where l=0.22 adds a quarter of a microampere to l=0.25.
+XGAIN_P GAIN IOUT VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.22 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGAIN_N GAIN IOUT VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * OUTPUT BUFFER
 * No gate with PD is needed here. In power-down IOUT is held at VDDA, so GAIN is low and TRIP too.
-XINV_P GAINB GAIN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* Only the rising edge of TRIP is timed, so the devices that make it are the strong ones.
+XINV_P GAINB GAIN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small load on GAIN
 XINV_N GAINB GAIN VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; low trip for the slow rise of GAIN
-XTRIP_P TRIP GAINB VDDA VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XTRIP_P TRIP GAINB VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; drives the latch's set device
 XTRIP_N TRIP GAINB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 .ends comparator

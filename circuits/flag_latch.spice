@@ -14,7 +14,7 @@ XAOI_P2 AOIM RSTB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 XAOI_P3 QB TRIP AOIM VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XAOI_N1 QB Q AOIN VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XAOI_N2 AOIN RSTB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XAOI_N3 QB TRIP VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XAOI_N3 QB TRIP VSSA VSSA sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 ; pulls QB down against the buffer's gates
 XNOR_P1 NORM QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNOR_P2 Q PD NORM VDDA sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNOR_N1 Q QB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -22,9 +22,10 @@ XNOR_N2 Q PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 
 * FLAG BUFFER
 * A NOR of QB and PD, so a strike reaches FLAG two gates after TRIP instead of four, and PD clears FLAG
-* even when TRIP is high.
-XBUF_P1 BUFM QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XBUF_P2 FLAG PD BUFM VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* even when TRIP is high. The PMOS pair is w=10: at w=5 FLAG rose 0.12 ns after QB fell at ss_hot into
+* one buf_1 and 20 fF, and each further buf_1 and 30 fF added 0.09 ns; at w=10 those are 0.08 and 0.05 ns.
+XBUF_P1 BUFM QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XBUF_P2 FLAG PD BUFM VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XBUF_N1 FLAG QB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XBUF_N2 FLAG PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 

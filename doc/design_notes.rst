@@ -717,15 +717,22 @@ nominal by matched group, with every device outside the group silenced:
      -
 
 No single group dominates, and the sample sits on the slow side of several at once. What moved the row was the
-comparator's drawing. Since the reset was redrawn, GAIN, GAINB and TRIP are drawn as quiet nets (6.5, 7.4 and
-7.1 fF against 9.5, 10.6 and 7.5 fF at ``e8859b6``), and the nominal figure at ss_hot fell to 4.501 ns. The extracted comparator
-also lists its devices in another order, so the same seeds draw other values for them (the conveyor's draws are
-unchanged). At commit ``5322b10`` the worst sample flags after 4.883 ns at ss_hot and 4.704 ns at ss_cold, both
-sample 18 (strike bench, extracted core), and both rows are met.
+comparator's drawing. At commit ``5322b10`` GAIN, GAINB and TRIP were drawn as quiet nets (6.5, 7.4 and 7.1 fF
+against 9.5, 10.6 and 7.5 fF at ``e8859b6``), and the nominal figure at ss_hot fell to 4.501 ns. The extracted
+comparator also listed its devices in another order, so the same seeds drew other values for them (the conveyor's
+draws are unchanged). The worst sample then flagged after 4.883 ns at ss_hot and 4.704 ns at ss_cold, both sample
+18 (strike bench, extracted core), and both rows were met.
 
-The margin is thin. At commit ``fe68b07`` four more seed sets put the worst of 20 at 4.79 to 4.94 ns at ss_hot.
-Over the 100 samples the mean was 4.52 ns and the sigma 0.198 ns, so a normal fit puts about one set of 20 in
-seven past 5 ns, and the 3-sigma figure is about 5.1 ns. Measured on sample 18 with the extracted netlist edited:
+The margin was thin. At commit ``fe68b07`` four more seed sets put the worst of 20 at 4.79 to 4.94 ns at ss_hot.
+Over the 100 samples the mean was 4.52 ns and the sigma 0.198 ns, so a normal fit put about one set of 20 in
+seven past 5 ns, and the 3-sigma figure near 5.1 ns. At commit ``4892386`` another fixed-seed set of ten failed:
+one die flagged after 5.010 ns one clock after READY (arm bench, one buf_1 and 20 fF on FLAG), and after 5.105
+ns with two buf_1 inputs and 50 fF, while the rows' own 20 seeds passed. Scratch runs of the arm bench at ss_hot
+over 160 samples (seeds 1 to 20, 10001 to 10020, 20001 to 20020 and 30001 to 30100, extracted core, signoff's
+start-up file) gave a mean of 4.459 ns and a sigma of 0.202 ns there, a 3-sigma figure of 5.06 ns, and 5.011 ns
+for seed 30042 on the heavier load.
+
+Measured on sample 18 at ``e8859b6`` with the extracted netlist edited:
 
 - An ideal low-voltage sense for the clamp (design review case G4), its drain held at 0.25 V and its current
   copied into the sense diodes, gains 0.21 ns and rests IOUT 47 mV lower, which also lowers Q_th at ff. The
@@ -734,6 +741,23 @@ seven past 5 ns, and the 3-sigma figure is about 5.1 ns. Measured on sample 18 w
 - Each fF taken off IOUT gains about 42 ps, and lowers Q_th at ff_hot and ff_cold with it.
 - A set-point unit of four devices in series-parallel would halve that unit's sigma at the same current, and
   longer amplifier loads would cut the offset at the cost of a larger kick. Neither was tried.
+
+The spread comes from several groups at once, so the fix takes time out of the chain after the node instead. At
+ss_hot the node fell from 1.28 V at rest to about 0.6 V before GAIN crossed half the supply, and FLAG rose 0.37 ns
+after that: 0.2 ns through GAINB and TRIP, 0.05 ns to QB and 0.12 ns through the flag buffer, whose stacked PMOS
+of w=5 charged FLAG's load. Three changes, measured one by one in scratch runs on the extracted core of ``4892386`` (strike
+bench, nominal die at ss_hot, 100/400 ps):
+
+- The gain stage's input PMOS at l=0.22 instead of 0.25, whose lower threshold trips it earlier in the node's
+  fall: 0.11 ns. It lowers Q_th by 1.3 to 2.2 fC at the five corners (ff_hot 46.4 to 44.3 fC) and adds 0.25 uA
+  at ff_hot. At l=0.2 it gained 0.2 ns but took Q_th at ff_hot to 42 fC, too near the quiet rows' margin.
+- The flag buffer's PMOS pair at w=10, with the latch's set device at w=3.36 to pull the larger gates down:
+  0.04 ns on the harness's load and 0.09 ns on two buf_1 inputs and 50 fF. It adds 0.2 uA at ff_hot.
+- GAINB's PMOS at w=0.42, which lightens GAIN, and TRIP's PMOS at w=5: 0.03 ns.
+
+Drawn and extracted, the nominal at ss_hot fell from 4.515 to 4.358 ns. Over the same 160 samples the arm bench
+gave a mean of 4.306 ns, a sigma of 0.198 ns and a 3-sigma figure of 4.90 ns, and seed 30042 flags after 4.798 ns,
+and after 4.844 ns on the heavier load. With 2 uA of standing leakage at ff_hot, 36 fC stays quiet in 60 samples.
 
 Layout
 ------

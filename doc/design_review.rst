@@ -491,9 +491,10 @@ Runs on the extracted core after the restorer was drawn found two more faults.
      - Diodes of ICONV's unit reset VREP, and the set point joins the sense diodes until FIRE rises.
      - ``late_latency`` rows.
    * - G10
-     - 120 fC at 100/400 ps under mismatch at ss_hot flagged after 5.19 ns in sample 18, with no row.
-     - Gain chain drawn as quiet nets. Met at 4.88 ns, but the sigma is 0.2 ns.
-     - ``latency_120_slow_mc_ss_hot``.
+     - 120 fC at 100/400 ps under mismatch at ss_hot: 3-sigma 5.06 ns over 160 samples, and a die of another
+       seed set flagged after 5.01 ns.
+     - Gain PMOS at l=0.22, stronger TRIP and flag buffer: 3-sigma 4.90 ns.
+     - ``latency_120_slow_mc_ss_hot``, ``late_latency_120_slow_mc_ss_hot``.
 
 Layout
 ------
