@@ -51,9 +51,10 @@ Comparator, latch and injector
 - The gain inverter's PMOS at L=0.15 drew 11 uA of shoot-through at the clamped rest level at ff_hot. It is
   L=0.25.
 - Once the comparator was drawn, its layout added 8 fF to GAIN and the flag came 0.85 ns later at tt (Layout,
-  below). The inverter is now a strong PMOS (W=4 L=0.25) against a weak NMOS (W=0.42 L=0.5), so it trips 0.79 to
-  1.08 V below VDDA (``make terms``) and GAIN rises fast once IOUT passes the trip. The next inverter has a wide
-  NMOS, so it switches early on that rise.
+  below). The inverter became a strong PMOS (W=4 L=0.25) against a weak NMOS (W=0.42 L=0.5), which tripped 0.79 to
+  1.08 V below VDDA (``make terms`` at ``2150d06``), and GAIN rises fast once IOUT passes the trip. The next
+  inverter has a wide NMOS, so it switches early on that rise. The PMOS is now L=0.22 ("Slow pulse under mismatch
+  at ss_hot", below).
 
 Safe states
 -----------
