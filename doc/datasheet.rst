@@ -75,7 +75,7 @@ reads as a strike. No filter between VMON and the deep n-well helps, because the
 deep n-well's share of a strike promptly. The deep n-well must therefore be tied to a quiet supply at the chip
 level. Steps of 15 mV either way with a 1 ns edge, and a 15 mV dip of 10 ns, are signed off at every corner and
 under mismatch at ff_hot (``vmon_step``, ``vmon_dip``). ``make vmon`` records the margin (run records, "Deep n-well
-steps"):
+steps"). The table below was made at commit ``fdd8127``, before the baseline restorer, and was not made again:
 
 .. list-table::
    :header-rows: 1
@@ -111,10 +111,10 @@ the well. At the slow corners the flag then comes later than 5 ns.
 Characteristics
 ---------------
 
-Figures come from ``signoff run signoff/kapwell.toml`` in a clean-clone run of ``.ci/run`` at commit ``91a4aac``
+Figures come from ``signoff run signoff/kapwell.toml`` in a clean-clone run of ``.ci/run`` at commit ``c632784``
 over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), extracted core, with 20 fixed-seed mismatch samples
-at tt and at the corner named. The threshold charge on the transistors comes from the model bench of the same
-run, which bisects the strike harness's charge to 1 fC.
+at tt and at the corner named. Strikes are 50/200 ps unless a row names 100/400 ps. The threshold charge on the
+transistors comes from the model bench of the same run, which bisects the strike harness's charge to 1 fC.
 
 .. list-table::
    :header-rows: 1
@@ -124,37 +124,42 @@ run, which bisects the strike harness's charge to 1 fC.
      - Typical (tt)
      - Over corners
      - Limit
-   * - Flag latency, 120 fC, 50/200 ps
-     - 2.90 ns
-     - 2.08 to 3.99 ns (ss_hot), 3.68 ns at ss_cold
+   * - Flag latency, 120 fC
+     - 2.97 ns
+     - 2.13 to 4.10 ns (ss_hot), 3.79 ns at ss_cold
      - 5 ns
    * - Flag latency, 120 fC, 20 mismatch samples
-     - 3.41 ns worst
-     - 4.81 ns worst at ss_hot, 4.68 ns worst at ss_cold
+     - 3.21 ns worst
+     - 4.46 ns worst at ss_hot, 4.24 ns worst at ss_cold
      - 5 ns
    * - Flag latency, 120 fC, 100/400 ps
-     - 3.15 ns
-     - 2.30 to 4.25 ns (ss_hot); 4.98 ns worst of 20 samples at ss_cold
+     - 3.21 ns
+     - 2.35 to 4.36 ns (ss_hot); worst of 20 samples 4.72 ns at ss_hot and 4.50 ns at ss_cold
+     - 5 ns
+   * - Flag latency, 120 fC one clock after READY, sequencer in Icarus
+     - 2.92 ns, 3.16 ns at 100/400 ps
+     - 2.09 to 4.05 ns, and 2.31 to 4.31 ns at 100/400 ps (ss_hot); worst of 20 samples at ss_hot 4.41 ns,
+       and 4.68 ns at 100/400 ps
      - 5 ns
    * - Flag latency, 120 fC on 2 uA of standing leakage
-     - 2.71 ns
-     - 1.97 to 3.63 ns (ss_hot)
+     - 2.89 ns
+     - 2.08 to 3.97 ns (ss_hot)
      - 5 ns
    * - Flag latency, published pulses, 300 to 1200 fC
      -
-     - 1.17 to 2.61 ns
+     - 1.16 to 2.61 ns
      - 5 ns
-   * - Threshold charge, 50/200 ps
-     - 54.4 fC
-     - 39.2 fC (ff_hot) to 70.5 fC (ss_cold)
+   * - Threshold charge
+     - 60.2 fC
+     - 44.1 fC (ff_hot) to 76.7 fC (ss_cold)
      - flags 120 fC, not 30 fC
    * - 30 fC strike, 20 mismatch samples
      - no flag
-     - no flag at ff_cold, 2 of 20 flag at ff_hot
+     - no flag at ff_cold and at ff_hot
      - no flag
    * - 30 fC strike on 2 uA of standing leakage
      - no flag
-     - no flag at every corner, 9 of 20 mismatch samples flag at ff_hot
+     - no flag at every corner and in 20 mismatch samples at ff_hot
      - no flag
    * - 2 uA well leakage for 2 us, 20 mismatch samples
      - no flag
@@ -166,36 +171,45 @@ run, which bisects the strike harness's charge to 1 fC.
      - no flag
    * - Well at rest
      - 82 mV
-     - 68 to 96 mV, 92 mV worst of 20 samples at tt
+     - 68 to 96 mV, 91 mV worst of 20 samples at tt
      - within 150 mV
    * - Well rise, 120 fC
-     - 49 mV
+     - 48 mV
      - 40 to 62 mV
      - 300 mV
    * - Well with the bias down, switch closed, 2 uA flowing
      -
      - 0.52 to 1.21 mV
-     -
+     - 50 mV
    * - READY after PD release, sequencer in Icarus
      - 385 ns
      - 365 to 425 ns (ss_hot); 385 ns with 2 uA of standing leakage at ss_cold and ff_hot
      - 500 ns
-   * - Supply current, armed
-     - 66.0 uA
-     - 59.4 to 72.5 uA over 20 mismatch samples at tt (4 over 70 uA), 78.4 uA at ff_hot
+   * - Supply current, armed: the macro's VDDA current
+     - 67.2 uA
+     - 59.7 to 73.8 uA over 20 mismatch samples at tt (6 over 70 uA)
      - 70 uA at tt
-   * - Supply current, power-down
+   * - Supply current, power-down: the macro's VDDA current
      -
      - 0.95 uA at ff_hot
      - 2 uA at ff_hot
    * - Conveyor input loop phase margin, 0 and 2 uA
      -
-     - 53.5 to 68.8 degrees
+     - 53.7 to 69.7 degrees
      - 45 degrees
    * - Conveyor cascode loop phase margin, 0 and 2 uA
      -
-     - 54.3 to 62.2 degrees
+     - 54.3 to 62.1 degrees
      - 45 degrees
+
+Both supply-current rows count only VDDA. The sequencer runs on the logic supply, and its own current there is not
+included in either figure and has not been measured. At ff_hot the armed VDDA current is 86.3 uA (the power bench
+run alone at ``a757f8c``); the specification sets its limit at tt.
+
+The 120 fC rows at 100/400 ps under mismatch at ss_hot have the least margin. Over 160 samples (seeds 1 to 20,
+10001 to 10020, 20001 to 20020 and 30001 to 30100) the arm bench put the late strike at a mean of 4.31 ns with a
+sigma of 0.20 ns, 4.90 ns at 3 sigma and 4.80 ns in the worst sample (scratch runs at ``a757f8c``, extracted
+core; design notes, "Slow pulse under mismatch at ss_hot").
 
 Threshold charge
 ----------------
@@ -203,13 +217,15 @@ Threshold charge
 The threshold is the sum of two charges. The node term is the charge that takes the comparator's integrating node
 (IOUT) from its rest level down to the gain stage's trip point. The drain term is the charge that the spare
 threshold current returns to that node while the conveyor drains the strike. ``make terms`` measures both at the
-five corners on the extracted core (design notes, "Threshold as a charge"):
+five corners on the extracted core (design notes, "Threshold as a charge"). The table below was made at commit
+``2150d06``, with the flat bias but before the baseline restorer, and was not made again. The present thresholds
+are higher (Characteristics above).
 
 .. include:: threshold_terms.rst
 
 The spare current in this table is the circuit's own, with ICMP from the bias block. The comparator's trip-current
-row (``comparator_trip`` in ``signoff/comparator.toml``, 7.06 to 7.39 uA) comes from a bench of the comparator alone
-with an ideal 2 uA sunk from ICMP, so it checks the mirror ratio and not the bias.
+row (``comparator_trip`` in ``signoff/comparator.toml``, 7.09 to 7.40 uA in the run named above) comes from a bench
+of the comparator alone with an ideal 2 uA sunk from ICMP, so it checks the mirror ratio and not the bias.
 
 Standing leakage takes its current from the spare current, so it lowers the threshold. With 2 uA flowing, 30 fC
 stays quiet at every corner nominally (``quiet_30_leak``), and 120 fC still flags within 5 ns
@@ -243,39 +259,38 @@ in the run named above.
      - Published pulses missed by the model
      - Sleep-wake record errors
    * - tt
-     - 54.4
-     - 55.4
-     - 1.8%
+     - 60.2
+     - 62.2
+     - 3.3%
      - 0 of 6
      - 0
    * - ss_cold
-     - 70.5
-     - 66.5
-     - 5.7%
+     - 76.7
+     - 75.7
+     - 1.3%
      - 0 of 6
      - 0
    * - ss_hot
-     - 66.7
-     - 67.7
-     - 1.5%
+     - 72.3
+     - 73.3
+     - 1.4%
      - 0 of 6
      - 0
    * - ff_cold
-     - 43.9
-     - 44.9
-     - 2.3%
+     - 50.3
+     - 52.3
+     - 4.0%
      - 0 of 6
      - 0
    * - ff_hot
-     - 39.2
-     - 41.2
-     - 5.1%
+     - 44.1
+     - 46.1
+     - 4.5%
      - 0 of 6
      - 0
 
-The limit on the difference is 20%. The model's latency at 120 fC was 4.34 ns at ss_cold against 4.16 ns on the
-extracted core in the latency curve below, which ``make plots`` made at commit ``7f52767``, before the well
-switch took BIAS_OK and before the strike benches moved their strike to 60 ns. The curves were not made again.
+The limit on the difference is 20%. In the latency curve below the model flags up to about 0.4 ns later than the
+extracted core, at ss_cold between 100 and 200 fC (read from the plot).
 
 The sleep-wake record is 201 us long at each corner: ten wakes, each armed by the sequencer's outputs with the bias
 wait at its full length, 166 strikes at times drawn from a fixed seed, and 2 uA leakage steps of 2 us. Strikes of
@@ -310,7 +325,7 @@ One clock is 20 ns. The sequencer leaves reset two clocks after PD or RST_N is r
      - up to 4
      - FIRE
      - FLAG seen high after two stale samples, else FAIL
-     - tracking, frozen about 50 ns once the test charge takes the clamp's current
+     - tracking, frozen 62 to 71 ns once the test charge takes the clamp's current
    * - clear
      - 2
      - FIRE, CLR
@@ -325,7 +340,7 @@ One clock is 20 ns. The sequencer leaves reset two clocks after PD or RST_N is r
      -
      - FIRE, READY
      - PD or RST_N
-     - tracking, frozen about 50 ns after each strike that takes the clamp's current
+     - tracking, frozen 62 to 71 ns after each strike that takes the clamp's current
    * - failed
      -
      - HOLD, FAIL, and FIRE if it was raised
@@ -333,9 +348,10 @@ One clock is 20 ns. The sequencer leaves reset two clocks after PD or RST_N is r
      - reset if FIRE is low, else tracking
 
 In power-down VREP is parked at VSSA, and the restorer draws no current. Reset, acquisition and tracking have
-time constants of about 20, 16 to 26 and 210 to 260 ns (schematic, design notes, "Baseline restorer"). Each
-strike that takes the clamp's current below about 40% of its set value freezes the restorer for 49 to 60 ns,
-after which it runs again whether or not the clamp has recovered.
+time constants of 4.4 to 15.9, 28.9 to 35.1 and 243 to 362 ns over the five corners (model bench of the run named
+under Characteristics, extracted core). Each strike that takes the clamp's current below 27% (ss_cold) to 51%
+(ff_hot) of its set value freezes the restorer for 62 to 71 ns, after which it runs again whether or not the
+clamp has recovered.
 
 A sequence that has not reached READY 24 clocks after release ends in FAIL. A FLAG sample needs two clocks to reach
 the state machine, so FLAG rising in the last two clocks before READY reaches baseband as FLAG high with READY, as
@@ -358,20 +374,27 @@ Icarus alone (``bench/sequencer_reset_tb.sv``) drives every input through reset 
 and RST_N unknown from time zero, and finds no unknown output after reset.
 
 The sequencer goes through the stock OpenROAD flow on sky130hd at 50 MHz (``make flow``, ``flow/run.py``). It
-routes with no violation on a 65.5 by 65.5 um die with 1479 um2 of cells. With a 5% derate it has 13.17 ns of
-setup slack and 0.91 ns of hold slack at the slow corner (ss, -40 C, 1.60 V), and 15.03 ns and 0.24 ns at the fast
-corner (ff, -40 C, 1.95 V).
+routes with no violation on a 65.1 by 65.1 um die with 1474 um2 of cells in the CI run named under
+Characteristics. With a 5% derate it has 13.13 ns of setup slack and 0.87 ns of hold slack at the slow corner (ss,
+-40 C, 1.60 V), and 15.01 ns and 0.23 ns at the fast corner (ff, -40 C, 1.95 V).
 
 Rows not met
 ------------
 
-- At ff_hot, 2 of 20 mismatch samples flag a 30 fC strike, and 9 of 20 flag it on top of 2 uA of standing leakage.
-- At tt, 4 of 20 mismatch samples draw more than 70 uA armed. The nominal figure is met.
-- The design targets for the threshold charge are missed: it spans 39.2 to 70.5 fC over the five corners against
-  45 to 65 fC, and its 3-sigma mismatch is about 30%. The attempts are in the design notes.
-- 120 fC 3 ns after a 15 mV fall of VMON flags after 5.58 ns at ss_cold and 5.47 ns at ss_hot.
+From the CI run named under Characteristics, and from the records named:
 
-Each stands in ``signoff/pending``. The stretch rows (a flag within 2 ns, 60 fC at every corner) are missed.
+- At tt, 6 of 20 mismatch samples draw more than 70 uA of VDDA current armed, 73.8 uA at worst (sample 8). The
+  nominal figure, 67.2 uA, is met.
+- Two of the five planted faults are not caught: four threshold units instead of seven, and the restorer's freeze
+  gate on the wrong phase. The restorer makes up for the first, and the second no longer reaches a row (design
+  notes, "Planted faults").
+- The design targets for the threshold charge are missed: it spans 44.1 to 76.7 fC over the five corners against
+  45 to 65 fC, and its 3-sigma mismatch was about 30% at tt in an earlier schematic run.
+- 120 fC 3 ns after a 15 mV fall of VMON flagged after 5.58 ns at ss_cold and 5.47 ns at ss_hot at commit
+  ``fdd8127``, before the baseline restorer (``make vmon``), and has not been run again.
+
+Each stands in ``signoff/pending``. The stretch rows are missed: 120 fC flags after 2.13 to 4.10 ns, at no corner
+within 2 ns, and 60 fC flags only at ff_cold and ff_hot.
 
 Budgets as built
 ----------------
@@ -381,8 +404,9 @@ Budgets as built
 - I_TH is seven units of the ICMP mirror, and its DC rejection of 2 uA with mismatch is met at ss_cold, where the
   bias current is lowest (``quiet_leak_mc_ss_cold``). Five units left 3 of 20 samples flagging there (design
   notes).
-- The supply current is 66.0 uA at tt in all (``idd_active``), with a sigma of 4.3 uA over 20 mismatch samples
-  (``idd_active_mc``, in the run named under Characteristics). The bias core carries 3.6 uA of that sigma
+- The macro draws 67.2 uA from VDDA at tt in all (``idd_active``), with a sigma of 4.0 uA over 20 mismatch
+  samples (``idd_active_mc``, in the run named under Characteristics). The sequencer's current on the logic
+  supply is not in this figure and has not been measured. The bias core carries 3.6 uA of that sigma
   (``make mismatch``). The line-by-line budget is in the design notes ("Current budget"). The cascode amplifier's
   tail was raised to 13 uA to keep CASC from slewing during a strike.
 - The bias outputs stay within 15% of their typical 1.97 uA at the five corners: ICONV 0.92 (ss_cold) to 1.06
@@ -394,8 +418,9 @@ Budgets as built
 Curves
 ------
 
-Every curve is generated by ``make plots`` (``doc/plots.py`` and ``layout/render.py``) at commit ``7f52767``. The
-design they show differs from the present one only in the well switch's BIAS_OK gate.
+Every curve is generated by ``make plots`` (``doc/plots.py`` and ``layout/render.py``) at commit ``a27f1d8``, whose
+circuits are those of the run named under Characteristics. The block layouts below are rendered from the same
+commit's GDS by ``layout/render.py``.
 
 .. figure:: strike_tt.png
 
@@ -431,15 +456,18 @@ Layout
      - Size
      - Sign-off
    * - Conveyor
-     - 2925 um2 (``signoff run signoff/conveyor.toml``)
-     - DRC clean (KLayout and Magic), LVS matched, rest error 0.23 to 0.32 uA and rest voltage 68 to 96 mV at five
+     - 3742 um2 (``signoff run signoff/conveyor.toml``)
+     - DRC clean (KLayout and Magic), LVS matched, rest error 0.06 to 0.29 uA and rest voltage 68 to 96 mV at five
        corners, extracted
    * - Comparator
-     - 523 um2 (``signoff run signoff/comparator.toml``)
-     - DRC clean, LVS matched, trip current 7.06 to 7.39 uA at five corners (ideal ICMP), extracted
+     - 10161 um2 (``signoff run signoff/comparator.toml``)
+     - DRC clean (KLayout and Magic), LVS matched, trip current 7.09 to 7.40 uA at five corners (ideal ICMP),
+       extracted
    * - Sequencer
-     - 4287 um2 die, 1479 um2 of cells (``make flow``)
+     - 4235 um2 die, 1474 um2 of cells (``make flow``)
      - routed with no violation; the kit's DRC and LVS decks are not run on it
+
+All three are from the CI run named under Characteristics.
 
 .. figure:: conveyor_layout.png
 

@@ -52,24 +52,26 @@ at every corner, and the slow corners keep the speed that the latency needs.
 Results
 -------
 
-Figures printed by `signoff run signoff/kapwell.toml` in a clean-clone run of `.ci/run` at commit `47058b7`, with
+Figures printed by `signoff run signoff/kapwell.toml` in a clean-clone run of `.ci/run` at commit `c632784`, with
 the conveyor and comparator simulated from their extracted layouts and the bias, latch and injector from their
 schematics. Model rows use the Verilog-A model with the parameters read from those blocks at the same corner.
 Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot
-(1.98 V, 105 C). Mismatch is 20 fixed-seed samples, at tt unless the row names another corner.
+(1.98 V, 105 C). Mismatch is 20 fixed-seed samples, at tt unless the row names another corner. Strikes are
+50/200 ps unless the row names 100/400 ps.
 
 | Row | Limit | Worst (where) | Range | Status |
 |---|---|---|---|---|
 | 120 fC strike sets the flag (tt, every corner, 20 mismatch samples) | flag 1 | 1 | 1 at every run | met |
-| Flag latency, 120 fC 50/200 ps | at most 5 ns | 4.31 ns (ss_hot) | 2.23 to 4.31 ns | met |
-| Flag latency, 120 fC, mismatch at tt | at most 5 ns | 3.44 ns | 2.86 to 3.44 ns | met |
-| Flag latency, 120 fC, mismatch at ss_hot | at most 5 ns | 4.91 ns (sample 18) | 3.94 to 4.91 ns | met |
-| Flag latency, 120 fC, mismatch at ss_cold | at most 5 ns | 4.71 ns (sample 18) | 3.54 to 4.71 ns | met |
-| Flag latency, 120 fC 100/400 ps | at most 5 ns | 4.57 ns (ss_hot) | 2.45 to 4.57 ns | met |
-| Flag latency, 120 fC 100/400 ps, mismatch at ss_cold | at most 5 ns | 5.0007 ns (sample 18) | 3.79 to 5.0007 ns, 1 of 20 over | missed, pending |
-| Flag latency, 120 fC on 2 uA of standing leakage | at most 5 ns | 4.18 ns (ss_hot) | 2.18 to 4.18 ns | met |
-| Flag latency, published 50/200 ps pulses (300, 525 fC) | at most 5 ns | 2.76 ns (ss_hot, 300 fC) | 1.35 to 2.76 ns | met |
-| Flag latency, published 100/400 ps pulses (501 to 1200 fC) | at most 5 ns | 2.49 ns (ss_hot, 501 fC) | 1.24 to 2.49 ns | met |
+| Flag latency, 120 fC | at most 5 ns | 4.10 ns (ss_hot) | 2.13 to 4.10 ns | met |
+| Flag latency, 120 fC, mismatch at tt | at most 5 ns | 3.21 ns (sample 11) | 2.72 to 3.21 ns | met |
+| Flag latency, 120 fC, mismatch at ss_hot | at most 5 ns | 4.46 ns (sample 11) | 3.74 to 4.46 ns | met |
+| Flag latency, 120 fC, mismatch at ss_cold | at most 5 ns | 4.24 ns (sample 6) | 3.39 to 4.24 ns | met |
+| Flag latency, 120 fC 100/400 ps | at most 5 ns | 4.36 ns (ss_hot) | 2.35 to 4.36 ns | met |
+| Flag latency, 120 fC 100/400 ps, mismatch at ss_hot | at most 5 ns | 4.72 ns (sample 11) | 3.98 to 4.72 ns | met |
+| Flag latency, 120 fC 100/400 ps, mismatch at ss_cold | at most 5 ns | 4.50 ns (sample 6) | 3.63 to 4.50 ns | met |
+| Flag latency, 120 fC on 2 uA of standing leakage | at most 5 ns | 3.97 ns (ss_hot) | 2.08 to 3.97 ns | met |
+| Flag latency, published 50/200 ps pulses (300, 525 fC) | at most 5 ns | 2.61 ns (ss_hot, 300 fC) | 1.26 to 2.61 ns | met |
+| Flag latency, published 100/400 ps pulses (501 to 1200 fC) | at most 5 ns | 2.36 ns (ss_hot, 501 fC) | 1.16 to 2.36 ns | met |
 | No flag from 30 fC (every corner, mismatch at tt and ff_cold) | flag 0 | 0 | 0 at every run | met |
 | No flag from 30 fC, mismatch at ff_hot | flag 0 | 0 | 0 of 20 flag | met |
 | No flag from 30 fC on 2 uA of standing leakage (every corner) | flag 0 | 0 | 0 at every corner | met |
@@ -77,36 +79,43 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), f
 | No flag from 2 uA over 2 us (every corner, mismatch at tt and ss_cold) | flag 0 | 0 | 0 at every run | met |
 | No flag from VMON steps of +15 and -15 mV and a 15 mV dip of 10 ns (every corner, mismatch at ff_hot) | flag 0 | 0 | 0 at every run | met |
 | Well at rest (every corner, mismatch at tt) | within 150 mV | 96.3 mV (ss_hot) | 67.7 to 96.3 mV | met |
-| Well rise, 120 fC | at most 300 mV | 61.8 mV (ff_cold) | 39.8 to 61.8 mV | met |
+| Well rise, 120 fC | at most 300 mV | 61.6 mV (ff_cold) | 39.7 to 61.6 mV | met |
 | Well held by the switch with the bias down and 2 uA flowing | at most 50 mV | 1.21 mV (ss_hot) | 0.52 to 1.21 mV | met |
 | READY after power-down release, sequencer co-simulated | at most 500 ns | 425 ns (ss_hot) | 365 to 425 ns | met |
 | READY with 2 uA of standing leakage (ss_cold, ff_hot) | at most 500 ns | 385 ns | 385 ns at both | met |
 | Late 120 fC strike one clock after READY sets the flag | flag 1 | 1 | 1 at every corner | met |
+| Flag latency, 120 fC one clock after READY | at most 5 ns | 4.05 ns (ss_hot) | 2.09 to 4.05 ns | met |
+| Flag latency, 120 fC 100/400 ps one clock after READY | at most 5 ns | 4.31 ns (ss_hot) | 2.31 to 4.31 ns | met |
+| Flag latency, 120 fC one clock after READY, mismatch at ss_hot | at most 5 ns | 4.41 ns (sample 11) | 3.70 to 4.41 ns | met |
+| Flag latency, 120 fC 100/400 ps one clock after READY, mismatch at ss_hot | at most 5 ns | 4.68 ns (sample 11) | 3.96 to 4.68 ns | met |
 | 30 fC one clock after READY, from the state arming leaves | flag 0 | 0 | 0 at every corner | met |
 | 2 uA leakage step 20 ns after READY | flag 0 | 0 | 0 at every corner | met |
 | 30 fC 50 ns after a 2 uA leakage step, mismatch at ff_hot | flag 0 | 0 | 0 of 20 flag | met |
-| 120 fC 50 ns after a 2 uA leakage step, mismatch at ss_cold | at most 5 ns | 4.19 ns (sample 18) | 3.29 to 4.19 ns | met |
+| 120 fC 50 ns after a 2 uA leakage step, mismatch at ss_cold | at most 5 ns | 3.78 ns (sample 6) | 3.10 to 3.78 ns | met |
 | 30 fC 100 ns after a 1200 fC strike, CLEAR 60 ns after it | flag 0 | 0 | 0 at every corner | met |
-| 120 fC 100 ns after a 1200 fC strike, CLEAR 60 ns after it | at most 5 ns | 4.35 ns (ss_hot) | 2.23 to 4.35 ns | met |
-| Active supply current, tt, 1.8 V, 27 C | at most 70 uA | 67.0 uA | | met |
-| Active supply current, 20 mismatch samples at tt | at most 70 uA | 73.4 uA (sample 8) | 60.4 to 73.4 uA, 6 of 20 over | missed, pending |
-| Power-down current, ff_hot, 1.98 V, 105 C | at most 2 uA | 0.88 uA | | met |
-| Input loop phase margin, 0 and 2 uA leakage | at least 45 deg | 53.7 deg (ff_hot, 2 uA) | 53.7 to 76.9 deg | met |
-| Cascode loop phase margin, 0 and 2 uA leakage | at least 45 deg | 54.4 deg (ff_cold) | 54.4 to 62.1 deg | met |
+| 120 fC 100 ns after a 1200 fC strike, CLEAR 60 ns after it | at most 5 ns | 4.12 ns (ss_hot) | 2.12 to 4.12 ns | met |
+| Active supply current, armed, tt, 1.8 V, 27 C: the macro's VDDA current | at most 70 uA | 67.2 uA | | met |
+| Active supply current, armed, 20 mismatch samples at tt: the macro's VDDA current | at most 70 uA | 73.8 uA (sample 8) | 59.7 to 73.8 uA, 6 of 20 over | missed, pending |
+| Power-down current, ff_hot, 1.98 V, 105 C: the macro's VDDA current | at most 2 uA | 0.95 uA | | met |
+| Input loop phase margin, 0 and 2 uA leakage | at least 45 deg | 53.7 deg (ff_hot, 2 uA) | 53.7 to 69.7 deg | met |
+| Cascode loop phase margin, 0 and 2 uA leakage | at least 45 deg | 54.3 deg (ff_cold) | 54.3 to 62.1 deg | met |
 | Bias start on PD release and on a supply ramp | started 1 | 1 | 1 at every run | met |
 | Bias outputs within 15% of their tt 1.97 uA (ICONV, ICMP) | 1.67 to 2.26 uA | 1.71 uA (ICMP, ss_cold) | 1.81 to 2.09 uA ICONV, 1.71 to 2.19 uA ICMP | met |
-| Stretch: flag within 2 ns | at most 2 ns | 4.31 ns (ss_hot) | | missed, gates nothing |
-| Stretch: 60 fC detected at every corner | flag 1 | 0 | | missed, gates nothing |
+| Stretch: flag within 2 ns | at most 2 ns | 4.10 ns (ss_hot) | | missed, gates nothing |
+| Stretch: 60 fC detected at every corner | flag 1 | 0 (tt, ss_cold, ss_hot) | flags at ff_cold and ff_hot | missed, gates nothing |
 | Conveyor, drawn (`signoff run signoff/conveyor.toml`) | DRC, LVS | clean, matched | 3742 um2 | met |
-| Comparator, drawn (`signoff run signoff/comparator.toml`) | DRC, LVS | clean, matched | 9642 um2 | met |
-| Threshold charge, model against extracted core | within 20% | 7.88% (ff_cold) | 2.62 to 7.88% | met |
+| Comparator, drawn (`signoff run signoff/comparator.toml`) | DRC, LVS | clean, matched | 10161 um2 | met |
+| Threshold charge, model against extracted core | within 20% | 4.53% (ff_hot) | 1.30 to 4.53% | met |
 | Published pulses the model misses | 0 | 0 | 0 at every corner | met |
 | Errors in the 201 us sleep-wake record, model | 0 | 0 | 0 at every corner | met |
 | Sequencer bench around the model, failed checks | 0 | 0 | 11 of 11 scenarios pass | met |
 | Unknown outputs after reset, Icarus | 0 | 0 | four reset cases | met |
 | Sequencer flow, sky130hd at 50 MHz: route violations | 0 | 0 | | met |
 | Sequencer flow: setup and hold slack, slow and fast, 5% derate | at least 0 | 0.23 ns (hold, fast) | 0.23 to 15.01 ns | met |
-| Planted faults caught | every one | see the closing run | four in `kapwell.toml`, one in `comparator.toml` | |
+| Planted faults caught | every one | 3 of 5 | caught: the comparator's layout (LVS), half the replica, the sequencer's stale check; missed: four threshold units, the restorer's inverted freeze | missed, pending |
+
+The supply-current rows are the current that the macro draws from VDDA. The sequencer runs on the logic supply,
+and its own current there is in neither figure and has not been measured.
 
 The threshold charge, the crossings of process, supply and temperature, and the design targets that are missed
 are in `doc/datasheet.rst` and `doc/records.rst`. Rows that are not met, and parts not built yet, are listed with
