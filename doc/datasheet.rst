@@ -75,7 +75,7 @@ reads as a strike. No filter between VMON and the deep n-well helps, because the
 deep n-well's share of a strike promptly. The deep n-well must therefore be tied to a quiet supply at the chip
 level. Steps of 15 mV either way with a 1 ns edge, and a 15 mV dip of 10 ns, are signed off at every corner and
 under mismatch at ff_hot (``vmon_step``, ``vmon_dip``). ``make vmon`` records the margin (run records, "Deep n-well
-steps"). The table below was made at commit ``fdd8127``, before the baseline restorer, and was not made again:
+steps", commit ``f62f243``, extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -87,11 +87,11 @@ steps"). The table below was made at commit ``fdd8127``, before the baseline res
      - ff_cold
      - ff_hot
    * - Largest quiet rise, 1 ns edge (mV)
-     - 27
-     - 30
-     - 25
-     - 30
-     - 25
+     - 29
+     - 32
+     - 28
+     - 33
+     - 28
    * - Largest quiet fall, 1 ns edge (mV)
      - 100 or more
      - 100 or more
@@ -99,11 +99,11 @@ steps"). The table below was made at commit ``fdd8127``, before the baseline res
      - 100 or more
      - 100 or more
    * - 120 fC flag, 3 ns after a 15 mV fall (ns)
-     - 3.55
-     - 5.58
-     - 5.47
-     - 2.32
-     - 2.33
+     - 3.70
+     - 5.08
+     - 5.63
+     - 2.50
+     - 2.80
 
 A fall just before a strike delays the flag, because the sink cannot source and part of the strike first refills
 the well. At the slow corners the flag then comes later than 5 ns.
@@ -390,8 +390,8 @@ From the CI run named under Characteristics, and from the records named:
   notes, "Planted faults").
 - The design targets for the threshold charge are missed: it spans 44.1 to 76.7 fC over the five corners against
   45 to 65 fC, and its 3-sigma mismatch was about 30% at tt in an earlier schematic run.
-- 120 fC 3 ns after a 15 mV fall of VMON flagged after 5.58 ns at ss_cold and 5.47 ns at ss_hot at commit
-  ``fdd8127``, before the baseline restorer (``make vmon``), and has not been run again.
+- 120 fC 3 ns after a 15 mV fall of VMON flags after 5.08 ns at ss_cold and 5.63 ns at ss_hot (``make vmon`` at
+  ``f62f243``, extracted core). No row runs this case.
 
 Each stands in ``signoff/pending``. The stretch rows are missed: 120 fC flags after 2.13 to 4.10 ns, at no corner
 within 2 ns, and 60 fC flags only at ff_cold and ff_hot.

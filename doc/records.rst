@@ -207,7 +207,7 @@ Deep n-well steps
 ``make vmon`` (``kapwell/vmon.py``) steps VMON with a 1 ns edge on the armed macro, with no strike, and bisects the
 step to 1 mV for the largest rise and the largest fall that leave the flag clear. Both searches stop at 100 mV. It
 then runs a 120 fC strike (50/200 ps) on a steady VMON, and 3 ns after a 15 mV fall. Every figure is one run of the
-strike bench through ``signoff sim`` without mismatch. Commit ``fdd8127``, extracted core.
+strike bench through ``signoff sim`` without mismatch. Commit ``f62f243``, extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -218,37 +218,37 @@ strike bench through ``signoff sim`` without mismatch. Commit ``fdd8127``, extra
      - 120 fC latency (ns)
      - 120 fC latency, 3 ns after a 15 mV fall (ns)
    * - tt
-     - 27
+     - 29
      - 100 or more
-     - 2.88
-     - 3.55
+     - 2.97
+     - 3.70
    * - ss_cold
-     - 30
+     - 32
      - 100 or more
-     - 4.16
-     - 5.58
+     - 3.79
+     - 5.08
    * - ss_hot
-     - 25
+     - 28
      - 100 or more
-     - 4.06
-     - 5.47
+     - 4.10
+     - 5.63
    * - ff_cold
-     - 30
+     - 33
      - 100 or more
-     - 2.00
-     - 2.32
+     - 2.13
+     - 2.50
    * - ff_hot
-     - 25
+     - 28
      - 100 or more
-     - 1.98
-     - 2.33
+     - 2.31
+     - 2.80
 
-A rise of 25 mV puts about 50 fC on the well and is quiet at every corner. One more millivolt flags at ss_hot and
+A rise of 28 mV puts about 56 fC on the well and is quiet at every corner. One more millivolt flags at ss_hot and
 ff_hot. No fall up to 100 mV flags. The bench runs on for 0.5 ns per millivolt of fall after the usual 30 ns, so
 the well has been refilled by I_S and the overshoot that follows is inside the run.
 
 A fall just before a strike delays the flag. The sink cannot source, so part of the strike's charge first refills
-the well before the sink conducts again. At ss_cold and ss_hot the 120 fC strike then flags after 5.58 and 5.47 ns,
+the well before the sink conducts again. At ss_cold and ss_hot the 120 fC strike then flags after 5.08 and 5.63 ns,
 past the 5 ns of the specification. No row runs this case, and it stands in ``signoff/pending``. The ``vmon_step``
 and ``vmon_dip`` rows (15 mV either way, and a 15 mV dip of 10 ns) hold the tolerance that is signed off.
 

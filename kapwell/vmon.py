@@ -44,6 +44,9 @@ def read_result(output, bench="strike"):
         raise MeasureError(f"flag is {figures.get('flag')}, not 0 or 1")
     if figures["flag"] == 0.0:
         return False, None
+    if figures.get("flag_early") == 1.0:
+        # the strike bench prints no latency for a flag that rose before the strike
+        return True, -math.inf
     if "latency_ns" not in figures or not math.isfinite(figures["latency_ns"]):
         raise MeasureError("the flag is set but no latency was printed")
     return True, figures["latency_ns"]
@@ -125,6 +128,8 @@ def step_text(step):
 def latency_text(latency):
     if latency is None:
         return "no flag"
+    if math.isinf(latency) and latency < 0:
+        return "before the strike"
     return f"{latency:.2f} (before the strike)" if latency < 0 else f"{latency:.2f}"
 
 

@@ -1,3 +1,4 @@
+import math
 import pathlib
 
 import pytest
@@ -17,6 +18,18 @@ def test_flag_before_strike_reads_as_negative_latency():
     assert read_result(output) == (True, pytest.approx(-16.115))
 
 
+def test_flag_before_strike_without_latency_reads_as_before_the_strike():
+    # a 100 mV VMON rise at tt with no strike; the bench prints flag_early = 1 and no latency
+    output = (CASES / "strike_vmon_early_output.txt").read_text()
+    flagged, latency = read_result(output)
+    assert flagged and latency == -math.inf
+
+
+def test_flag_before_strike_is_written_as_such():
+    records = [Record("tt", Step(25, 26), Step(100, None), -math.inf, 3.0)]
+    assert "before the strike (tt)" in table(records)
+
+
 def test_quiet_run_has_no_latency():
     assert read_result("strike tt q_fc=0.0 vstep_mv=15.0: node_drop_mv=142.84, flag=0\n") == (False, None)
 
@@ -26,6 +39,7 @@ def test_quiet_run_has_no_latency():
     "strike tt: node_drop_mv=142.84\n",
     "strike tt: flag=0.5\n",
     "strike tt: flag=1\n",
+    "strike tt: flag=1, flag_early=0\n",
     "strike tt: flag=1, latency_ns=nan\n",
     "strike tt: flag=1, latency_ns=fast\n",
     "strike tt: flag=0\nstrike tt: flag=0\n",
