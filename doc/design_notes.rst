@@ -725,13 +725,13 @@ draws are unchanged). The worst sample then flagged after 4.883 ns at ss_hot and
 18 (strike bench, extracted core), and both rows were met.
 
 The margin was thin. At commit ``fe68b07`` four more seed sets put the worst of 20 at 4.79 to 4.94 ns at ss_hot.
-Over the 100 samples the mean was 4.52 ns and the sigma 0.198 ns, so a normal fit put about one set of 20 in
-seven past 5 ns, and the 3-sigma figure near 5.1 ns. At commit ``4892386`` another fixed-seed set of ten failed:
-one die flagged after 5.010 ns one clock after READY (arm bench, one buf_1 and 20 fF on FLAG), and after 5.105
-ns with two buf_1 inputs and 50 fF, while the rows' own 20 seeds passed. Scratch runs of the arm bench at ss_hot
-over 160 samples (seeds 1 to 20, 10001 to 10020, 20001 to 20020 and 30001 to 30100, extracted core, signoff's
-start-up file) gave a mean of 4.459 ns and a sigma of 0.202 ns there, a 3-sigma figure of 5.06 ns, and 5.011 ns
-for seed 30042 on the heavier load.
+Over the 100 samples the mean was 4.52 ns and the sigma 0.198 ns, so a normal fit put about one set of 20 in seven
+past 5 ns, and the 3-sigma figure near 5.1 ns. At commit ``4892386`` another fixed-seed set of ten, whose seeds are
+not recorded here, failed: one die flagged after 5.010 ns one clock after READY (arm bench, one buf_1 and 20 fF on
+FLAG), and after 5.105 ns with two buf_1 inputs and 50 fF, while the rows' own 20 seeds passed. Scratch runs of the
+arm bench at ss_hot over 160 samples (seeds 1 to 20, 10001 to 10020, 20001 to 20020 and 30001 to 30100, extracted
+core, signoff's start-up file) gave a mean of 4.459 ns and a sigma of 0.202 ns there, a 3-sigma figure of 5.06 ns,
+and 5.011 ns for seed 30042 on the heavier load.
 
 Measured on sample 18 at ``e8859b6`` with the extracted netlist edited:
 
@@ -745,9 +745,9 @@ Measured on sample 18 at ``e8859b6`` with the extracted netlist edited:
 
 The spread comes from several groups at once, so the fix takes time out of the chain after the node instead. At
 ss_hot the node fell from 1.28 V at rest to about 0.6 V before GAIN crossed half the supply, and FLAG rose 0.37 ns
-after that: 0.2 ns through GAINB and TRIP, 0.05 ns to QB and 0.12 ns through the flag buffer, whose stacked PMOS
-of w=5 charged FLAG's load. Three changes, measured one by one in scratch runs on the extracted core of ``4892386`` (strike
-bench, nominal die at ss_hot, 100/400 ps):
+after that: 0.2 ns through GAINB and TRIP, 0.05 ns to QB and 0.12 ns through the flag buffer, whose stacked PMOS of
+w=5 charged FLAG's load. Three changes, measured one by one in scratch runs on the extracted core of ``4892386``
+(strike bench, nominal die at ss_hot, 100/400 ps):
 
 - The gain stage's input PMOS at l=0.22 instead of 0.25, whose lower threshold trips it earlier in the node's
   fall: 0.11 ns. It lowers Q_th by 1.3 to 2.2 fC at the five corners (ff_hot 46.4 to 44.3 fC) and adds 0.25 uA
