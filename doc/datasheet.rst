@@ -204,7 +204,7 @@ transistors comes from the model bench of the same run, which bisects the strike
 
 Both supply-current rows count only VDDA. The sequencer runs on the logic supply, and its own current there is not
 included in either figure and has not been measured. At ff_hot the armed VDDA current is 86.3 uA (the power bench
-run alone at ``a757f8c``); the specification sets its limit at tt.
+run alone at ``a757f8c``, extracted core); the specification sets its limit at tt.
 
 The 120 fC rows at 100/400 ps under mismatch at ss_hot have the least margin. Over 160 samples (seeds 1 to 20,
 10001 to 10020, 20001 to 20020 and 30001 to 30100) the arm bench put the late strike at a mean of 4.31 ns with a
