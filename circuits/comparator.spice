@@ -34,7 +34,7 @@ XCLAMP CD ICMP IOUT VDDA sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6
 * conveyor's replica units, so the conveyor's DC error and any standing well leakage stay out of the
 * spare current. FIRE low resets it to zero correction (VREP at ICONV); FIRE and CLR high acquire fast;
 * FIRE high alone tracks slowly. A fall of the clamp's current below a third to a half of its set value
-* holds it for a fixed time, after which it runs again whatever TRIP or the flag do.
+* holds the tracking for a fixed time, after which it runs again whatever TRIP or the flag do.
 
 * SENSE AND REFERENCE
 * Long NMOS diodes run near 0.25 V of overdrive, where gm/I is low, so that an offset of the amplifier
@@ -52,8 +52,8 @@ XSET_D RD RD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 p
 
 * INTEGRATING AMPLIFIER
 * NMOS pair, since the diodes sit 0.7 to 0.9 V above VSSA. A lower CD pulls VREP down, which raises the
-* replica's current and with it the clamp's. The tails mirror RD: 0.2 uA when tracking, 3 uA more
-* when acquiring, and none while frozen. Switching a tail leaves VREP a kick, the charge that the load's
+* replica's current and with it the clamp's. The tails mirror RD: 0.2 uA when tracking, none while
+* frozen, and 3 uA more when acquiring. Switching a tail leaves VREP a kick, the charge that the load's
 * gates give up or take while they settle, so the loads are small. Over a whole freeze the two kicks
 * cancel, since the loads return to the same current.
 XOA OM CD CS VSSA sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -118,7 +118,9 @@ XDLN D FALLB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XDLC VSSA D VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RESTORER LOGIC
-* FRZB = NAND(FALL, DB) is low during the freeze. ENS = FRZB, ENF = FIRE and CLR and FRZB.
+* FRZB = NAND(FALL, DB) is low during the freeze, which holds only the tracking tail: ENS = FRZB.
+* ENF = FIRE and CLR, so a freeze cannot take the acquisition. A die whose clamp hovers near the floor
+* after the test charge on standing leakage started one late enough to cover all 40 ns of it.
 XIFL1_P FALLB FALL VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIFL1_N FALLB FALL VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XIFL2_P FALLS FALLB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; long, its output is low in power-down
@@ -131,10 +133,8 @@ XNF_NA FRZB FALLS NFM1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0
 XNF_NB NFM1 DB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNA_PA ENFB FIRE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNA_PB ENFB CLR VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNA_PC ENFB FRZB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNA_NA ENFB FIRE NAM1 VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNA_NB NAM1 CLR NAM2 VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XNA_NC NAM2 FRZB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNA_NA ENFB FIRE NAM1 VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNA_NB NAM1 CLR VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XIEF_P ENF ENFB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; long, its output is low in power-down
 XIEF_N ENF ENFB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

@@ -350,8 +350,8 @@ One clock is 20 ns. The sequencer leaves reset two clocks after PD or RST_N is r
 In power-down VREP is parked at VSSA, and the restorer draws no current. Reset, acquisition and tracking have
 time constants of 4.4 to 15.9, 28.9 to 35.1 and 243 to 362 ns over the five corners (model bench of the run named
 under Characteristics, extracted core). Each strike that takes the clamp's current below 27% (ss_cold) to 51%
-(ff_hot) of its set value freezes the restorer for 62 to 71 ns, after which it runs again whether or not the
-clamp has recovered.
+(ff_hot) of its set value freezes the restorer's tracking for 62 to 71 ns, after which it runs again whether or
+not the clamp has recovered. The acquisition runs through a freeze.
 
 A sequence that has not reached READY 24 clocks after release ends in FAIL. A FLAG sample needs two clocks to reach
 the state machine, so FLAG rising in the last two clocks before READY reaches baseband as FLAG high with READY, as

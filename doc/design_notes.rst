@@ -597,9 +597,10 @@ Figures in this section and its failures come from scratch runs on the schematic
   units dead. With FIRE and CLR high (the clear step after the test charge) the servo acquires with a time
   constant of 16 to 26 ns. With FIRE high and CLR low it tracks with 210 to 260 ns.
 - A seventh of the clamp beside it feeds a node against a third of a sense unit, which falls when the clamp
-  carries less than about 40% of its set current. That freezes the servo (both tails off) for a fixed time set
+  carries less than about 40% of its set current. That freezes the tracking (its tail off) for a fixed time set
   by one threshold unit charging about 100 fF, 49 to 60 ns over the corners, after which it runs again whether
-  or not the clamp has recovered. TRIP and the flag play no part, so a wake with standing leakage cannot hold
+  or not the clamp has recovered. The acquisition's tail runs through a freeze (Strike right after READY on
+  standing leakage, below). TRIP and the flag play no part, so a wake with standing leakage cannot hold
   the freeze.
 - The restorer draws 1.5 uA while tracking (reference unit 0.98 uA, floor detector 0.35 uA, tail 0.2 uA, at
   tt), inside the 2 uA of the budget. The reset's two paths draw about 10 uA while FIRE is low (1.2 and 1.3 uA
@@ -856,8 +857,9 @@ Restorer in the model
 The baseline restorer is a correction current that joins the replica's current at the node. While FIRE is high
 it integrates the clamp's error from the set current, at ``tau_fast`` with CLR high and at ``tau_slow`` with CLR
 low, and FIRE low returns it to zero at ``tau_reset``. The floor detector rises ``t_floor`` after the clamp falls under
-``floor_ratio`` of its set current and falls at once when the clamp is back. Its rise starts a freeze of
-``t_freeze``, after which the servo runs again even if the clamp stays low. The correction is held between
+``floor_ratio`` of its set current and falls at once when the clamp is back. Its rise starts a freeze of the
+tracking for ``t_freeze``, after which it runs again even if the clamp stays low. The acquisition runs through a
+freeze. The correction is held between
 ``-i_clip_down`` and ``i_clip_up``, and switching the fast tail moves it by ``i_kick``. Six runs of the
 transistor-level macro give these parameters:
 

@@ -27,10 +27,10 @@ LOGIC = ["XNFL_PB", "XNFL_PA", "XPDI_P", "XOFF_REF", "XTRIP_P", "XINV_P", "XOFF_
 # The restorer has a band of its own below, so that the trunks of IOUT and GAIN cross none of its tracks.
 # Its floor detector stays beside the clamp, because FS carries only 0.3 uA.
 RESTORER = ["XCH1", "XCH2", "XRD1", "XRD2", "XRD3", "XRD4", "XRC1", "XRC2", "XRC3", "XRC4", "XRNR_PA", "XRNR_PB",
-            "XNA_PA", "XNA_PB", "XNA_PC", "XIEF_P", "XNF_PA", "XNF_PB", "XIFL2_P", "XIFL1_P", "XIDL_P", "XDLP2",
+            "XNA_PA", "XNA_PB", "XIEF_P", "XNF_PA", "XNF_PB", "XIFL2_P", "XIFL1_P", "XIDL_P", "XDLP2",
             "XOLA", "XOLB",                                                                         # PMOS segment
             "XOA", "XOB", "XENS", "XENF", "XTF", "XDLN", "XDLC", "XIDL_N", "XIFL1_N", "XIFL2_N", "XNF_NA",
-            "XNF_NB", "XIEF_N", "XNA_NA", "XNA_NB", "XNA_NC", "XTS", "XRSINK", "XRCN", "XRCO", "XRCS", "XRDS",
+            "XNF_NB", "XIEF_N", "XNA_NA", "XNA_NB", "XTS", "XRSINK", "XRCN", "XRCO", "XRCS", "XRDS",
             "XRNR_NA", "XRNR_NB", "XVPD",
             "XCD1", "XCD2", "XCD3", "XSET_D", "XCD4", "XCD5", "XCD6", "XCD7", "XJOIN"]             # NMOS segment
 

@@ -180,7 +180,8 @@ module kapwell(WELL, PD, HOLD, FIRE, CLR, CLEAR, FLAG, BIAS_OK, VDDA, VSSA);
 
         // FLOOR AND FREEZE
         // FALL rises t_floor after the clamp drops under its floor, and falls at once when it is back.
-        // A freeze then stops the servo for t_freeze, after which it runs even if FALL stays high.
+        // A freeze then stops the tracking for t_freeze, after which it runs even if FALL stays high. It
+        // leaves the fast acquisition alone.
         below = bias * 0.5 * (1 + tanh((floor_ratio * i_set - i_clamp) / (floor_width * i_set)));
         // Each lag divides by its time constant, so that no charge depends on the state it integrates.
         I(fall_state) <+ 1e-9 * (V(fall_state) - below) / (below * t_floor / ln(2) + (1 - below) * t_empty);
@@ -195,7 +196,7 @@ module kapwell(WELL, PD, HOLD, FIRE, CLR, CLEAR, FLAG, BIAS_OK, VDDA, VSSA);
         // Each term is scaled by tau_slow to keep the state's equation near unity. Turning the fast tail
         // off lowers the correction by i_kick, and turning it on raises it as much. The state is held
         // at the clip, although VREP itself can wind past the limiter.
-        fast = fire * clr * (1 - frozen);
+        fast = fire * clr;
         tracking = fire * (1 - clr) * (1 - frozen);
         gain = fast / tau_fast + tracking / tau_slow;
         I(correction) <+ tau_slow * ddt(V(correction) - 1e6 * i_kick * fast);

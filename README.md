@@ -42,8 +42,8 @@ holds FLAG.
 A baseline restorer in the comparator holds the clamp's current, and so the spare current, at a set value by
 moving the gate (VREP) of half of the replica's units. The conveyor's own DC error and any standing well leakage
 then stay out of the threshold. It is reset to zero correction while FIRE is low, acquires fast while CLR is high
-after the test charge and tracks slowly after that, and a strike that takes the clamp's current freezes it for
-about 50 ns.
+after the test charge and tracks slowly after that, and a strike that takes the clamp's current freezes its
+tracking for a fixed time.
 
 The bias is a beta multiplier whose resistor is n+ diffusion. Its temperature coefficient cancels the
 multiplier's own, so the currents it gives the conveyor and the comparator stay within 15% of their typical value
