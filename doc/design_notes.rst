@@ -759,7 +759,59 @@ w=5 charged FLAG's load. Three changes, measured one by one in scratch runs on t
 
 Drawn and extracted, the nominal at ss_hot fell from 4.515 to 4.358 ns. Over the same 160 samples the arm bench
 gave a mean of 4.306 ns, a sigma of 0.198 ns and a 3-sigma figure of 4.90 ns, and seed 30042 flags after 4.798 ns,
-and after 4.844 ns on the heavier load. With 2 uA of standing leakage at ff_hot, 36 fC stays quiet in 60 samples.
+and after 4.844 ns on the heavier load. With 2 uA of standing leakage at ff_hot, 36 fC stays quiet in 60 samples,
+starting from the operating point (strike bench).
+
+Strike right after READY on standing leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At commit ``1657c85`` a die of another fixed-seed sample set of 20 flagged on 30 fC at 50/200 ps one clock after
+READY, with 2 uA of standing well leakage flowing from before PD release, at ff_hot (arm bench, conveyor and
+comparator extracted). FLAG rose 5.46 ns after onset, and that die's threshold in that state was 29.7 fC, against
+more than 34 fC 200 ns after READY and more than 38 fC without the leakage. The rows did not see it: the quiet rows
+under mismatch start from the operating point, where the restorer has settled, and ``quiet_late_30`` runs the
+nominal die without leakage. The row ``quiet_late_30_leak_mc_ff_hot`` now runs that state on the project's 20
+seeds. At ``1657c85`` those 20 stay quiet (worst node drop 244 mV, seed 13), so the case stands here as failing in
+another sample set.
+
+Scratch runs of the arm bench in that state at ``1657c85`` (extracted core, signoff's start-up file) over 140
+samples (seeds 1 to 20, 10001 to 10020, 20001 to 20020 and 30001 to 30060) flagged none, but two dies sat near:
+seed 10006 dropped 316 mV at 30 fC, was quiet at 31 fC and flagged at 32 fC, and seed 30031 flagged at 34 fC.
+Their waveforms, with no strike and the run taken to 1.5 us, show the cause:
+
+- With VREP at zero correction and 2 uA of leakage, seed 10006's clamp came back from the test charge near the
+  floor detector's threshold. FS hovered at the NOR's switching point and FALL crossed it 45 ns after the test
+  charge, so the freeze began 15 ns before CLR rose and lasted past its fall. The freeze gated both tails, so
+  VREP stayed at 0.974 V through all 40 ns of the acquisition.
+- The tracking then had to bring VREP down a further 0.15 V at its 0.2 uA tail. READY came with VREP 0.10 V above
+  its settled level, and one clock later IOUT rested at 1.449 V, against 1.475 V 200 ns after READY and 1.487 V a
+  microsecond after.
+- On dies where no freeze met the clear step, IOUT's rest one clock after READY was within 3 mV of its settled
+  level (nominal die 1.4868 V against 1.4901 V). That is what the kick of CLR's fall and the tracking's lag cost
+  by themselves.
+
+The freeze is there to hold the servo through a strike's wake. In the clear step the test charge is long over and
+CLR holds the latch, so a freeze there only throws away the acquisition. The fast tail's enable is now FIRE and
+CLR, and the freeze holds only the tracking tail (the NAND3 became a NAND2, two devices fewer, and the model's fast
+term no longer waits for the freeze). Measured first on the extracted netlist of ``1657c85`` edited the same way,
+so on the same dies: seed 10006 dropped 194 mV at 30 fC instead of 316 mV and stayed quiet at 36 fC, seed 30031
+dropped 217 mV instead of 291 mV, and dies without the overlap did not move. Over the 140 samples the worst drop
+fell from 316 to 257 mV.
+
+Drawn and extracted (commit ``fe6c138``), the comparator lists its devices in another order, so the same seeds
+draw other dies. Scratch arm runs in the same state:
+
+- ff_hot, 30 fC at 50/200 ps, 140 samples: none flags, worst drop 250 mV (seed 30052); the two worst dies are
+  quiet at 38 fC and flag at 40 fC. Seeds 1 to 20: worst drop 232 mV.
+- ff_hot, 30 fC at 100/400 ps, 60 samples (seeds 1 to 20, 10001 to 10020, 20001 to 20020): none flags, worst drop
+  237 mV.
+- ff_cold, 30 fC at 50/200 ps, 60 samples: none flags, worst drop 389 mV; the two worst dies are quiet at 42 fC.
+- ss_hot and ss_cold, 120 fC at 100/400 ps on the same 2 uA, 60 samples each: every die flags, the latest after
+  4.51 ns (ss_hot) and 4.34 ns (ss_cold). Without the leakage at ss_hot the latest is 4.68 ns (seed 18).
+- The ten crossings of ``make crossed``, nominal dies, in the same state: 30 fC stays quiet in each, the largest
+  drop 301 mV (ff, 1.98 V, -40 C, high R and C), and 120 fC at 100/400 ps flags after 2.50 to 3.75 ns.
+
+Not run in that state: the supply and VMON steps, which their own rows run from the operating point.
 
 Layout
 ------

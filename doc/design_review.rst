@@ -475,7 +475,7 @@ design now does about each.
 Runs on the drawn restorer
 --------------------------
 
-Runs on the extracted core after the restorer was drawn found two more faults.
+Runs on the extracted core after the restorer was drawn found three more faults.
 
 .. list-table::
    :header-rows: 1
@@ -495,6 +495,11 @@ Runs on the extracted core after the restorer was drawn found two more faults.
        seed set flagged after 5.01 ns.
      - Gain PMOS at l=0.22, stronger TRIP and flag buffer: 3-sigma 4.90 ns.
      - ``latency_120_slow_mc_ss_hot``, ``late_latency_120_slow_mc_ss_hot``.
+   * - G11
+     - 30 fC one clock after READY on 2 uA at ff_hot flagged on a die of another seed set: a late freeze took the
+       whole acquisition.
+     - The freeze holds only the tracking.
+     - ``quiet_late_30_leak_mc_ff_hot``.
 
 Layout
 ------
