@@ -111,7 +111,7 @@ the well. At the slow corners the flag then comes later than 5 ns.
 Characteristics
 ---------------
 
-Figures come from ``signoff run signoff/kapwell.toml`` in a clean-clone run of ``.ci/run`` at commit ``c632784``
+Figures come from ``signoff run signoff/kapwell.toml`` at commit ``ca70edf``
 over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), extracted core, with 20 fixed-seed mismatch samples
 at tt and at the corner named. Strikes are 50/200 ps unless a row names 100/400 ps. The threshold charge on the
 transistors comes from the model bench of the same run, which bisects the strike harness's charge to 1 fC.
@@ -130,11 +130,11 @@ transistors comes from the model bench of the same run, which bisects the strike
      - 5 ns
    * - Flag latency, 120 fC, 20 mismatch samples
      - 3.21 ns worst
-     - 4.46 ns worst at ss_hot, 4.24 ns worst at ss_cold
+     - 4.47 ns worst at ss_hot, 4.29 ns worst at ss_cold
      - 5 ns
    * - Flag latency, 120 fC, 100/400 ps
      - 3.21 ns
-     - 2.35 to 4.36 ns (ss_hot); worst of 20 samples 4.72 ns at ss_hot and 4.50 ns at ss_cold
+     - 2.35 to 4.36 ns (ss_hot); worst of 20 samples 4.73 ns at ss_hot and 4.58 ns at ss_cold
      - 5 ns
    * - Flag latency, 120 fC one clock after READY, sequencer in Icarus
      - 2.92 ns, 3.16 ns at 100/400 ps
@@ -159,7 +159,8 @@ transistors comes from the model bench of the same run, which bisects the strike
      - no flag
    * - 30 fC strike on 2 uA of standing leakage
      - no flag
-     - no flag at every corner and in 20 mismatch samples at ff_hot
+     - no flag at every corner and in 20 mismatch samples at ff_hot, with the restorer settled and one clock
+       after READY
      - no flag
    * - 2 uA well leakage for 2 us, 20 mismatch samples
      - no flag
@@ -187,7 +188,7 @@ transistors comes from the model bench of the same run, which bisects the strike
      - 500 ns
    * - Supply current, armed: the macro's VDDA current
      - 67.2 uA
-     - 59.7 to 73.8 uA over 20 mismatch samples at tt (6 over 70 uA)
+     - 59.9 to 73.6 uA over 20 mismatch samples at tt (5 over 70 uA)
      - 70 uA at tt
    * - Supply current, power-down: the macro's VDDA current
      -
@@ -229,7 +230,8 @@ of the comparator alone with an ideal 2 uA sunk from ICMP, so it checks the mirr
 
 Standing leakage takes its current from the spare current, so it lowers the threshold. With 2 uA flowing, 30 fC
 stays quiet at every corner nominally (``quiet_30_leak``), and 120 fC still flags within 5 ns
-(``latency_120_leak``).
+(``latency_120_leak``). One clock after READY, when the restorer has had the least time to take the leakage out,
+30 fC on 2 uA stays quiet in 20 mismatch samples at ff_hot (``quiet_late_30_leak_mc_ff_hot``).
 
 Model
 -----
@@ -271,9 +273,9 @@ in the run named above.
      - 0 of 6
      - 0
    * - ss_hot
-     - 72.3
-     - 73.3
-     - 1.4%
+     - 71.9
+     - 73.9
+     - 2.8%
      - 0 of 6
      - 0
    * - ff_cold
@@ -325,7 +327,7 @@ One clock is 20 ns. The sequencer leaves reset two clocks after PD or RST_N is r
      - up to 4
      - FIRE
      - FLAG seen high after two stale samples, else FAIL
-     - tracking, frozen 62 to 71 ns once the test charge takes the clamp's current
+     - tracking, frozen 62 to 69 ns once the test charge takes the clamp's current
    * - clear
      - 2
      - FIRE, CLR
@@ -340,7 +342,7 @@ One clock is 20 ns. The sequencer leaves reset two clocks after PD or RST_N is r
      -
      - FIRE, READY
      - PD or RST_N
-     - tracking, frozen 62 to 71 ns after each strike that takes the clamp's current
+     - tracking, frozen 62 to 69 ns after each strike that takes the clamp's current
    * - failed
      -
      - HOLD, FAIL, and FIRE if it was raised
@@ -348,9 +350,9 @@ One clock is 20 ns. The sequencer leaves reset two clocks after PD or RST_N is r
      - reset if FIRE is low, else tracking
 
 In power-down VREP is parked at VSSA, and the restorer draws no current. Reset, acquisition and tracking have
-time constants of 4.4 to 15.9, 28.9 to 35.1 and 243 to 362 ns over the five corners (model bench of the run named
+time constants of 4.3 to 15.7, 29.6 to 35.9 and 243 to 362 ns over the five corners (model bench of the run named
 under Characteristics, extracted core). Each strike that takes the clamp's current below 27% (ss_cold) to 51%
-(ff_hot) of its set value freezes the restorer's tracking for 62 to 71 ns, after which it runs again whether or
+(ff_hot) of its set value freezes the restorer's tracking for 62 to 69 ns, after which it runs again whether or
 not the clamp has recovered. The acquisition runs through a freeze.
 
 A sequence that has not reached READY 24 clocks after release ends in FAIL. A FLAG sample needs two clocks to reach
@@ -366,7 +368,7 @@ Sequencer verification
 
 The logic bench (``kapwell/logic_bench.py``) runs the sequencer in Icarus through d_cosim around the model at tt,
 with the well fixture, a 50 MHz clock and every signal through kit standard cells, and checks each scenario against
-the sequence above. In the CI run named above, 11 of 11 scenarios pass with no failed check: normal arming, a bias
+the sequence above. In the run named above, 11 of 11 scenarios pass with no failed check: normal arming, a bias
 that never comes, no test charge, FLAG stuck high, a false flag right after the clear, a strike one clock into the
 check followed by a PD retry, a strike in the last clocks of the check, a strike in the clear step, PD in mid
 sequence, a supply ramp with PD low and RST_N as the only reset, and a bias seven clocks late. The reset test in
@@ -374,16 +376,16 @@ Icarus alone (``bench/sequencer_reset_tb.sv``) drives every input through reset 
 and RST_N unknown from time zero, and finds no unknown output after reset.
 
 The sequencer goes through the stock OpenROAD flow on sky130hd at 50 MHz (``make flow``, ``flow/run.py``). It
-routes with no violation on a 65.1 by 65.1 um die with 1474 um2 of cells in the CI run named under
+routes with no violation on a 65.1 by 65.1 um die with 1474 um2 of cells in the run named under
 Characteristics. With a 5% derate it has 13.13 ns of setup slack and 0.87 ns of hold slack at the slow corner (ss,
 -40 C, 1.60 V), and 15.01 ns and 0.23 ns at the fast corner (ff, -40 C, 1.95 V).
 
 Rows not met
 ------------
 
-From the CI run named under Characteristics, and from the records named:
+From the run named under Characteristics, and from the records named:
 
-- At tt, 6 of 20 mismatch samples draw more than 70 uA of VDDA current armed, 73.8 uA at worst (sample 8). The
+- At tt, 5 of 20 mismatch samples draw more than 70 uA of VDDA current armed, 73.6 uA at worst (sample 1). The
   nominal figure, 67.2 uA, is met.
 - Two of the five planted faults are not caught: four threshold units instead of seven, and the restorer's freeze
   gate on the wrong phase. The restorer makes up for the first, and the second no longer reaches a row (design
@@ -460,14 +462,15 @@ Layout
      - DRC clean (KLayout and Magic), LVS matched, rest error 0.06 to 0.29 uA and rest voltage 68 to 96 mV at five
        corners, extracted
    * - Comparator
-     - 10161 um2 (``signoff run signoff/comparator.toml``)
+     - 9936 um2 (``signoff run signoff/comparator.toml``)
      - DRC clean (KLayout and Magic), LVS matched, trip current 7.09 to 7.40 uA at five corners (ideal ICMP),
        extracted
    * - Sequencer
      - 4235 um2 die, 1474 um2 of cells (``make flow``)
      - routed with no violation; the kit's DRC and LVS decks are not run on it
 
-All three are from the CI run named under Characteristics.
+The conveyor's and the comparator's figures come from ``signoff run`` on their own configurations at commit
+``ca70edf``, and the sequencer's from the run named under Characteristics.
 
 .. figure:: conveyor_layout.png
 

@@ -850,15 +850,17 @@ Planted faults
 - The threshold fault is masked by the restorer. It holds the clamp's current at its set value and makes up the
   three missing threshold units from the replica, so ``quiet_30`` stayed met in the same run. The fault stays
   in and is listed as a miss in ``signoff/pending``.
-- The restorer's fault gives the freeze gate FALLB where FALLS belongs, so the restorer is held whenever the
-  clamp carries its current. At tt on the schematic it left VREP at 1.21 V in the operating point, the servoed
+- The restorer's fault gives the freeze gate FALLB where FALLS belongs, so the restorer was held whenever the
+  clamp carried its current (since the freeze stopped holding the acquisition, only its tracking is). At tt on
+  the schematic it left VREP at 1.21 V in the operating point, the servoed
   units off, and 30 fC on 2 uA flagged, so it is named against ``quiet_30_leak``. With the diode reset it is
   no longer caught there (clean-clone run at commit ``5ed623c``). A frozen VREP sits where the leakage of the
   devices on it balances, and with the reset's devices on VREP the operating point now leaves 30 fC on 2 uA
-  a dip of 109 to 243 mV over the corners, none of it near the trip. From arming, the fault holds VREP at zero
-  correction, since the reset does not use the tails, and the arm bench's late strikes and 30 fC one clock
-  after READY then met their rows at the five corners (scratch run with the patch applied). The fault stays in
-  and is listed as a miss in ``signoff/pending``.
+  a dip of 108 to 240 mV over the corners (signoff run at ``ca70edf``), none of it near the trip. From arming,
+  the fault held VREP at zero correction, and the arm bench's late strikes and 30 fC one clock after READY met
+  their rows at the five corners (scratch run with the patch applied, before the acquisition ran through a
+  freeze). Now the acquisition corrects VREP under the fault too, and only the tracking after it is lost. The
+  fault stays in and is listed as a miss in ``signoff/pending``.
 - The logic fault lets the check step judge the two stale samples that predate CLR falling. A strike that sets
   FLAG during the clear step, which CLR wipes, then ends the arming in FAIL, and the logic bench counts it.
 

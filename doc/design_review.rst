@@ -375,7 +375,8 @@ calculation, before any of it was built. F1 and F5 cover the flat bias, F2 to F4
      - A freeze held by TRIP locks a wake with standing leakage into FAIL, since TRIP wins over CLR and every
        retry repeats it.
      - The freeze is keyed on the clamp's current falling below about 40% of its set value and lasts a fixed
-       time (about 50 ns), after which the servo runs whatever TRIP and the flag do. The clip is asymmetric
+       time (about 50 ns) in which it holds only the tracking, after which the servo runs whatever TRIP and the
+       flag do. The clip is asymmetric
        (about 3 uA down, 6 to 10 uA up), and I_TH stays at seven threshold units.
      - ``arm_leak`` at ss_cold and ff_hot, ``arm_lstep``, ``quiet_30_lstep_mc_ff_hot``,
        ``latency_120_lstep_mc_ss_cold``, the recovery rows, and the planted fault

@@ -52,7 +52,7 @@ at every corner, and the slow corners keep the speed that the latency needs.
 Results
 -------
 
-Figures printed by `signoff run signoff/kapwell.toml` in a clean-clone run of `.ci/run` at commit `c632784`, with
+Figures printed by `signoff run signoff/kapwell.toml` at commit `ca70edf`, with
 the conveyor and comparator simulated from their extracted layouts and the bias, latch and injector from their
 schematics. Model rows use the Verilog-A model with the parameters read from those blocks at the same corner.
 Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot
@@ -63,12 +63,12 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), f
 |---|---|---|---|---|
 | 120 fC strike sets the flag (tt, every corner, 20 mismatch samples) | flag 1 | 1 | 1 at every run | met |
 | Flag latency, 120 fC | at most 5 ns | 4.10 ns (ss_hot) | 2.13 to 4.10 ns | met |
-| Flag latency, 120 fC, mismatch at tt | at most 5 ns | 3.21 ns (sample 11) | 2.72 to 3.21 ns | met |
-| Flag latency, 120 fC, mismatch at ss_hot | at most 5 ns | 4.46 ns (sample 11) | 3.74 to 4.46 ns | met |
-| Flag latency, 120 fC, mismatch at ss_cold | at most 5 ns | 4.24 ns (sample 6) | 3.39 to 4.24 ns | met |
+| Flag latency, 120 fC, mismatch at tt | at most 5 ns | 3.20 ns (sample 18) | 2.74 to 3.20 ns | met |
+| Flag latency, 120 fC, mismatch at ss_hot | at most 5 ns | 4.47 ns (sample 18) | 3.77 to 4.47 ns | met |
+| Flag latency, 120 fC, mismatch at ss_cold | at most 5 ns | 4.29 ns (sample 18) | 3.39 to 4.29 ns | met |
 | Flag latency, 120 fC 100/400 ps | at most 5 ns | 4.36 ns (ss_hot) | 2.35 to 4.36 ns | met |
-| Flag latency, 120 fC 100/400 ps, mismatch at ss_hot | at most 5 ns | 4.72 ns (sample 11) | 3.98 to 4.72 ns | met |
-| Flag latency, 120 fC 100/400 ps, mismatch at ss_cold | at most 5 ns | 4.50 ns (sample 6) | 3.63 to 4.50 ns | met |
+| Flag latency, 120 fC 100/400 ps, mismatch at ss_hot | at most 5 ns | 4.73 ns (sample 18) | 4.02 to 4.73 ns | met |
+| Flag latency, 120 fC 100/400 ps, mismatch at ss_cold | at most 5 ns | 4.58 ns (sample 18) | 3.64 to 4.58 ns | met |
 | Flag latency, 120 fC on 2 uA of standing leakage | at most 5 ns | 3.97 ns (ss_hot) | 2.08 to 3.97 ns | met |
 | Flag latency, published 50/200 ps pulses (300, 525 fC) | at most 5 ns | 2.61 ns (ss_hot, 300 fC) | 1.26 to 2.61 ns | met |
 | Flag latency, published 100/400 ps pulses (501 to 1200 fC) | at most 5 ns | 2.36 ns (ss_hot, 501 fC) | 1.16 to 2.36 ns | met |
@@ -86,16 +86,17 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), f
 | Late 120 fC strike one clock after READY sets the flag | flag 1 | 1 | 1 at every corner | met |
 | Flag latency, 120 fC one clock after READY | at most 5 ns | 4.05 ns (ss_hot) | 2.09 to 4.05 ns | met |
 | Flag latency, 120 fC 100/400 ps one clock after READY | at most 5 ns | 4.31 ns (ss_hot) | 2.31 to 4.31 ns | met |
-| Flag latency, 120 fC one clock after READY, mismatch at ss_hot | at most 5 ns | 4.41 ns (sample 11) | 3.70 to 4.41 ns | met |
-| Flag latency, 120 fC 100/400 ps one clock after READY, mismatch at ss_hot | at most 5 ns | 4.68 ns (sample 11) | 3.96 to 4.68 ns | met |
+| Flag latency, 120 fC one clock after READY, mismatch at ss_hot | at most 5 ns | 4.41 ns (sample 18) | 3.72 to 4.41 ns | met |
+| Flag latency, 120 fC 100/400 ps one clock after READY, mismatch at ss_hot | at most 5 ns | 4.68 ns (sample 18) | 3.98 to 4.68 ns | met |
 | 30 fC one clock after READY, from the state arming leaves | flag 0 | 0 | 0 at every corner | met |
+| 30 fC one clock after READY on 2 uA of standing leakage, mismatch at ff_hot | flag 0 | 0 | 0 of 20 flag | met |
 | 2 uA leakage step 20 ns after READY | flag 0 | 0 | 0 at every corner | met |
 | 30 fC 50 ns after a 2 uA leakage step, mismatch at ff_hot | flag 0 | 0 | 0 of 20 flag | met |
-| 120 fC 50 ns after a 2 uA leakage step, mismatch at ss_cold | at most 5 ns | 3.78 ns (sample 6) | 3.10 to 3.78 ns | met |
+| 120 fC 50 ns after a 2 uA leakage step, mismatch at ss_cold | at most 5 ns | 3.81 ns (sample 18) | 3.09 to 3.81 ns | met |
 | 30 fC 100 ns after a 1200 fC strike, CLEAR 60 ns after it | flag 0 | 0 | 0 at every corner | met |
 | 120 fC 100 ns after a 1200 fC strike, CLEAR 60 ns after it | at most 5 ns | 4.12 ns (ss_hot) | 2.12 to 4.12 ns | met |
 | Active supply current, armed, tt, 1.8 V, 27 C: the macro's VDDA current | at most 70 uA | 67.2 uA | | met |
-| Active supply current, armed, 20 mismatch samples at tt: the macro's VDDA current | at most 70 uA | 73.8 uA (sample 8) | 59.7 to 73.8 uA, 6 of 20 over | missed, pending |
+| Active supply current, armed, 20 mismatch samples at tt: the macro's VDDA current | at most 70 uA | 73.6 uA (sample 1) | 59.9 to 73.6 uA, 5 of 20 over | missed, pending |
 | Power-down current, ff_hot, 1.98 V, 105 C: the macro's VDDA current | at most 2 uA | 0.95 uA | | met |
 | Input loop phase margin, 0 and 2 uA leakage | at least 45 deg | 53.7 deg (ff_hot, 2 uA) | 53.7 to 69.7 deg | met |
 | Cascode loop phase margin, 0 and 2 uA leakage | at least 45 deg | 54.3 deg (ff_cold) | 54.3 to 62.1 deg | met |
@@ -104,7 +105,7 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), f
 | Stretch: flag within 2 ns | at most 2 ns | 4.10 ns (ss_hot) | | missed, gates nothing |
 | Stretch: 60 fC detected at every corner | flag 1 | 0 (tt, ss_cold, ss_hot) | flags at ff_cold and ff_hot | missed, gates nothing |
 | Conveyor, drawn (`signoff run signoff/conveyor.toml`) | DRC, LVS | clean, matched | 3742 um2 | met |
-| Comparator, drawn (`signoff run signoff/comparator.toml`) | DRC, LVS | clean, matched | 10161 um2 | met |
+| Comparator, drawn (`signoff run signoff/comparator.toml`) | DRC, LVS | clean, matched | 9936 um2 | met |
 | Threshold charge, model against extracted core | within 20% | 4.53% (ff_hot) | 1.30 to 4.53% | met |
 | Published pulses the model misses | 0 | 0 | 0 at every corner | met |
 | Errors in the 201 us sleep-wake record, model | 0 | 0 | 0 at every corner | met |
