@@ -22,10 +22,13 @@ XNOR_N2 Q PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 
 * FLAG BUFFER
 * A NOR of QB and PD, so a strike reaches FLAG two gates after TRIP instead of four, and PD clears FLAG
-* even when TRIP is high. The PMOS pair is w=10: at w=5 FLAG rose 0.12 ns after QB fell at ss_hot into
-* one buf_1 and 20 fF, and each further buf_1 and 30 fF added 0.09 ns; at w=10 those are 0.08 and 0.05 ns.
-XBUF_P1 BUFM QB VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XBUF_P2 FLAG PD BUFM VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* even when TRIP is high. PD's device sits at VDDA and is on whenever the macro is armed, so BUFM rests at
+* VDDA and QB's device at the output switches with its full gate voltage at once. PD's device is w=28,
+* since its gate adds nothing to QB's load, and QB's is w=14. With QB's device at VDDA and both at w=10,
+* FLAG rose 0.09 ns after QB fell at ss_hot into one buf_1 and 20 fF, and each further buf_1 and 30 fF
+* added 0.04 ns; now 0.05 and 0.02 ns.
+XBUF_P1 BUFM PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=28 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XBUF_P2 FLAG QB BUFM VDDA sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
 XBUF_N1 FLAG QB VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XBUF_N2 FLAG PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 
