@@ -144,16 +144,12 @@ XTC7 TAILC ICONV VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145
 * The offset of this pair sets the copy's drain apart from the sink's. With bodies on the common source,
 * CASC sat only 90 mV below it at fs, 1.62 V, 105 C, and the loop lost its gain. Bodies on VDDA raise
 * the common source by about 0.2 V.
-* Larger gates on COPY pulled the cascode loop's second pole below 50 degrees at ff_cold. At w=6 instead of
-* w=8 COPY is lighter, and the loop has 3 degrees more at ff_cold.
-XPA MIRC WELL TAILC VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XPB CASC COPY TAILC VDDA sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Larger gates on COPY pulled the cascode loop's second pole below 50 degrees at ff_cold.
+XPA MIRC WELL TAILC VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPB CASC COPY TAILC VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* The mirror load is w=1.5 l=3, the ratio of w=2 l=4 on 56% of its gate area. The pole on MIRC held CASC
-* back while the copy's current rose, and 120 fC at 100/400 ps now flags 0.06 ns sooner at ss_hot. At w=1 l=2
-* it gained 0.12 ns, but the cascode loop kept only 41 degrees at ff_cold (45 with the pair at w=6).
-XNA MIRC MIRC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XNB CASC MIRC VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.5 l=3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XNA MIRC MIRC VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNB CASC MIRC VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOFF_CASC CASC PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 

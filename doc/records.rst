@@ -147,14 +147,14 @@ outputs are given relative to their tt values of the ``bias_out`` bench (1.966 u
 
 .. include:: crossed.rst
 
-Every crossing arms, flags 120 fC (3.56 ns at the latest, fs, 1.62 V, 105 C) and the published pulse, ignores 30 fC
-and 2 uA, and keeps both loops above 49 degrees (the cascode loop 49.5 degrees at ff, 1.98 V, -40 C, high R and C,
-at the least). A 120 fC strike one clock after READY flags within 3.48 ns at 50/200 ps and 3.75 ns at 100/400 ps,
-both at fs, 1.62 V, 105 C. The bias outputs stay within 0.90 to 1.07 of tt at the six crossings of process, supply
-and temperature. At ss with low resistors they rise to 1.21 to 1.44 of tt, and at ff with high resistors they fall
-to 0.69 to 0.84, since the diffusion's own spread moves the current at a given process. There the armed current
-reaches 87.8 uA (ss, 1.62 V, 105 C, low R and C) and the latency is still 3.45 ns at most. The specification sets
-the current limit at tt only. The run does not bisect the threshold charge at the crossings.
+Every crossing arms, flags 120 fC (3.62 ns at the latest, fs, 1.62 V, 105 C) and the published pulse, ignores 30 fC
+and 2 uA, and keeps both loops above 50 degrees (51.4 degrees at sf, 1.62 V, 105 C at the least). A 120 fC strike
+one clock after READY flags within 3.54 ns at 50/200 ps and 3.81 ns at 100/400 ps, both at fs, 1.62 V, 105 C. The
+bias outputs stay within 0.90 to 1.07 of tt at the six crossings of process, supply and temperature. At ss with low
+resistors they rise to 1.21 to 1.44 of tt, and at ff with high resistors they fall to 0.69 to 0.84, since the
+diffusion's own spread moves the current at a given process. There the armed current reaches 87.8 uA (ss, 1.62 V,
+105 C, low R and C) and the latency is still 3.55 ns at most. The specification sets the current limit at tt only.
+The run does not bisect the threshold charge at the crossings.
 
 Mismatch at the worst corners of the other rows
 -----------------------------------------------
