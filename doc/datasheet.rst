@@ -41,7 +41,8 @@ Pins
      - Clear the flag latch, from the sequencer and from baseband. A strike in progress wins over both.
    * - FLAG
      - output
-     - Strike detected, held until cleared.
+     - Strike detected, held until cleared. Latencies are given into one sky130_fd_sc_hd__buf_1 input and 20 fF of
+       route; each further buf_1 input and 30 fF adds about 0.02 ns at ss_hot.
    * - BIAS_OK
      - output
      - High once the bias current passes a third of its typical value.
@@ -111,7 +112,7 @@ the well. At the slow corners the flag then comes later than 5 ns.
 Characteristics
 ---------------
 
-Figures come from ``signoff run signoff/kapwell.toml`` at commit ``ca70edf``
+Figures come from ``signoff run signoff/kapwell.toml`` at commit ``d74c501``
 over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), extracted core, with 20 fixed-seed mismatch samples
 at tt and at the corner named. Strikes are 50/200 ps unless a row names 100/400 ps. The threshold charge on the
 transistors comes from the model bench of the same run, which bisects the strike harness's charge to 1 fC.
@@ -125,29 +126,29 @@ transistors comes from the model bench of the same run, which bisects the strike
      - Over corners
      - Limit
    * - Flag latency, 120 fC
-     - 2.97 ns
-     - 2.13 to 4.10 ns (ss_hot), 3.79 ns at ss_cold
+     - 2.94 ns
+     - 2.11 to 4.06 ns (ss_hot), 3.75 ns at ss_cold
      - 5 ns
    * - Flag latency, 120 fC, 20 mismatch samples
-     - 3.21 ns worst
-     - 4.47 ns worst at ss_hot, 4.29 ns worst at ss_cold
+     - 3.17 ns worst
+     - 4.44 ns worst at ss_hot, 4.25 ns worst at ss_cold
      - 5 ns
    * - Flag latency, 120 fC, 100/400 ps
-     - 3.21 ns
-     - 2.35 to 4.36 ns (ss_hot); worst of 20 samples 4.73 ns at ss_hot and 4.58 ns at ss_cold
+     - 3.18 ns
+     - 2.32 to 4.32 ns (ss_hot); worst of 20 samples 4.69 ns at ss_hot and 4.53 ns at ss_cold
      - 5 ns
    * - Flag latency, 120 fC one clock after READY, sequencer in Icarus
-     - 2.92 ns, 3.16 ns at 100/400 ps
-     - 2.09 to 4.05 ns, and 2.31 to 4.31 ns at 100/400 ps (ss_hot); worst of 20 samples at ss_hot 4.41 ns,
-       and 4.68 ns at 100/400 ps
+     - 2.88 ns, 3.13 ns at 100/400 ps
+     - 2.06 to 4.01 ns, and 2.29 to 4.27 ns at 100/400 ps (ss_hot); worst of 20 samples at ss_hot 4.38 ns,
+       and 4.65 ns at 100/400 ps
      - 5 ns
    * - Flag latency, 120 fC on 2 uA of standing leakage
-     - 2.89 ns
-     - 2.08 to 3.97 ns (ss_hot)
+     - 2.86 ns
+     - 2.05 to 3.94 ns (ss_hot)
      - 5 ns
    * - Flag latency, published pulses, 300 to 1200 fC
      -
-     - 1.16 to 2.61 ns
+     - 1.14 to 2.58 ns
      - 5 ns
    * - Threshold charge
      - 60.2 fC
@@ -192,11 +193,11 @@ transistors comes from the model bench of the same run, which bisects the strike
      - 70 uA at tt
    * - Supply current, power-down: the macro's VDDA current
      -
-     - 0.95 uA at ff_hot
+     - 0.97 uA at ff_hot
      - 2 uA at ff_hot
    * - Conveyor input loop phase margin, 0 and 2 uA
      -
-     - 53.7 to 69.7 degrees
+     - 53.7 to 69.0 degrees
      - 45 degrees
    * - Conveyor cascode loop phase margin, 0 and 2 uA
      -
@@ -208,9 +209,13 @@ included in either figure and has not been measured. At ff_hot the armed VDDA cu
 run alone at ``a757f8c``, extracted core); the specification sets its limit at tt.
 
 The 120 fC rows at 100/400 ps under mismatch at ss_hot have the least margin. Over 160 samples (seeds 1 to 20,
-10001 to 10020, 20001 to 20020 and 30001 to 30100) the arm bench put the late strike at a mean of 4.31 ns with a
-sigma of 0.20 ns, 4.90 ns at 3 sigma and 4.80 ns in the worst sample (scratch runs at ``a757f8c``, extracted
-core; design notes, "Slow pulse under mismatch at ss_hot").
+10001 to 10020, 20001 to 20020 and 30001 to 30100) at commit ``d74c501`` (scratch runs, extracted core), a strike
+from the operating point flagged at a mean of 4.30 ns with a sigma of 0.19 ns, 4.87 ns at 3 sigma and 4.80 ns in
+the worst sample, and a strike one clock after READY at a mean of 4.26 ns, 4.83 ns at 3 sigma and 4.74 ns in the
+worst sample. In a second set of 160 (seeds 40001 to 40160) a die flags after more than 5 ns: seed 40128 after
+5.04 ns from the operating point and 5.01 ns one clock after READY, and seed 40130 after 5.02 ns from the
+operating point (design notes, "Slow pulse at ss_hot after the comparator's redraw"). This miss is listed in
+``signoff/pending``.
 
 Threshold charge
 ----------------
@@ -273,9 +278,9 @@ in the run named above.
      - 0 of 6
      - 0
    * - ss_hot
-     - 71.9
-     - 73.9
-     - 2.8%
+     - 72.3
+     - 73.3
+     - 1.4%
      - 0 of 6
      - 0
    * - ff_cold
@@ -395,7 +400,7 @@ From the run named under Characteristics, and from the records named:
 - 120 fC 3 ns after a 15 mV fall of VMON flags after 5.08 ns at ss_cold and 5.63 ns at ss_hot (``make vmon`` at
   ``f62f243``, extracted core). No row runs this case.
 
-Each stands in ``signoff/pending``. The stretch rows are missed: 120 fC flags after 2.13 to 4.10 ns, at no corner
+Each stands in ``signoff/pending``. The stretch rows are missed: 120 fC flags after 2.11 to 4.06 ns, at no corner
 within 2 ns, and 60 fC flags only at ff_cold and ff_hot.
 
 Budgets as built
@@ -470,7 +475,7 @@ Layout
      - routed with no violation; the kit's DRC and LVS decks are not run on it
 
 The conveyor's and the comparator's figures come from ``signoff run`` on their own configurations at commit
-``ca70edf``, and the sequencer's from the run named under Characteristics.
+``d74c501``, and the sequencer's from the run named under Characteristics.
 
 .. figure:: conveyor_layout.png
 

@@ -774,7 +774,7 @@ nominal die without leakage. The row ``quiet_late_30_leak_mc_ff_hot`` now runs t
 seeds. At ``1657c85`` those 20 stay quiet (worst node drop 244 mV, seed 13), so the case stands here as failing in
 another sample set.
 
-Scratch runs of the arm bench in that state at ``1657c85`` (extracted core, signoff's start-up file) over 140
+Scratch runs of the arm bench in that state at ``1657c85`` (extracted core, signoff's start-up file) over 120
 samples (seeds 1 to 20, 10001 to 10020, 20001 to 20020 and 30001 to 30060) flagged none, but two dies sat near:
 seed 10006 dropped 316 mV at 30 fC, was quiet at 31 fC and flagged at 32 fC, and seed 30031 flagged at 34 fC.
 Their waveforms, with no strike and the run taken to 1.5 us, show the cause:
@@ -795,14 +795,14 @@ CLR holds the latch, so a freeze there only throws away the acquisition. The fas
 CLR, and the freeze holds only the tracking tail (the NAND3 became a NAND2, two devices fewer, and the model's fast
 term no longer waits for the freeze). Measured first on the extracted netlist of ``1657c85`` edited the same way,
 so on the same dies: seed 10006 dropped 194 mV at 30 fC instead of 316 mV and stayed quiet at 36 fC, seed 30031
-dropped 217 mV instead of 291 mV, and dies without the overlap did not move. Over the 140 samples the worst drop
+dropped 217 mV instead of 291 mV, and dies without the overlap did not move. Over the 120 samples the worst drop
 fell from 316 to 257 mV.
 
 Drawn and extracted (commit ``fe6c138``), the comparator lists its devices in another order, so the same seeds
 draw other dies. Scratch arm runs in the same state:
 
-- ff_hot, 30 fC at 50/200 ps, 140 samples: none flags, worst drop 250 mV (seed 30052); the two worst dies are
-  quiet at 38 fC and flag at 40 fC. Seeds 1 to 20: worst drop 232 mV.
+- ff_hot, 30 fC at 50/200 ps, the same 120 samples: none flags, worst drop 250 mV (seed 30052); the two worst
+  dies are quiet at 38 fC and flag at 40 fC. Seeds 1 to 20: worst drop 232 mV.
 - ff_hot, 30 fC at 100/400 ps, 60 samples (seeds 1 to 20, 10001 to 10020, 20001 to 20020): none flags, worst drop
   237 mV.
 - ff_cold, 30 fC at 50/200 ps, 60 samples: none flags, worst drop 389 mV; the two worst dies are quiet at 42 fC.
@@ -812,6 +812,165 @@ draw other dies. Scratch arm runs in the same state:
   drop 301 mV (ff, 1.98 V, -40 C, high R and C), and 120 fC at 100/400 ps flags after 2.50 to 3.75 ns.
 
 Not run in that state: the supply and VMON steps, which their own rows run from the operating point.
+
+Slow pulse at ss_hot after the comparator's redraw
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At commit ``a509cef`` a die of another fixed-seed sample set of ten flagged 120 fC at 100/400 ps at ss_hot after
+5.014 ns on the harness's load (one buf_1 input and 20 fF on FLAG) and 5.062 ns on two buf_1 inputs and 50 fF,
+from the state 1.2 us after READY, and after 5.034 ns on the heavier load one clock after READY (arm bench,
+conveyor and comparator extracted). At ``1657c85`` the same die had flagged after 4.944 ns on the heavier load.
+The redraw of ``fe6c138`` left the nominal where it was but gave the comparator's devices other draws, and this
+die, about 0.6 ns behind the nominal in every version, moved most. It is the thin margin of "Slow pulse under
+mismatch at ss_hot" above: about 0.6 ns against a sigma of 0.2 ns.
+
+Scratch runs at ``a509cef`` over the 160 samples named there (extracted core, signoff's start-up file), 120 fC at
+100/400 ps at ss_hot. "Settled" is the strike bench, which starts from the operating point; "one clock" is the arm
+bench, with the strike one clock after READY.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State, FLAG load
+     - Mean (ns)
+     - Sigma (ns)
+     - 3 sigma (ns)
+     - Worst (ns)
+   * - Settled, one buf_1 and 20 fF
+     - 4.339
+     - 0.192
+     - 4.91
+     - 4.839 (seed 30042)
+   * - Settled, two buf_1 and 50 fF
+     - 4.381
+     - 0.192
+     - 4.96
+     - 4.880 (seed 30042)
+   * - One clock, one buf_1 and 20 fF
+     - 4.299
+     - 0.190
+     - 4.87
+     - 4.773 (seed 30042)
+   * - One clock, two buf_1 and 50 fF
+     - 4.346
+     - 0.190
+     - 4.92
+     - 4.819 (seed 30042)
+
+None of these flags after 5 ns. A second set of 160, seeds 40001 to 40160 (settled, harness's load), has a mean of
+4.393 ns, a sigma of 0.215 ns and 5.04 ns at 3 sigma, and two dies flag late: seed 40128 after 5.079 ns and seed
+40130 after 5.055 ns.
+
+On the nominal die at ss_hot (settled, heavier load) GAIN crossed half the supply 4.035 ns after onset, and FLAG
+rose 0.37 ns later: 0.12 ns to GAINB, 0.07 ns to TRIP, 0.04 ns to QB and 0.14 ns to FLAG (0.09 ns on the
+harness's load). Seed 30042 spends the same time in that chain and reaches the crossing 0.48 ns later, so its
+excess lies before the gain stage. Changes tried on the extracted netlist, nominal die and seed 30042 at ss_hot on
+the heavier load, with the threshold charge by bisection on the strike bench (50/200 ps, nominal die) at ff_hot,
+where it is 44.5 fC:
+
+- The latch set from GAIN itself, GAINB and TRIP taken out: 0.10 to 0.17 ns later, since GAIN then carries the
+  set device's gate and rises more slowly. Not taken.
+- Other sizes in the comparator's chain (GAINB's NMOS at w=3, its PMOS longer, TRIP's PMOS at w=3.5 or 7, its
+  NMOS longer, the latch's set device at w=2.5 or 4.5): within 0.02 ns either way. Not taken.
+- The flag buffer's stack turned over, PD's PMOS at VDDA and QB's at the output, so QB's device switches with its
+  source already at VDDA, at w=28 and w=14: on seed 30042, 0.060 ns on the heavier load and 0.040 ns on the
+  harness's. Taken.
+- Three more booster tail units: 0.37 ns, but Q_th at ff_hot falls to 41.4 fC and the armed current grows by
+  about 5 uA. Three more cascode tail units: 0.13 ns, Q_th at ff_hot 44.3 fC, and about 5.6 uA more. With the
+  armed current at tt 2.8 uA below its limit, neither is taken.
+- The gain stage's NMOS gate on VDDA instead of IOUT, at l=4 and 8: later at ss_hot, and Q_th at ff_hot 38.8 fC.
+  Not taken.
+- The cascode amplifier's mirror load at w=1 l=2 instead of w=2 l=4, the same ratio on a quarter of the gate
+  area: 0.105 ns on the nominal die and 0.078 ns on seed 30042, and Q_th at ff_hot rises to 44.9 fC. The pole on
+  MIRC had held CASC back while the copy's current rose five times. No current is added.
+
+The mirror load was drawn first, with the flag buffer (commit ``0336edb``). The nominal at ss_hot flagged 0.16 ns
+sooner. But with the mirror's pole out of the way the cascode loop crossed over at about twice the frequency: the
+signoff run at ``0336edb`` failed ``loop_pm_cascode`` with 41.3 degrees at ff_cold (54.3 before), and ``make
+crossed`` gave 39.5 degrees at ff, 1.98 V, -40 C, high R and C. A narrower pair puts less gate on COPY, whose pole
+is the loop's second. Loop bench at ff_cold without leakage against the nominal latency at ss_hot, drawn and
+extracted with the new flag buffer:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mirror load, pair
+     - Cascode loop margin at ff_cold (deg)
+     - 120 fC at 100/400 ps, ss_hot (ns)
+   * - w=2 l=4, w=8 (as at ``a509cef``)
+     - 54.3
+     - 4.318
+   * - w=1 l=2, w=8
+     - 41.3
+     - 4.196
+   * - w=1 l=2, w=6
+     - 45.2
+     - 4.205
+   * - w=1 l=2, w=5
+     - 47.6
+     - 4.220
+   * - w=1.5 l=3, w=8
+     - 48.2
+     - 4.245
+   * - w=1.5 l=3, w=6
+     - 51.6
+     - 4.255
+   * - w=2 l=4, w=6
+     - 57.6
+     - 4.332
+
+The mirror load at w=1.5 l=3 with the pair at w=6 was drawn next (commit ``a11fea1``). Measured first on the
+extracted netlist of ``a509cef`` edited to those sizes, so on the same dies (settled): over the first 160 samples
+the mean fell by 0.086 ns on the harness's load and 0.105 ns on the heavier one with the sigma unchanged, and
+seed 30042 flagged after 4.770 ns instead of 4.839 ns. Over seeds 40001 to 40160 the mean fell by 0.087 ns, and
+seeds 40128 and 40130 flagged after 4.994 and 4.975 ns. The 30 fC margin one clock after READY on 2 uA at ff_hot
+(the 120 samples of "Strike right after READY on standing leakage") did not move: worst drop 250 mV, and its
+worst die quiet at 38.0 fC and flagging at 38.8 fC, as at ``a509cef``. Q_th at ff_hot was 44.6 fC on the drawn
+nominal, and ``make crossed`` gave the cascode loop 49.5 to 59.3 degrees.
+
+Drawn, though, the narrower pair changed the conveyor's outline (3742 to 3715 um2), its extraction listed 126 of
+its 135 devices in another order, and every seed drew other conveyor values. The signoff run at ``a11fea1``
+failed ``quiet_30_lstep_mc_ff_hot`` in samples 7 and 10, and ``idd_active_mc`` reached 77.19 uA with 7 of 20 over
+its limit. Samples 7 and 10 still flag with the pair and mirror edited back to w=8 and w=2 l=4 in that extracted
+netlist (node drop 385 and 392 mV against 382 and 392 mV), so the loss comes from the draws and not from the
+cascode. On the same draws the worst die of the 30 fC case one clock after READY on 2 uA was quiet at 37.2 fC and
+flagged at 38.0 fC. The rows are judged on their fixed seeds, and the quiet rows and the margin of their worst
+dies are to hold first, so the conveyor was put back as at ``a509cef`` (commit ``d74c501``). The flag buffer
+stays: the latch is simulated from its schematic, keeps its device count, and leaves every draw as it was.
+
+With the flag buffer alone, the nominal at ss_hot flags after 4.318 ns settled (4.358 ns) and 4.268 ns one
+clock after READY (4.306 ns), and the model bench's Q_th stays within its 1 fC step of the run at ``ca70edf`` at
+every corner. FLAG rises 0.05 ns after QB falls on the harness's load, and each further buf_1 input and 30 fF adds
+about 0.02 ns, where it added 0.04 ns. The same samples, scratch runs on the extracted core with the latch's
+schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - State, FLAG load
+     - Mean (ns)
+     - Sigma (ns)
+     - 3 sigma (ns)
+     - Worst (ns)
+   * - Settled, one buf_1 and 20 fF
+     - 4.300
+     - 0.191
+     - 4.87
+     - 4.799 (seed 30042)
+   * - One clock, one buf_1 and 20 fF
+     - 4.262
+     - 0.190
+     - 4.83
+     - 4.736 (seed 30042)
+
+On two buf_1 inputs and 50 fF only the five slowest dies were run: seed 30042 flags after 4.820 ns settled and
+4.759 ns one clock after READY.
+
+Over seeds 40001 to 40160 the two late dies stay late: seed 40128 flags after 5.041 ns settled and 5.005 ns one
+clock after READY on the harness's load (5.062 and 5.029 ns on the heavier one), and seed 40130 after 5.015 and
+4.976 ns (5.042 and 4.999 ns). This miss is listed in ``signoff/pending`` with these figures. The signoff run at
+``d74c501`` meets every row but ``idd_active_mc`` (73.63 uA, as at ``ca70edf``), and its power-down current at
+ff_hot is 0.97 uA against 0.95 uA at ``ca70edf``.
 
 Layout
 ------

@@ -492,9 +492,8 @@ Runs on the extracted core after the restorer was drawn found three more faults.
      - Diodes of ICONV's unit reset VREP, and the set point joins the sense diodes until FIRE rises.
      - ``late_latency`` rows.
    * - G10
-     - 120 fC at 100/400 ps under mismatch at ss_hot: 3-sigma 5.06 ns over 160 samples, and a die of another
-       seed set flagged after 5.01 ns.
-     - Gain PMOS at l=0.22, stronger TRIP and flag buffer: 3-sigma 4.90 ns.
+     - 120 fC at 100/400 ps, mismatch at ss_hot: dies of other seed sets flag after 5.01 to 5.06 ns.
+     - Gain PMOS l=0.22, stronger TRIP, flag buffer turned over: 3-sigma 4.87 ns over 160 samples. Pending.
      - ``latency_120_slow_mc_ss_hot``, ``late_latency_120_slow_mc_ss_hot``.
    * - G11
      - 30 fC one clock after READY on 2 uA at ff_hot flagged on a die of another seed set: a late freeze took the

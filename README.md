@@ -52,26 +52,26 @@ at every corner, and the slow corners keep the speed that the latency needs.
 Results
 -------
 
-Figures printed by `signoff run signoff/kapwell.toml` at commit `ca70edf`, with
+Figures printed by `signoff run signoff/kapwell.toml` at commit `d74c501`, with
 the conveyor and comparator simulated from their extracted layouts and the bias, latch and injector from their
 schematics. Model rows use the Verilog-A model with the parameters read from those blocks at the same corner.
 Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), ff_cold (1.98 V, -40 C) and ff_hot
 (1.98 V, 105 C). Mismatch is 20 fixed-seed samples, at tt unless the row names another corner. Strikes are
-50/200 ps unless the row names 100/400 ps.
+50/200 ps unless the row names 100/400 ps. FLAG drives one sky130_fd_sc_hd__buf_1 input and 20 fF of route.
 
 | Row | Limit | Worst (where) | Range | Status |
 |---|---|---|---|---|
 | 120 fC strike sets the flag (tt, every corner, 20 mismatch samples) | flag 1 | 1 | 1 at every run | met |
-| Flag latency, 120 fC | at most 5 ns | 4.10 ns (ss_hot) | 2.13 to 4.10 ns | met |
-| Flag latency, 120 fC, mismatch at tt | at most 5 ns | 3.20 ns (sample 18) | 2.74 to 3.20 ns | met |
-| Flag latency, 120 fC, mismatch at ss_hot | at most 5 ns | 4.47 ns (sample 18) | 3.77 to 4.47 ns | met |
-| Flag latency, 120 fC, mismatch at ss_cold | at most 5 ns | 4.29 ns (sample 18) | 3.39 to 4.29 ns | met |
-| Flag latency, 120 fC 100/400 ps | at most 5 ns | 4.36 ns (ss_hot) | 2.35 to 4.36 ns | met |
-| Flag latency, 120 fC 100/400 ps, mismatch at ss_hot | at most 5 ns | 4.73 ns (sample 18) | 4.02 to 4.73 ns | met |
-| Flag latency, 120 fC 100/400 ps, mismatch at ss_cold | at most 5 ns | 4.58 ns (sample 18) | 3.64 to 4.58 ns | met |
-| Flag latency, 120 fC on 2 uA of standing leakage | at most 5 ns | 3.97 ns (ss_hot) | 2.08 to 3.97 ns | met |
-| Flag latency, published 50/200 ps pulses (300, 525 fC) | at most 5 ns | 2.61 ns (ss_hot, 300 fC) | 1.26 to 2.61 ns | met |
-| Flag latency, published 100/400 ps pulses (501 to 1200 fC) | at most 5 ns | 2.36 ns (ss_hot, 501 fC) | 1.16 to 2.36 ns | met |
+| Flag latency, 120 fC | at most 5 ns | 4.06 ns (ss_hot) | 2.11 to 4.06 ns | met |
+| Flag latency, 120 fC, mismatch at tt | at most 5 ns | 3.17 ns (sample 18) | 2.71 to 3.17 ns | met |
+| Flag latency, 120 fC, mismatch at ss_hot | at most 5 ns | 4.44 ns (sample 18) | 3.73 to 4.44 ns | met |
+| Flag latency, 120 fC, mismatch at ss_cold | at most 5 ns | 4.25 ns (sample 18) | 3.34 to 4.25 ns | met |
+| Flag latency, 120 fC 100/400 ps | at most 5 ns | 4.32 ns (ss_hot) | 2.32 to 4.32 ns | met |
+| Flag latency, 120 fC 100/400 ps, mismatch at ss_hot | at most 5 ns | 4.69 ns (sample 18) | 3.98 to 4.69 ns | met on the row's 20 samples; a die of another fixed-seed set flags after 5.04 ns, pending |
+| Flag latency, 120 fC 100/400 ps, mismatch at ss_cold | at most 5 ns | 4.53 ns (sample 18) | 3.59 to 4.53 ns | met |
+| Flag latency, 120 fC on 2 uA of standing leakage | at most 5 ns | 3.94 ns (ss_hot) | 2.05 to 3.94 ns | met |
+| Flag latency, published 50/200 ps pulses (300, 525 fC) | at most 5 ns | 2.58 ns (ss_hot, 300 fC) | 1.25 to 2.58 ns | met |
+| Flag latency, published 100/400 ps pulses (501 to 1200 fC) | at most 5 ns | 2.32 ns (ss_hot, 501 fC) | 1.14 to 2.32 ns | met |
 | No flag from 30 fC (every corner, mismatch at tt and ff_cold) | flag 0 | 0 | 0 at every run | met |
 | No flag from 30 fC, mismatch at ff_hot | flag 0 | 0 | 0 of 20 flag | met |
 | No flag from 30 fC on 2 uA of standing leakage (every corner) | flag 0 | 0 | 0 at every corner | met |
@@ -84,25 +84,25 @@ Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 105 C), f
 | READY after power-down release, sequencer co-simulated | at most 500 ns | 425 ns (ss_hot) | 365 to 425 ns | met |
 | READY with 2 uA of standing leakage (ss_cold, ff_hot) | at most 500 ns | 385 ns | 385 ns at both | met |
 | Late 120 fC strike one clock after READY sets the flag | flag 1 | 1 | 1 at every corner | met |
-| Flag latency, 120 fC one clock after READY | at most 5 ns | 4.05 ns (ss_hot) | 2.09 to 4.05 ns | met |
-| Flag latency, 120 fC 100/400 ps one clock after READY | at most 5 ns | 4.31 ns (ss_hot) | 2.31 to 4.31 ns | met |
-| Flag latency, 120 fC one clock after READY, mismatch at ss_hot | at most 5 ns | 4.41 ns (sample 18) | 3.72 to 4.41 ns | met |
-| Flag latency, 120 fC 100/400 ps one clock after READY, mismatch at ss_hot | at most 5 ns | 4.68 ns (sample 18) | 3.98 to 4.68 ns | met |
+| Flag latency, 120 fC one clock after READY | at most 5 ns | 4.01 ns (ss_hot) | 2.06 to 4.01 ns | met |
+| Flag latency, 120 fC 100/400 ps one clock after READY | at most 5 ns | 4.27 ns (ss_hot) | 2.29 to 4.27 ns | met |
+| Flag latency, 120 fC one clock after READY, mismatch at ss_hot | at most 5 ns | 4.38 ns (sample 18) | 3.69 to 4.38 ns | met |
+| Flag latency, 120 fC 100/400 ps one clock after READY, mismatch at ss_hot | at most 5 ns | 4.65 ns (sample 18) | 3.94 to 4.65 ns | met |
 | 30 fC one clock after READY, from the state arming leaves | flag 0 | 0 | 0 at every corner | met |
 | 30 fC one clock after READY on 2 uA of standing leakage, mismatch at ff_hot | flag 0 | 0 | 0 of 20 flag | met |
 | 2 uA leakage step 20 ns after READY | flag 0 | 0 | 0 at every corner | met |
 | 30 fC 50 ns after a 2 uA leakage step, mismatch at ff_hot | flag 0 | 0 | 0 of 20 flag | met |
-| 120 fC 50 ns after a 2 uA leakage step, mismatch at ss_cold | at most 5 ns | 3.81 ns (sample 18) | 3.09 to 3.81 ns | met |
+| 120 fC 50 ns after a 2 uA leakage step, mismatch at ss_cold | at most 5 ns | 3.76 ns (sample 18) | 3.05 to 3.76 ns | met |
 | 30 fC 100 ns after a 1200 fC strike, CLEAR 60 ns after it | flag 0 | 0 | 0 at every corner | met |
-| 120 fC 100 ns after a 1200 fC strike, CLEAR 60 ns after it | at most 5 ns | 4.12 ns (ss_hot) | 2.12 to 4.12 ns | met |
+| 120 fC 100 ns after a 1200 fC strike, CLEAR 60 ns after it | at most 5 ns | 4.08 ns (ss_hot) | 2.10 to 4.08 ns | met |
 | Active supply current, armed, tt, 1.8 V, 27 C: the macro's VDDA current | at most 70 uA | 67.2 uA | | met |
 | Active supply current, armed, 20 mismatch samples at tt: the macro's VDDA current | at most 70 uA | 73.6 uA (sample 1) | 59.9 to 73.6 uA, 5 of 20 over | missed, pending |
-| Power-down current, ff_hot, 1.98 V, 105 C: the macro's VDDA current | at most 2 uA | 0.95 uA | | met |
-| Input loop phase margin, 0 and 2 uA leakage | at least 45 deg | 53.7 deg (ff_hot, 2 uA) | 53.7 to 69.7 deg | met |
+| Power-down current, ff_hot, 1.98 V, 105 C: the macro's VDDA current | at most 2 uA | 0.97 uA | | met |
+| Input loop phase margin, 0 and 2 uA leakage | at least 45 deg | 53.7 deg (ff_hot, 2 uA) | 53.7 to 69.0 deg | met |
 | Cascode loop phase margin, 0 and 2 uA leakage | at least 45 deg | 54.3 deg (ff_cold) | 54.3 to 62.1 deg | met |
 | Bias start on PD release and on a supply ramp | started 1 | 1 | 1 at every run | met |
 | Bias outputs within 15% of their tt 1.97 uA (ICONV, ICMP) | 1.67 to 2.26 uA | 1.71 uA (ICMP, ss_cold) | 1.81 to 2.09 uA ICONV, 1.71 to 2.19 uA ICMP | met |
-| Stretch: flag within 2 ns | at most 2 ns | 4.10 ns (ss_hot) | | missed, gates nothing |
+| Stretch: flag within 2 ns | at most 2 ns | 4.06 ns (ss_hot) | | missed, gates nothing |
 | Stretch: 60 fC detected at every corner | flag 1 | 0 (tt, ss_cold, ss_hot) | flags at ff_cold and ff_hot | missed, gates nothing |
 | Conveyor, drawn (`signoff run signoff/conveyor.toml`) | DRC, LVS | clean, matched | 3742 um2 | met |
 | Comparator, drawn (`signoff run signoff/comparator.toml`) | DRC, LVS | clean, matched | 9936 um2 | met |
