@@ -42,7 +42,8 @@ Pins
    * - FLAG
      - output
      - Strike detected, held until cleared. Latencies are given into one sky130_fd_sc_hd__buf_1 input and 20 fF of
-       route; each further buf_1 input and 30 fF adds about 0.02 ns at ss_hot.
+       route; each further buf_1 input and 30 fF adds about 0.02 ns at ss_hot (scratch runs at ``d74c501``, extracted
+       core; design notes, "Slow pulse at ss_hot after the comparator's redraw").
    * - BIAS_OK
      - output
      - High once the bias current passes a third of its typical value.
